@@ -1,0 +1,105 @@
+# Pawcap build, simulation and sign-off
+#
+#   make sim CORNER=tt CODE=s0a31b0      one code on the whole core
+#   make test                            generated files, measurement tests, sign-off
+
+SHELL := /bin/bash
+CONFIG := signoff/pawcap.toml
+
+# sim conditions, defaults from the corner
+CORNER ?= tt
+CODE ?= s0a31b0
+VDD_tt := 1.2
+VDD_slow := 1.08
+VDD_fast := 1.32
+T_tt := 27
+T_slow := -40
+T_fast := 85
+VDD ?= $(VDD_$(CORNER))
+VDD2 ?= $(shell awk 'BEGIN { print 2 * $(VDD) }')
+T ?= $(T_$(CORNER))
+SEED ?= 7
+
+SPICE := $(wildcard spice/*.spice)
+CORE_NETS := $(shell sed -n '/^xcore/,/pawcap$$/p' spice/bench/core.spice | sed 's/^xcore//; s/^+//; s/pawcap$$//')
+
+GENERATED := benches/gen/stress_save.ctl benches/gen/stress_eval.ctl \
+	benches/gen/controls_pa.spice benches/gen/controls_count.spice \
+	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice
+
+.PHONY: all rtl generated check-generated tcltest signoff test sim sweep-phase mc ripple pending clean
+
+all: rtl generated
+
+# decoder for d_cosim
+rtl: build/rtl/pawcap_decoder.vvp
+
+build/rtl/pawcap_decoder.vvp: rtl/pawcap_decoder.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# generated bench includes, committed
+generated: $(GENERATED)
+
+benches/gen/stress_save.ctl benches/gen/stress_eval.ctl &: $(SPICE) spice/bench/core.spice scripts/stress.tcl
+	tclsh scripts/stress.tcl -top pawcap -instance xcore -nets "$(CORE_NETS)" \
+	    -save benches/gen/stress_save.ctl -check benches/gen/stress_eval.ctl $(SPICE)
+
+benches/gen/controls_pa.spice: scripts/controls.tcl
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0 4.4667n=s0a30b0 5.7167n=s0a16b0 \
+	    6.9667n=s0a16b15 8.2167n=s0a1b30 9.6666n=s0a31b0 10.5n=s1a31b0
+
+benches/gen/controls_count.spice: scripts/controls.tcl
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 2.8n=s0a4b0 5.3n=s0a9b0 7.8n=s0a13b0 \
+	    10.3n=s0a18b0 12.8n=s0a22b0 15.3n=s0a27b0 17.8n=s0a31b0
+
+benches/gen/controls_ripple.spice: scripts/controls.tcl
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0
+
+benches/gen/controls_startup.spice: scripts/controls.tcl
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 1.13u=s0a31b0
+
+benches/gen/controls_dc.spice: scripts/controls.tcl
+	tclsh scripts/controls.tcl dc $@
+
+check-generated:
+	rm -rf build/regen && mkdir -p build/regen
+	cp -r benches build/regen/ && cp -r spice scripts Makefile build/regen/
+	touch build/regen/scripts/*.tcl
+	$(MAKE) -s -C build/regen generated
+	diff -r benches/gen build/regen/benches/gen
+
+# measurement and generator tests
+tcltest:
+	tclsh tests/all.tcl
+
+# every configuration in signoff/, whole; SIGNOFF OPEN leaves the pending rows to the list
+signoff: rtl
+	@set -o pipefail; mkdir -p build; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"; grep -v '^\s*\(#\|$$\)' signoff/pending
+
+test: all check-generated tcltest signoff pending
+
+# design runs
+sim: rtl
+	@tclsh scripts/controls.tcl check $(CODE) > /dev/null
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
+	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
+
+sweep-phase: rtl
+	signoff sim $(CONFIG) phase --corner tt,slow,fast --samples 0
+
+mc: rtl
+	signoff sim $(CONFIG) phase --corner tt --samples 8 --seed $(SEED)
+
+ripple: rtl
+	signoff sim $(CONFIG) ripple --corner $(CORNER)
+
+clean:
+	rm -rf build

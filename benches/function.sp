@@ -1,0 +1,51 @@
+Pawcap function bench: whole circuit with its decoder clocked, reset then two codes
+.param vdd=1.2 vdd2=2.4 fc=2.4g
+
+* bench and core
+.include ../spice/bench/whole.spice
+vsup1 vdd_src 0 {vdd}
+vsup2 vdd2_src 0 {vdd2}
+
+* decoder at 80 MHz
+* Rising clock edges at 6.25 and 18.75 ns. Reset pulses low from 0.3 to 2 ns. The inputs
+* hold s0a31b0, then from 12 ns s3a10b25, whose b the decoder clips to 21.
+.include ../spice/bench/decoder_cosim.spice
+vdec_clk dec_clk 0 pulse(0 {vdd} 6.25n 50p 50p 6.2n 12.5n)
+vdec_rst dec_rst_n 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 2n 0 2.05n {vdd})
+vdec_sector0 dec_sector0 0 pwl(0 0 12.0n 0 12.05n {vdd})
+vdec_sector1 dec_sector1 0 pwl(0 0 12.0n 0 12.05n {vdd})
+vdec_sector2 dec_sector2 0 pwl(0 0)
+vdec_counta0 dec_counta0 0 pwl(0 {vdd} 12.0n {vdd} 12.05n 0)
+vdec_counta1 dec_counta1 0 pwl(0 {vdd})
+vdec_counta2 dec_counta2 0 pwl(0 {vdd} 12.0n {vdd} 12.05n 0)
+vdec_counta3 dec_counta3 0 pwl(0 {vdd})
+vdec_counta4 dec_counta4 0 pwl(0 {vdd} 12.0n {vdd} 12.05n 0)
+vdec_countb0 dec_countb0 0 pwl(0 0 12.0n 0 12.05n {vdd})
+vdec_countb1 dec_countb1 0 pwl(0 0)
+vdec_countb2 dec_countb2 0 pwl(0 0)
+vdec_countb3 dec_countb3 0 pwl(0 0 12.0n 0 12.05n {vdd})
+vdec_countb4 dec_countb4 0 pwl(0 0 12.0n 0 12.05n {vdd})
+
+.control
+save v(out)
+tran 1p 25n 0 5p
+let fc = 2.4e9
+let tidle0 = 3.75e-9
+let tidle1 = 5.8333333e-9
+let tcode1a = 8.75e-9
+let tcode1b = 12.5e-9
+let tcode2a = 21.25e-9
+let tcode2b = 25e-9
+let sector1 = 0
+let counta1 = 31
+let countb1 = 0
+let sector2 = 3
+let counta2 = 10
+let countb2 = 25
+print fc tidle0 tidle1 tcode1a tcode1b tcode2a tcode2b sector1 counta1 countb1 sector2 counta2 countb2 > meta.txt
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(out)
+rusage time
+.endc
+.end
