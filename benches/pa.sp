@@ -21,23 +21,41 @@ meas tran vout_rms rms v(out) from=2.5n to=4.1667n
 let pin_vdd = v(vdd_core)*i(vivdd)
 let pin_vdd2 = v(vdd2_core)*i(vivdd2)
 let pin_match = (v(match_mid)-v(out))*i(lmatch)
-meas tran pvdd avg pin_vdd from=2.5n to=4.1667n
-meas tran pvdd2 avg pin_vdd2 from=2.5n to=4.1667n
-meas tran ivdd_ma avg i(vivdd) from=2.5n to=4.1667n
-meas tran ivdd2_ma avg i(vivdd2) from=2.5n to=4.1667n
+meas tran pvdd_pin avg pin_vdd from=2.5n to=4.1667n
+meas tran pvdd2_pin avg pin_vdd2 from=2.5n to=4.1667n
+meas tran ivdd_avg avg i(vivdd) from=2.5n to=4.1667n
+meas tran ivdd2_avg avg i(vivdd2) from=2.5n to=4.1667n
+meas tran ivdd_rms rms i(vivdd) from=2.5n to=4.1667n
+meas tran ivdd2_rms rms i(vivdd2) from=2.5n to=4.1667n
 meas tran pmatch avg pin_match from=2.5n to=4.1667n
+meas tran v1a find v(vdd_core) at=2.5n
+meas tran v1b find v(vdd_core) at=4.1667n
+meas tran v2a find v(vdd2_core) at=2.5n
+meas tran v2b find v(vdd2_core) at=4.1667n
 let pout_mw = 1000*vout_rms^2/50
 let pout_dbm = 10*log10(pout_mw)
+
+* core side of the decoupling
+* The package still rings in the window, so the energy that the decoupling stacks
+* (3.1 nF each at tt) gain or lose is taken out of the pin powers, and the 50 mohm
+* package loss is added, as a source upstream sees it.
+let cdecap = 3.1e-9
+let twindow = 4.1667e-9 - 2.5e-9
+let ihigh = cdecap*((v2b - v1b) - (v2a - v1a))/twindow
+let ilow = cdecap*(v1b - v1a)/twindow
+let pvdd = pvdd_pin - (v1a + v1b)/2*(ilow - ihigh) + 0.05*ivdd_rms^2
+let pvdd2 = pvdd2_pin - (v2a + v2b)/2*ihigh + 0.05*ivdd2_rms^2
 
 * A pin that returns power is counted as zero, because a regulator upstream can't take it back.
 let pvdd_mw = 1000*pvdd
 let pvdd2_mw = 1000*pvdd2
+let pdecap_mw = 1000*((pvdd_pin + pvdd2_pin) - (pvdd + pvdd2))
 let ptotal_mw = 1000*(pvdd*(pvdd gt 0) + pvdd2*(pvdd2 gt 0))
 let efficiency_pct = 100*pout_mw/ptotal_mw
 let pmatch_loss_mw = 1000*pmatch
-let ivdd_ma = 1000*ivdd_ma
-let ivdd2_ma = 1000*ivdd2_ma
-print pout_dbm pout_mw efficiency_pct ptotal_mw pvdd_mw pvdd2_mw ivdd_ma ivdd2_ma pmatch_loss_mw
+let ivdd_ma = 1000*ivdd_avg
+let ivdd2_ma = 1000*ivdd2_avg
+print pout_dbm pout_mw efficiency_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
 
 * stress over the whole run
 .include gen/stress_eval.ctl

@@ -50,7 +50,7 @@ vsup2 vdd2_src 0 pwl(0 0 1u {vdd2})
 .control
 .include gen/stress_save.ctl
 save v(out) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) v(xcore.vddf)
-tran 10p 1.1325u
+tran 1n 1.1325u 0 2n
 
 * static current after power-up, phases stopped, every cell idle
 meas tran ivdd_static avg i(vivdd) from=1.05u to=1.1u

@@ -97,8 +97,8 @@ proc controls::pwl {segments} {
             if {$previous eq ""} {
                 lappend points 0 [expr {$level ? "{vdd}" : 0}]
             } elseif {$level != $previous} {
-                lappend points [format %.4e $time] [expr {$previous ? "{vdd}" : 0}]
-                lappend points [format %.4e [expr {$time + $edge}]] [expr {$level ? "{vdd}" : 0}]
+                lappend points [format %.9g $time] [expr {$previous ? "{vdd}" : 0}]
+                lappend points [format %.9g [expr {$time + $edge}]] [expr {$level ? "{vdd}" : 0}]
             }
             set previous $level
         }

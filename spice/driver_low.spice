@@ -14,7 +14,7 @@ xmp3 n3 n2 VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1
 xmn3 n3 n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmp4 n4 n3 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
 xmn4 n4 n3 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xmp5 GN n4 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ slightly weak pull-up, Mn1 turns on as Mp1 goes off
+xmp5 GN n4 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ slightly weak pull-up, Mn1 turns on as Mp1 goes off
 xmn5 GN n4 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ Mn1 gate is about 60 fF with wire
 
 .ends driver_low

@@ -43,7 +43,7 @@ xmx p pb VDD2 VDD2 sg13_lv_pmos w=0.3u l=0.13u ng=1 $ a tenth of the stack casco
 xmxb pb p VDD2 VDD2 sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcsp idleb p cap_cmim w=3.65u l=3.65u $ 20 fF kick on each edge, the cross pair alone takes nanoseconds from the cascode floor
 xcspb IDLE pb cap_cmim w=3.65u l=3.65u
-xmpre xb p VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u ng=1 $ three times the latch NMOS
+xmpre xb p VDD2 VDD2 sg13_lv_pmos w=3u l=0.13u ng=1 $ ten times the latch NMOS, so it flips a latch that powered up the wrong way
 
 * isolated p-well of the high-domain NMOS
 xiso VDD VDD2 VSS isolbox w=8u l=8u

@@ -373,4 +373,5 @@ save xcore.xarray.xs27.nmid xcore.xarray.xs27.out xcore.xarray.xs27.pmid xcore.x
 save xcore.xarray.xs28.out xcore.xarray.xs28.pmid xcore.xarray.xs29.nmid xcore.xarray.xs29.out
 save xcore.xarray.xs29.pmid xcore.xarray.xs30.nmid xcore.xarray.xs30.out xcore.xarray.xs30.pmid
 save xcore.xarray.xs31.nmid xcore.xarray.xs31.out xcore.xarray.xs31.pmid xcore.xarray.dnmid
-save xcore.xarray.dout xcore.xarray.dpmid xcore.xfe.bias xcore.xfe.mid xcore.xfe.low
+save xcore.xarray.dout xcore.xarray.dpmid xcore.xdecap.dl xcore.xdecap.dh xcore.xfe.bias
+save xcore.xfe.mid xcore.xfe.low

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification
+and the plan. They worked concrete cases by hand and reported faults they could show.
+The first table keeps those findings, the second the cases of a later review of the
+same plan. "Covered" says whether the named test or run exists and runs in CI today.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A cell held at a rail is pushed past it by the other cells' edges. At fast,
+       s0a30b0, the idle cell's switch node reaches -0.5 V (Mp2 sees 1.8 V gate to
+       drain). At fast, s2a16b15, the A cells are pushed 0.23 V above VDD2.
+     - serious
+     - Measure the excursion with power and efficiency at the same sizes. Levers are
+       Cu, a static hold stack, the edge rate and the load angle.
+     - pa bench at s0a30b0, s0a16b0, s0a16b15 and s0a1b30, rows stress_gate and
+       stress_drain at every corner, -40 and 85 C. Covered.
+   * - R2
+     - The efficiency budget left out the stack mid-nodes and undercounted the front
+       end, so slow, 85 C missed 18%.
+     - serious
+     - Budget re-derived with a 10 mW shoot-through allowance. The pa bench prints the
+       breakdown.
+     - pa.efficiency_pct at every corner, -40 and 85 C. Covered.
+   * - R3
+     - An LDO error amplifier had no legal supply domain, and its pass device saw
+       2.2 V during a fast power-up.
+     - serious
+     - fe_supply, an NMOS follower from VDD2 in an isolated p-well, with no loop.
+     - startup stress rows and startup.static_ma. Covered.
+   * - R4
+     - The capacitively coupled level shifter has no DC state. A latch that powers up
+       with Mp1 on draws 15 to 26 mA per cell.
+     - serious
+     - IDLE forces the latch to Mp1 off through a cascoded DC shift, at power-up too.
+     - startup bench, which starts every latch in the Mp1-on state. Covered.
+   * - R5
+     - With VDD2 up before VDD, the high side and the cascodes see up to 2.64 V.
+     - serious
+     - A supply order, stated in the datasheet. See S1 for the order now used.
+     - startup bench and its stress rows. Covered.
+   * - R6
+     - A code step from 0 to 31 adds about 4 mA to VDDF and droops it by 42 mV, a
+       phase error of 8 to 14 degrees that lasts through the code.
+     - serious
+     - A matched dummy load in every steering gate toggles while its cell is idle,
+       and VDDF has 1 nF.
+     - function.code_error_lsb at every corner. Covered; model.pout_error_db is not
+       built yet.
+   * - R7
+     - Benches clocked through the decoder at 80 MHz would need about 1,280 CPU
+       minutes.
+     - serious
+     - Only the function bench runs the decoder. The rest drive the control lines
+       from PWL sources through kit buffers.
+     - each bench's recorded CPU time (Benches and CPU time). Covered.
+   * - R8
+     - At fast with bcs capacitors the load turns capacitive, and the floating switch
+       nodes overshoot in the dead time. A code step from 31 to 1 rings VDD2 by
+       0.22 V with 300 pF of decoupling.
+     - serious
+     - L set so the load stays inductive at bcs (2.15 nH). Decoupling of 3.1 nF in
+       each stack.
+     - pa stress rows at fast. Covered. The code step itself is not in the pa
+       sequence yet (see S6).
+   * - R9
+     - The path to the steering gate is 340 ps at tt and 515 ps at slow, so VDDF must
+       hold 3.4 mV at 20 MHz.
+     - minor
+     - Stated. fe_supply has no path from VDD.
+     - ripple.sideband_dbc at every corner. Covered.
+   * - R10
+     - The high domain returns about 20 mA into the VDD pin at peak code.
+     - minor
+     - Pin powers are summed with their sign, and the datasheet states the pin
+       currents. See S3 for the efficiency rule now used.
+     - pa prints both pin currents. Covered.
+   * - R11
+     - driver_high had no VSS port for its isolbox diode.
+     - minor
+     - Port added.
+     - netlist. Covered.
+   * - R12
+     - Skewed one-hot SEL during a sector change can send a runt to every enabled
+       cell.
+     - minor
+     - The level-shifter preset removes any lasting state, and pa includes a sector
+       change.
+     - pa stress rows (sector change at 10.5 ns). Covered.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With VDD up first and VDD2 still at 0 V, the high-domain p-wells on VDD forward
+       bias into their n-wells on VDD2 and feed the unpowered rail.
+     - serious
+     - VDD2 ramps with VDD at 2:1, so VDD <= VDD2 <= VDD + 1.45 V at every instant.
+       The datasheet states this order.
+     - startup bench (2:1 ramp) and the project row well_forward on
+       startup.well_forward_v. Covered.
+   * - S2
+     - When the phases stop, the open-loop follower in fe_supply carries only leakage
+       and VDDF rises toward 1.6 V at fast.
+     - serious
+     - Not fixed yet. A regulated supply, with its own stability row, is the
+       suggested fix and needs its own review.
+     - startup bench prints vddf_stopped_v and its stress rows see it. Open, listed
+       in the pending list.
+   * - S3
+     - The VDD pin sinks about 20 mA, which an ordinary regulator can't absorb, and
+       the efficiency row credited the returned power.
+     - serious
+     - A pin that returns power counts as zero in the efficiency and total power.
+       The datasheet states the sink current as a supply condition.
+     - pa.efficiency_pct and pa.ptotal_mw. Covered. The slow-corner rebudget is open.
+   * - S4
+     - The package still rings during the efficiency window, so pin power can read a
+       true 15% as 25%.
+     - serious
+     - The pa bench takes the energy that the decoupling stacks gain or lose in the
+       window out of the pin powers, and adds the package resistance loss. It prints
+       the correction (pdecap_mw).
+     - pa.efficiency_pct. Covered. The check against a long settled run is not done.
+   * - S5
+     - The phase bench can pass with mux B or driver B out of limits, because a code
+       on path A alone never measures path B.
+     - serious
+     - The phase bench measures phiA and phiB after steering in every sector and
+       mismatch sample, and reports the worst A-to-A, B-to-B and A-to-B step.
+     - phase.step_error_deg, phase_step and phase_step_mismatch rows. Covered.
+   * - S6
+     - Codes alternating 31 and 1 every 12.5 ns can build the package ringing up to
+       twice its single-step value, about 100 mV on VDD2.
+     - serious
+     - Not fixed yet. Damping the decoupling with a series kit resistor, sized from a
+       linear package model, is planned.
+     - Open, listed in the pending list.
