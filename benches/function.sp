@@ -6,6 +6,11 @@ Pawcap function bench: whole circuit with its decoder clocked, reset then two co
 vsup1 vdd_src 0 {vdd}
 vsup2 vdd2_src 0 {vdd2}
 
+* VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
+* 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
+* higher) would drift the front-end delay through every window.
+.ic v(xcore.vddf)={vdd2/2}
+
 * decoder at 80 MHz
 * Rising clock edges at 2.5 and 15 ns. Reset pulses low from 0.3 to 1.5 ns. The inputs
 * hold s0a31b0, then from 10 ns s3a10b25, whose b the decoder clips to 21.

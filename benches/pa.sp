@@ -6,6 +6,11 @@ Pawcap pa bench: peak power, efficiency and device stress over the stress codes
 vsup1 vdd_src 0 {vdd}
 vsup2 vdd2_src 0 {vdd2}
 
+* VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
+* 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
+* higher) would drift the front-end delay through every window.
+.ic v(xcore.vddf)={vdd2/2}
+
 * codes
 * All idle with phases running, s0a31b0 from 0.3 ns (measured 2.5 to 4.17 ns), then the
 * four stress codes, an enable change in the middle of a phiA pulse and a sector change.
@@ -13,7 +18,7 @@ vsup2 vdd2_src 0 {vdd2}
 
 .control
 .include gen/stress_save.ctl
-save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch)
+save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(xcore.vddf)
 tran 1p 11.5n 0 5p
 
 * output at s0a31b0
@@ -28,6 +33,8 @@ meas tran ivdd2_avg avg i(vivdd2) from=2.5n to=4.1667n
 meas tran ivdd_rms rms i(vivdd) from=2.5n to=4.1667n
 meas tran ivdd2_rms rms i(vivdd2) from=2.5n to=4.1667n
 meas tran pmatch avg pin_match from=2.5n to=4.1667n
+meas tran vddf_start_v find v(xcore.vddf) at=2.5n
+meas tran vddf_end_v find v(xcore.vddf) at=4.1667n
 meas tran v1a find v(vdd_core) at=2.5n
 meas tran v1b find v(vdd_core) at=4.1667n
 meas tran v2a find v(vdd2_core) at=2.5n
