@@ -59,10 +59,38 @@ let pvdd2_mw = 1000*pvdd2
 let pdecap_mw = 1000*((pvdd_pin + pvdd2_pin) - (pvdd + pvdd2))
 let ptotal_mw = 1000*(pvdd*(pvdd gt 0) + pvdd2*(pvdd2 gt 0))
 let efficiency_pct = 100*pout_mw/ptotal_mw
+let efficiency_sum_pct = 100*pout_mw/(pvdd_mw + pvdd2_mw)
 let pmatch_loss_mw = 1000*pmatch
 let ivdd_ma = 1000*ivdd_avg
 let ivdd2_ma = 1000*ivdd2_avg
-print pout_dbm pout_mw efficiency_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
+print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
+
+* switch-node excursion past the rails at each stress code (R1), cells 1 and 31
+let over1 = v(xcore.xarray.xs1.out) - v(vdd2_core)
+let over31 = v(xcore.xarray.xs31.out) - v(vdd2_core)
+let under1 = -v(xcore.xarray.xs1.out)
+let under31 = -v(xcore.xarray.xs31.out)
+meas tran o1_30 max over1 from=4.4667n to=5.7167n
+meas tran o31_30 max over31 from=4.4667n to=5.7167n
+meas tran u1_30 max under1 from=4.4667n to=5.7167n
+meas tran u31_30 max under31 from=4.4667n to=5.7167n
+meas tran o1_16 max over1 from=5.7167n to=6.9667n
+meas tran o31_16 max over31 from=5.7167n to=6.9667n
+meas tran u1_16 max under1 from=5.7167n to=6.9667n
+meas tran u31_16 max under31 from=5.7167n to=6.9667n
+meas tran o1_1615 max over1 from=6.9667n to=8.2167n
+meas tran o31_1615 max over31 from=6.9667n to=8.2167n
+meas tran u1_1615 max under1 from=6.9667n to=8.2167n
+meas tran u31_1615 max under31 from=6.9667n to=8.2167n
+meas tran o1_130 max over1 from=8.2167n to=9.6666n
+meas tran o31_130 max over31 from=8.2167n to=9.6666n
+meas tran u1_130 max under1 from=8.2167n to=9.6666n
+meas tran u31_130 max under31 from=8.2167n to=9.6666n
+let excursion_s0a30b0_v = max(max(o1_30, o31_30), max(u1_30, u31_30))
+let excursion_s0a16b0_v = max(max(o1_16, o31_16), max(u1_16, u31_16))
+let excursion_s0a16b15_v = max(max(o1_1615, o31_1615), max(u1_1615, u31_1615))
+let excursion_s0a1b30_v = max(max(o1_130, o31_130), max(u1_130, u31_130))
+print excursion_s0a30b0_v excursion_s0a16b0_v excursion_s0a16b15_v excursion_s0a1b30_v
 
 * stress over the whole run
 .include gen/stress_eval.ctl

@@ -126,8 +126,9 @@ Second review
      - serious
      - Not fixed yet. A regulated supply, with its own stability row, is the
        suggested fix and needs its own review.
-     - startup bench prints vddf_stopped_v and its stress rows see it. Open, listed
-       in the pending list.
+     - startup bench prints vddf_stopped_v and its stress rows see it. A front-end run
+       read 1.49 V at tt and 1.59 V at fast with the phases stopped. Open, listed in
+       the pending list.
    * - S3
      - The VDD pin sinks about 20 mA, which an ordinary regulator can't absorb, and
        the efficiency row credited the returned power.
@@ -157,3 +158,81 @@ Second review
      - Not fixed yet. Damping the decoupling with a series kit resistor, sized from a
        linear package model, is planned.
      - Open, listed in the pending list.
+
+Review of the changed plan
+--------------------------
+
+The changes made during the first cut (the level-shifter preset, the damped decoupling,
+the 2:1 supply ramp, the core-side power measurement and the supply bench) were reviewed
+by a reviewer who saw only the specification and the changed plan, worked by hand and
+with small runs of its own. Its block sizes were estimates where the plan gives none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the phases stopped, the follower's no-load VDDF is about VDD2/2 + 0.3 V,
+       1.62 to 1.81 V at fast for loads of 1 mA down to 10 uA. A bleed of 1 mA still
+       leaves 1.59 V. The .ic of VDD2/2 in the whole-core benches hides it there.
+     - serious
+     - A sinking path on VDDF with a dead band (a PMOS follower from the same replica),
+       or a regulated supply. Same case as S2.
+     - startup bench (phases stopped after the ramp), stress_gate_startup. Open, listed.
+   * - C2
+     - Gate charge of Mp1 and Mn1 returns about 15 mA net into the VDD pin at peak code.
+       A sourcing-only VDD regulator lets VDD climb past 1.45 V within about 54 ns at
+       fast, so the 2:1 ramp alone does not keep VDD in range.
+     - serious
+     - The datasheet requires a VDD source that can sink at least 20 mA, or an on-chip
+       shunt is added.
+     - pa prints ivdd_ma. The datasheet condition is in the README. A run with a
+       sourcing-only supply model is not built. Open, listed.
+   * - C3
+     - In the efficiency window the damped 2.1 nF branch lags the rail, and a run of the
+       package and decoupling alone shows the corrected pin power 11.8% above the true
+       core power (the sign changes with the window's position), so a true 20% could
+       read 17.9%.
+     - serious
+     - Measure at the core side of the decoupling with a supply bench check against a
+       known current, or start the window 20 ns after enabling.
+     - Open, listed. The pa bench prints the correction (pdecap_mw) so its size is seen.
+   * - C4
+     - At slow, -40 C, the preset's PMOS cascode holds p near VDD + |Vtp| (1.53 V), so
+       mpre gets 0.63 V of drive, and with a 0.5 um latch NMOS a latch powered up with
+       xb low stays there.
+     - serious
+     - Make (p, pb) a full latch that swings to VDD, or buffer p through a high-domain
+       inverter pair.
+     - startup bench at slow (worst latch state). Open, listed.
+   * - C5
+     - The 20 fF kick lifts the released preset node while its stack's middle node is
+       still near 0 V, so the preset's PMOS cascode sees 1.95 to 1.97 V drain to source
+       at fast.
+     - serious
+     - The C4 fix lowers the static level, leaving about 1.67 V.
+     - startup and pa stress rows (the first-cut power-up run at tt already read 1.95 V
+       on this device). Open, listed.
+   * - C6
+     - On a ramp-down nothing discharges the 1 nF on VDDF, which ends 0.6 V above VDD2,
+       and the follower's drain-to-well junction returns up to 4.3 mA into VDD2.
+     - serious
+     - The C1 sinking path. A ramp-down segment in the startup bench.
+     - Open, listed.
+   * - C7
+     - The loaded VDDF differs from VDD2/2 by up to 63 mV, and with the follower's
+       5.6 ohm and 1 nF it still drifts 25 to 40 mV in the pa window.
+     - minor
+     - Start VDDF from an operating point with the front-end load present.
+     - The phase bench already does this. The whole-core benches are open, listed.
+   * - C8
+     - Counting the sinking VDD pin as zero raises the total by about 18 mW, so a true
+       19% (by the specification's sum over both supplies) reads 17.6%.
+     - minor
+     - Keep the conservative figure for the row and print the plain sum beside it.
+     - Open, listed.

@@ -40,3 +40,86 @@ In the first whole-core run with stand-in front-end blocks, the steering output 
 so Mp1 never turned on. In the single-cell run the level shifter passes high pulses
 down to about 100 ps and loses 60 ps pulses. The front end must deliver close to 50%
 duty at the steering gates.
+
+Level-shifter latch left fighting the preset after power-up
+------------------------------------------------------------
+
+The power-up run starts every latch in the Mp1-on state. With a 1 um ``mpre`` the preset
+pulled ``xb`` only to 1.41 V against the latch NMOS, so each cell drew about 60 uA from
+VDD2 for as long as it stayed idle (1.26 mA static at tt for 31 cells), and the PMOS
+cascode of the preset stack saw 1.95 V drain to source. ``mpre`` is now 3 um, which flips
+the latch from the worst state in a single-cell run (2 um was the least that did).
+
+Whole-core benches drifting with VDDF
+-------------------------------------
+
+The first ripple run at tt read -13.9 dBc. The output phase fell steadily by about 230
+degrees over the 25 ns fit window. The benches started from an operating point with no
+front-end load, where the open-loop follower leaves VDDF near 1.49 V, and VDDF then sank
+toward its loaded 1.21 V with a time constant of about 10 ns, slowing the muxes and
+drivers as it went. The whole-core benches now start VDDF at VDD2/2 (.ic), close to the
+loaded level at every corner. The phase bench sets its own start from a pre-run. The
+unloaded rise itself is still open (second review, S2).
+
+Front-end pulses lost at slow
+-----------------------------
+
+The NAND PMOS in the mux was weak against the split NMOS stacks, so a 208 ps pulse
+shrank to 139 ps at the mux output and vanished in the phase driver at slow. The NAND
+PMOS was doubled to 12 um per input and the driver's last PMOS made 2.6 times its NMOS.
+The driver was also doubled because it reached only 0.95 of 1.07 V on the loaded line.
+
+Phase bench reading the old path at slow
+----------------------------------------
+
+SEL changed a quarter period before each window, but the path from PH to the steering
+output is 750 ps at slow, so the measured period still carried the previous sector. SEL
+now leads each window by 0.7 period.
+
+Phase bench drift from the VDDF start
+-------------------------------------
+
+A fixed starting voltage for VDDF needed retuning after every sizing change, and a wrong
+one showed up as up to 11 degrees at the sector 7 to 0 step at tt. The phase bench now
+measures the average front-end load in a short pre-run, finds the settled VDDF from an
+operating point with that load, and starts there.
+
+Slow corner phase steps still fail
+----------------------------------
+
+At slow the mux outputs stay low for about 1.5 periods after each sector change and the
+surviving pulses are 156 to 180 ps wide, so the phase bench reads 34.7 degrees. The
+likely causes are the slow SEL edges of the kit buffers and the remaining duty loss.
+Longer windows at slow and more duty margin are the next steps. The row is on the
+pending list.
+
+Control-line times rounded together
+-----------------------------------
+
+The control generator printed PWL times with five significant digits, so an edge at
+1.13 us and its end 50 ps later printed as the same time, and ngspice warned of
+non-increasing PWL points in the power-up run. Times are now printed with nine digits,
+and a test covers times near 1 us.
+
+fe_supply first cut 63 mV high
+------------------------------
+
+Drain-induced barrier lowering in the wide follower put VDDF 63 mV above VDD2/2 at the
+18 mA load. The replica width was retuned to 2.5 um.
+
+Decoder outputs left unconnected in the function bench
+------------------------------------------------------
+
+The co-simulation include named its outputs ``sela_in0`` and ``ena_in1``, while the control
+buffers read ``sela0_in`` and ``ena1_in``. Nothing flagged the floating buffer inputs, and
+the first whole run at tt showed a burst of output before reset and none after it
+(code_error_lsb of 23,600). The include now uses the buffers' names, and a stand-alone
+co-simulation run shows every checked output at its expected level.
+
+Operating point fails at slow and in mismatch
+---------------------------------------------
+
+At slow (-40 C) and in 6 of 8 mismatch samples at tt, ngspice stops at the first time
+point with "timestep too small" on an isolbox diode around the fe_supply replica. Every
+run of every bench at slow gives no value. This is the first thing to mend in the next
+round, before any row at slow can be judged.

@@ -45,11 +45,11 @@ adec_out [ d_sela7 d_sela6 d_sela5 d_sela4 d_sela3 d_sela2 d_sela1 d_sela0
 + d_enb25 d_enb24 d_enb23 d_enb22 d_enb21 d_enb20 d_enb19 d_enb18 d_enb17
 + d_enb16 d_enb15 d_enb14 d_enb13 d_enb12 d_enb11 d_enb10 d_enb9 d_enb8
 + d_enb7 d_enb6 d_enb5 d_enb4 d_enb3 d_enb2 d_enb1 ]
-+ [ sela_in7 sela_in6 sela_in5 sela_in4 sela_in3 sela_in2 sela_in1 sela_in0 selb_in7
-+ selb_in6 selb_in5 selb_in4 selb_in3 selb_in2 selb_in1 selb_in0 ena_in31 ena_in30 ena_in29
-+ ena_in28 ena_in27 ena_in26 ena_in25 ena_in24 ena_in23 ena_in22 ena_in21 ena_in20 ena_in19
-+ ena_in18 ena_in17 ena_in16 ena_in15 ena_in14 ena_in13 ena_in12 ena_in11 ena_in10 ena_in9
-+ ena_in8 ena_in7 ena_in6 ena_in5 ena_in4 ena_in3 ena_in2 ena_in1 enb_in31 enb_in30 enb_in29
-+ enb_in28 enb_in27 enb_in26 enb_in25 enb_in24 enb_in23 enb_in22 enb_in21 enb_in20 enb_in19
-+ enb_in18 enb_in17 enb_in16 enb_in15 enb_in14 enb_in13 enb_in12 enb_in11 enb_in10 enb_in9
-+ enb_in8 enb_in7 enb_in6 enb_in5 enb_in4 enb_in3 enb_in2 enb_in1 ] dec_dac
++ [ sela7_in sela6_in sela5_in sela4_in sela3_in sela2_in sela1_in sela0_in selb7_in
++ selb6_in selb5_in selb4_in selb3_in selb2_in selb1_in selb0_in ena31_in ena30_in ena29_in
++ ena28_in ena27_in ena26_in ena25_in ena24_in ena23_in ena22_in ena21_in ena20_in ena19_in
++ ena18_in ena17_in ena16_in ena15_in ena14_in ena13_in ena12_in ena11_in ena10_in ena9_in
++ ena8_in ena7_in ena6_in ena5_in ena4_in ena3_in ena2_in ena1_in enb31_in enb30_in enb29_in
++ enb28_in enb27_in enb26_in enb25_in enb24_in enb23_in enb22_in enb21_in enb20_in enb19_in
++ enb18_in enb17_in enb16_in enb15_in enb14_in enb13_in enb12_in enb11_in enb10_in enb9_in
++ enb8_in enb7_in enb6_in enb5_in enb4_in enb3_in enb2_in enb1_in ] dec_dac

@@ -1,0 +1,91 @@
+Benches and CPU time
+====================
+
+Every bench is a plain ngspice deck in benches/, run by ``signoff run`` at each corner the
+rows ask for, one ngspice thread a run. The whole core has 3,057 lv devices (the stress
+probes count them) plus 78 kit buffers on the control lines, about twice the plan's
+estimate, because the steering gates (42 devices each), the level shifters (about 30) and
+the muxes (228 each, split for mismatch) grew. A nanosecond of the whole core costs about
+55 to 65 s of CPU at tt.
+
+The times below are ngspice's "Total analysis time" of each run in the first whole
+sign-off run of the schematic (8 cores). Runs that stopped at a failed operating point
+are given with the time they took to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Content
+     - ns
+     - Runs
+     - CPU s a run
+     - CPU min in all
+     - Plan, CPU min
+   * - pa
+     - quiet start, s0a31b0, four stress codes, mid-pulse enable change, sector change
+     - 11.5
+     - 7
+     - 445 to 729 (slow, -40 C: 295, failed)
+     - 64
+     - 110
+   * - phase
+     - front end and 31 steering gates with their loads, eight sectors, pre-run for VDDF
+     - 10 plus 2.5
+     - 3 + 8
+     - 392 to 455 (slow: over 30 min, stopped)
+     - 78
+     - 80
+   * - ripple
+     - s0a31b0 with 50 mV at 20 MHz on VDD, half-period fit
+     - 28
+     - 3
+     - 1,250 to 1,381 (slow: 260, failed)
+     - 48
+     - 115
+   * - count
+     - counts 0 to 31 in 8 steps on phiA
+     - 20.3
+     - 1
+     - 883
+     - 15
+     - 20
+   * - function
+     - decoder in d_cosim, reset then two codes
+     - 19.2
+     - 3
+     - 1,307 to 1,466 (slow: 496, failed)
+     - 55
+     - 95
+   * - startup
+     - 1 us 2:1 ramp, phases stopped, then phases on
+     - 1,132
+     - 3
+     - 664 (tt), 1,274 (fast), 234 (slow, failed)
+     - 36
+     - 30
+   * - supply
+     - package and decoupling with the core as current sources
+     - 76
+     - 3
+     - under 5
+     - 0
+     - not planned
+   * - fault mux_input_slip
+     - phase bench over the 8 mismatch samples on a copy with the slip
+     - 12.5
+     - 8
+     - about 450
+     - 60
+     - not planned
+
+The whole sign-off run took 67 minutes of wall time for the specification check and
+about 10 more for the planted fault, on 8 cores, which is over the 30-minute aim. The
+longest single runs (ripple and function, about 23 minutes each) start only after the pa,
+start-up and phase runs, so they set the end. The phase bench's slow run reached its
+30-minute limit. The budget is met bench by bench except start-up at fast, whose 1 us ramp
+takes 21 minutes because the power-up of 31 latches needs fine steps.
+
+The function bench ran with its decoder outputs unconnected in that run (a node-name
+mismatch, see the failure notes), so its time is that of the core alone. The Icarus
+co-simulation itself added under 5% of time points in a stand-alone run.

@@ -24,7 +24,40 @@ on A, the next b on B, and the rest are idle.
 
 ## Results
 
-RESULTS_TABLE
+This is a first cut at transistor level. Every figure below is from the schematic (no
+layout is drawn yet) with estimated wire loads, in the first whole `signoff run` of commit
+68b6611 on 8 cores. The pending list (signoff/pending) holds every row that is not met
+and every part that is not built. The verdict of that run was not a sign-off.
+
+| Row | Limit | tt | fast | slow | Status |
+|---|---|---|---|---|---|
+| peak power (pa.pout_dbm), -40 / 27 / 85 C | at least 15 dBm | 16.9 / 16.9 / 16.9 | 18.2 / - / 18.2 | no value / - / 7.3 | open |
+| efficiency (pa.efficiency_pct), -40 / 27 / 85 C | at least 18% | 18.6 / 20.4 / 20.2 | 19.0 / - / 18.9 | no value / - / 2.6 | open |
+| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 240 | | | met |
+| gate stress (pa.vgate_max_v), worst of -40 / 85 C | at most 1.45 V | 1.53 | 1.80 | 1.28 (85 C only) | open |
+| drain stress (pa.vds_max_v), worst of -40 / 85 C | at most 1.9 V | 1.99 | 2.46 | 1.83 (85 C only) | open |
+| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.45 | 1.63 | no value | open |
+| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.93 | 1.98 | no value | open |
+| phase steps (phase.step_error_deg) | at most 4 deg | 1.36 | 1.24 | time-out | open |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 2.44 and 3.46 in the 2 samples that ran | | | open |
+| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -38.4 | -32.0 | no value | open |
+| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.17 | | | met |
+| whole-circuit function (function.code_error_lsb) | at most 1 LSB | not valid (decoder unconnected in that run) | | no value | open |
+| static current after power-up (startup.static_ma) | at most 1 mA | 1.26 | 2.57 | no value | open |
+| p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | no value | open |
+| VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 62 | 67 | 57 | open |
+| model agreement, decoder bench and reset, flow | | not built | | | open |
+
+"No value" means the run stopped at its operating point. At slow (-40 C) and in six of the
+eight mismatch samples, ngspice fails on the isolbox diodes of the front-end supply's
+replica, which is the first item for the next round. The efficiency figure counts a pin
+that returns power as zero and removes the energy that the decoupling gains or loses in
+the measurement window (up to 83 mW at tt). A review of that correction finds it off by
+up to 12%, so efficiency is not yet a trustworthy margin.
+
+Power at s0a31b0, tt, 27 C (same run): 16.9 dBm (49 mW) out, 122.5 mA from VDD2 and
+16.4 mA into the VDD pin, 20 mW lost in the match inductor. The per-block split of the
+plan's power budget is not measured yet, because the blocks share their supply nets.
 
 ## Using it
 
@@ -56,8 +89,10 @@ reason.
 
 VDD2 must track twice VDD while the supplies ramp, so that VDD <= VDD2 <= VDD + 1.45 V at
 every instant, with ramps of 1 us or longer. Powering VDD first with VDD2 at 0 V would
-forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. At peak code
-the VDD pin sinks current (see the results), and the VDD supply must be able to absorb it.
+forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. The gate
+charge of the high-side drivers returns current into VDD. In the pa bench the VDD pin
+still draws 16 to 18 mA on average at peak code, but a VDD supply that can also sink
+current is advised until a settled long run confirms the sign.
 
 ## Repository
 
