@@ -83,7 +83,8 @@ The whole sign-off run took 67 minutes of wall time for the specification check 
 about 10 more for the planted fault, on 8 cores, which is over the 30-minute aim. The
 longest single runs (ripple and function, about 23 minutes each) start only after the pa,
 start-up and phase runs, so they set the end. The phase bench's slow run reached its
-30-minute limit. The budget is met bench by bench except start-up at fast, whose 1 us ramp
+30-minute limit. Its limit is now 20 minutes, more than twice the longest finished phase
+run, so that the slow run and the planted fault's runs stop sooner. The budget is met bench by bench except start-up at fast, whose 1 us ramp
 takes 21 minutes because the power-up of 31 latches needs fine steps.
 
 The function bench ran with its decoder outputs unconnected in that run (a node-name

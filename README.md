@@ -61,7 +61,10 @@ plan's power budget is not measured yet, because the blocks share their supply n
 
 ## Using it
 
-Two commands set up a fresh machine and run everything:
+Two commands set up a fresh machine and run everything. Each builds what it needs (the
+decoder for the co-simulation and the generated bench files) before it simulates. On a
+machine without make, tclsh, Icarus or ngspice, `bash .ci/run` installs them from Debian
+first and then runs the tests.
 
 | command | what it does |
 |---|---|
