@@ -114,7 +114,7 @@ set cells [file join $cases stress_cells.spice]
 test stress-1.1 {save list uses hierarchical names and maps ports to deck nets} -body {
     lassign [generate -top stress_top -instance xdut -nets $top_nets \
         -save $work/save.cmd -check $work/check.cmd $cells] code output
-    set save [read_text $work/save.cmd]
+    set save [join [lsearch -all -inline -not [split [read_text $work/save.cmd] \n] {[*]*}] \n]
     list $code [lsort [lrange $save 1 end]]
 } -result {0 {n1 n3 n4 n5 n6 n8 xdut.xleft.xleaf.gi xdut.xright.xleaf.gi}}
 
