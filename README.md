@@ -59,6 +59,23 @@ Power at s0a31b0, tt, 27 C (same run): 16.9 dBm (49 mW) out, 122.5 mA from VDD2 
 16.4 mA into the VDD pin, 20 mW lost in the match inductor. The per-block split of the
 plan's power budget is not measured yet, because the blocks share their supply nets.
 
+Switch-node excursion past a rail at the four stress codes (finding R1 of the design
+review), largest of cells 1 and 31, from the pa bench in the clean-clone CI run of
+commit 8087907 (schematic, same circuits as 68b6611):
+
+| code | tt, -40 / 27 / 85 C | fast, -40 / 85 C |
+|---|---|---|
+| s0a30b0 | 0.29 / 0.31 / 0.32 V | 0.34 / 0.36 V |
+| s0a16b0 | 0.28 / 0.30 / 0.32 V | 0.34 / 0.35 V |
+| s0a16b15 | 0.11 / 0.12 / 0.12 V | 0.48 / 0.38 V |
+| s0a1b30 | 0.29 / 0.30 / 0.29 V | 0.33 / 0.33 V |
+
+With the cascode gates at VDD, a cascode keeps 1.45 V gate to drain only while the
+excursion stays below 1.45 V - VDD, which is 0.25 V at tt and 0.13 V at fast. The margin
+is therefore -0.07 V at tt and -0.35 V at fast (s0a16b15, -40 C), as the review
+predicted. None of the levers (Cu, a static hold stack, the edge rate, the load angle)
+has been tried yet.
+
 ## Using it
 
 Two commands set up a fresh machine and run everything. Each builds what it needs (the
