@@ -25,9 +25,10 @@ CORE_NETS := $(shell sed -n '/^xcore/,/pawcap$$/p' spice/bench/core.spice | sed 
 
 GENERATED := benches/gen/stress_save.ctl benches/gen/stress_eval.ctl \
 	benches/gen/controls_pa.spice benches/gen/controls_count.spice \
-	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice
+	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice \
+	benches/gen/core_open.spice
 
-.PHONY: all rtl generated check-generated tcltest signoff test sim sweep-phase mc ripple pending clean
+.PHONY: all rtl generated check-generated tcltest signoff test sim power sweep-phase mc ripple pending clean
 
 all: rtl generated
 
@@ -62,6 +63,9 @@ benches/gen/controls_startup.spice: scripts/controls.tcl
 benches/gen/controls_dc.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl dc $@
 
+benches/gen/core_open.spice: spice/pawcap.spice spice/bench/core.spice scripts/opencore.tcl
+	tclsh scripts/opencore.tcl $@ spice/pawcap.spice spice/bench/core.spice
+
 check-generated:
 	rm -rf build/regen && mkdir -p build/regen
 	cp -r benches build/regen/ && cp -r spice scripts Makefile build/regen/
@@ -90,6 +94,12 @@ test: all check-generated tcltest signoff pending
 sim: rtl
 	@tclsh scripts/controls.tcl check $(CODE) > /dev/null
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
+	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
+
+# where the supply power of one code goes, block by block
+power: generated
+	@tclsh scripts/controls.tcl check $(CODE) > /dev/null
+	signoff sim $(CONFIG) power --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
 	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
 
 sweep-phase: rtl

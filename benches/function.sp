@@ -12,35 +12,40 @@ vsup2 vdd2_src 0 {vdd2}
 .ic v(xcore.vddf)={vdd2/2}
 
 * decoder at 80 MHz
-* Rising clock edges at 2.5 and 15 ns. Reset pulses low from 0.3 to 1.5 ns. The inputs
-* hold s0a31b0, then from 10 ns s3a10b25, whose b the decoder clips to 21.
+* Rising clock edges at 1.25 and 13.75 ns. Reset falls at 10 ps, so that the decoder drives
+* its selects, and the front end draws its load, almost from the start. The inputs hold
+* s0a31b0, then from 7.5 ns s3a10b25, whose b the decoder clips to 21.
 .include ../spice/bench/decoder_cosim.spice
-vdec_clk dec_clk 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
-vdec_rst dec_rst_n 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 1.5n 0 1.55n {vdd})
-vdec_sector0 dec_sector0 0 pwl(0 0 10.0n 0 10.05n {vdd})
-vdec_sector1 dec_sector1 0 pwl(0 0 10.0n 0 10.05n {vdd})
+vdec_clk dec_clk 0 pulse(0 {vdd} 1.225n 50p 50p 6.2n 12.5n)
+vdec_rst dec_rst_n 0 pwl(0 {vdd} 5p {vdd} 15p 0 1.0n 0 1.05n {vdd})
+vdec_sector0 dec_sector0 0 pwl(0 0 7.5n 0 7.55n {vdd})
+vdec_sector1 dec_sector1 0 pwl(0 0 7.5n 0 7.55n {vdd})
 vdec_sector2 dec_sector2 0 pwl(0 0)
-vdec_counta0 dec_counta0 0 pwl(0 {vdd} 10.0n {vdd} 10.05n 0)
+vdec_counta0 dec_counta0 0 pwl(0 {vdd} 7.5n {vdd} 7.55n 0)
 vdec_counta1 dec_counta1 0 pwl(0 {vdd})
-vdec_counta2 dec_counta2 0 pwl(0 {vdd} 10.0n {vdd} 10.05n 0)
+vdec_counta2 dec_counta2 0 pwl(0 {vdd} 7.5n {vdd} 7.55n 0)
 vdec_counta3 dec_counta3 0 pwl(0 {vdd})
-vdec_counta4 dec_counta4 0 pwl(0 {vdd} 10.0n {vdd} 10.05n 0)
-vdec_countb0 dec_countb0 0 pwl(0 0 10.0n 0 10.05n {vdd})
+vdec_counta4 dec_counta4 0 pwl(0 {vdd} 7.5n {vdd} 7.55n 0)
+vdec_countb0 dec_countb0 0 pwl(0 0 7.5n 0 7.55n {vdd})
 vdec_countb1 dec_countb1 0 pwl(0 0)
 vdec_countb2 dec_countb2 0 pwl(0 0)
-vdec_countb3 dec_countb3 0 pwl(0 0 10.0n 0 10.05n {vdd})
-vdec_countb4 dec_countb4 0 pwl(0 0 10.0n 0 10.05n {vdd})
+vdec_countb3 dec_countb3 0 pwl(0 0 7.5n 0 7.55n {vdd})
+vdec_countb4 dec_countb4 0 pwl(0 0 7.5n 0 7.55n {vdd})
 
+* Windows
+* The idle window lies between reset and the first edge. Code 1 is read in the last two
+* periods before the second edge, 11 ns after the array starts, when the ring of the package
+* and decap from that start has died down. Code 2 is read 2.3 ns after its edge.
 .control
 save v(out)
-tran 1p 19.2n 0 5p
+tran 1p 17.1n 0 5p
 let fc = 2.4e9
-let tidle0 = 1.25e-9
-let tidle1 = 2.5e-9
-let tcode1a = 5e-9
-let tcode1b = 6.6666667e-9
-let tcode2a = 17.5e-9
-let tcode2b = 19.1666667e-9
+let tidle0 = 0.41666667e-9
+let tidle1 = 1.25e-9
+let tcode1a = 12.5e-9
+let tcode1b = 13.333333e-9
+let tcode2a = 16.25e-9
+let tcode2b = 17.083333e-9
 let sector1 = 0
 let counta1 = 31
 let countb1 = 0

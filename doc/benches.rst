@@ -52,10 +52,10 @@ are given with the time they took to fail.
      - 20
    * - function
      - decoder in d_cosim, reset then two codes
-     - 19.2
+     - 17.1
      - 3
-     - 1,307 to 1,466 (slow: 496, failed)
-     - 55
+     - 2,414 (tt), 2,713 (fast), in single-bench runs with the decoder connected
+     - about 94
      - 95
    * - startup
      - 1 us 2:1 ramp, phases stopped, then phases on
@@ -88,5 +88,12 @@ run, so that the slow run and the planted fault's runs stop sooner. The budget i
 takes 21 minutes because the power-up of 31 latches needs fine steps.
 
 The function bench ran with its decoder outputs unconnected in that run (a node-name
-mismatch, see the failure notes), so its time is that of the core alone. The Icarus
-co-simulation itself added under 5% of time points in a stand-alone run.
+mismatch, see the failure notes). Connected, and before it was shortened to 17.1 ns, its
+tt run took 3,089 s beside seven other runs. With the decoder connected the bench takes
+about 60% more time points than the sim bench over the same 3 ns (2,677 against 1,669),
+at the same cost a point, so a nanosecond of it costs about 140 to 160 s. Those figures
+come from single-bench runs on this machine.
+
+Two benches serve design work and no row: ``sim`` (one code, 4.2 ns, 335 to 374 s at tt)
+and ``power`` (the same code with each block's power probed, 411 s at tt). ``signoff run``
+runs neither.

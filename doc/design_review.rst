@@ -236,3 +236,126 @@ with small runs of its own. Its block sizes were estimates where the plan gives 
      - minor
      - Keep the conservative figure for the row and print the plain sum beside it.
      - Open, listed.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block, its clean-clone sign-off run was repeated, and the
+pa bench was run again at fast, -40 C with the array's inner nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Every slow run and 6 of 8 mismatch samples stop at the operating point on the
+       isolbox diodes around the fe_supply replica. At slow, 85 C the front end loses
+       pulses (7.3 dBm, 2.6%).
+     - serious
+     - Mend the operating point at its cause. The front end must pass 208 ps pulses at
+       slow, -40 C with 45 to 55% duty at the steering gates.
+     - Every bench at every corner and sample. Open, listed.
+   * - K2
+     - VDDF floats up when the phases stop (1.44 V in the power-up run at fast, 1.59 V
+       in a front-end run), because the follower cannot sink.
+     - serious
+     - fe_supply becomes a regulator with a sink path, judged by the row fe_stability.
+     - startup bench with the phases stopping from full load, fe bench. Open, listed.
+   * - K3
+     - At fast, -40 C the top plate slews at 120 mV/ps and the idle cell at s0a30b0
+       reaches -0.34 V, so its Mp2 sees 2.04 V drain to source.
+     - serious
+     - Slew control of the switch node itself, recorded as the first of three attempts.
+     - pa stress rows. Open, listed.
+   * - K4
+     - Efficiency is read inside a ringing supply. The decap correction is 77 mW of
+       240 mW at tt.
+     - serious
+     - Read where the error is removed, and check once against a settled run.
+     - pa efficiency and supply-power rows. Open, listed.
+   * - K5
+     - CI took 99 minutes, and the planted fault reruns eight mismatch samples of a row
+       that is in error.
+     - serious
+     - Faults aimed at short benches, simulator options measured, CI within 60
+       minutes.
+     - Clean-clone CI time in Benches and CPU time. Open, listed.
+   * - K6
+     - The measurement script carries its own complex arithmetic and fits where
+       ngspice's meas and fourier would serve.
+     - minor
+     - Use ngspice's measures where they serve.
+     - tcltest suite. Open, listed.
+   * - K7
+     - With its decoder connected, the function bench at tt reads 2.87 LSB at
+       s3a10b21 against 1 LSB.
+     - serious
+     - The error was split into its parts (see Design failures, "Function bench
+       reading the turn-on transient"). Sector rotation and a/b interpolation give
+       0.06 to 0.35 LSB in steady runs. The rest was the bench itself: the decoder held
+       its selects at zero for the first nanosecond, VDDF overcharged by 19 mV, and
+       code 1 was read inside that drift and the package ring. The decoder now leaves
+       reset at 10 ps and code 1 is read 11 ns after the array starts.
+     - function.code_error_lsb: 0.66 LSB at tt and 0.38 LSB at fast in single-bench
+       runs. Slow gives no value (K1), listed.
+   * - K8
+     - Bench time limits are wall-clock, so a loaded machine times out runs that take
+       7 minutes unloaded.
+     - minor
+     - Limits near three times an unloaded run, and short benches.
+     - Clean-clone CI. Open, listed.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A bench that starts with the phases static starts the regulator at no load, and
+       the droop when the phases start reads as 6 to 9 degrees of phase between sectors
+       and as efficiency.
+     - serious
+     - Every bench but start-up starts from the regulator's loaded state. The start-up
+       bench shows the droop and its settling.
+     - The function bench now drives the front end from 10 ps. The regulator and the
+       other benches are open, listed.
+   * - V2
+     - A soft cascode gate only moves the stress to gate-to-bulk of Mn2, so no gate bias
+       allows more than 0.26 V of excursion at fast.
+     - serious
+     - Cascode gates stay at VDD, decoupled locally.
+     - pa stress rows. Open, listed.
+   * - V3
+     - The slow-corner budget gave 19% where its items give 17.8%.
+     - minor
+     - Budget kept per corner and per pin.
+     - pa prints both pin powers. Covered.
+   * - V4
+     - A trapezoid with 100 ps edges loses 0.84 dB of the fundamental.
+     - minor
+     - Carried as the cost of the edge lever.
+     - pa power and efficiency rows. Open with the stress attempts.
+   * - V5
+     - With only the package resistance as damping the ring decays with about 20 ns,
+       so a 40 ns reference is 10% unsettled.
+     - minor
+     - The reference runs until the ring is under 1% of its step.
+     - Recorded settled run. Open, listed.
+   * - V6
+     - The first cut's runs, the model's five codes and the fault already fill about 61
+       minutes of CI.
+     - minor
+     - Simulator options measured, benches trimmed to their rows.
+     - Clean-clone CI time. Open, listed.

@@ -42,13 +42,15 @@ and every part that is not built. The verdict of that run was not a sign-off.
 | phase steps, 8 mismatch samples at tt | at most 4 deg | 2.44 and 3.46 in the 2 samples that ran | | | open |
 | ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -38.4 | -32.0 | no value | open |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.17 | | | met |
-| whole-circuit function (function.code_error_lsb) | at most 1 LSB | not valid (decoder unconnected in that run) | | no value | open |
+| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.66 | 0.38 | no value | open (slow) |
 | static current after power-up (startup.static_ma) | at most 1 mA | 1.26 | 2.57 | no value | open |
 | p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | no value | open |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 62 | 67 | 57 | open |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
 
-"No value" means the run stopped at its operating point. At slow (-40 C) and in six of the
+The function figures are from single-bench runs (`signoff sim ... function`) at tt and fast
+after the function bench was mended (see the failure notes), schematic. "No value" means
+the run stopped at its operating point. At slow (-40 C) and in six of the
 eight mismatch samples, ngspice fails on the isolbox diodes of the front-end supply's
 replica, which is the first item for the next round. The efficiency figure counts a pin
 that returns power as zero and removes the energy that the decoupling gains or loses in
@@ -56,8 +58,27 @@ the measurement window (up to 83 mW at tt). A review of that correction finds it
 up to 12%, so efficiency is not yet a trustworthy margin.
 
 Power at s0a31b0, tt, 27 C (same run): 16.9 dBm (49 mW) out, 122.5 mA from VDD2 and
-16.4 mA into the VDD pin, 20 mW lost in the match inductor. The per-block split of the
-plan's power budget is not measured yet, because the blocks share their supply nets.
+16.4 mA into the VDD pin, 20 mW lost in the match inductor.
+
+`make power` splits the supply power of one code block by block, with ngspice's `.probe`
+on each block of the opened core. At s0a31b0, tt, 27 C (schematic, read over 2.5 to
+4.17 ns like `make sim`) it gives:
+
+| part | plan, tt | measured |
+|---|---|---|
+| output into 50 ohm | 60 mW | 49.5 mW |
+| match inductor | 22 mW | 20.2 mW |
+| array (on-resistance, switch nodes, stack mid-nodes, shoot-through) | 116 mW | 76.4 mW |
+| 31 cells (steering gates, level shifters, gate drivers) | 65 mW without the steering gates | 61.1 mW |
+| front end (fe_supply 22.1, muxes 2.8, phase drivers 15.1) | 37 mW with the steering gates | 40.0 mW |
+| decoupling | | 60.2 mW |
+| total at the pins | 300 mW | 307.7 mW |
+
+The plan column splits the plan's 95 mW series path by its resistances (1.5 ohm of array,
+2.9 ohm of inductor, 8 ohm of load) and adds the switch nodes (60 mW), mid-nodes (35 mW)
+and shoot-through (10 mW) to the array. The blocks add up to 307.5 mW. The decoupling
+takes 60 mW in this window because the supply still rings and charges after the start
+(finding K4), so the window is not yet a settled efficiency figure.
 
 Switch-node excursion past a rail at the four stress codes (finding R1 of the design
 review), largest of cells 1 and 31, from the pa bench in the clean-clone CI run of
@@ -86,6 +107,7 @@ first and then runs the tests.
 | command | what it does |
 |---|---|
 | `make sim` | builds the decoder and the generated bench files, then simulates one code on the whole core (CORNER, VDD, VDD2, T, CODE; defaults tt and s0a31b0) |
+| `make power` | the same conditions as `make sim`, with the supply power split block by block |
 | `make test` | builds everything, checks the generated files, runs the Tcl test suite, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 Other targets are `sweep-phase` (phase bench at the three corners), `mc SEED=7` (phase
