@@ -3,8 +3,8 @@
 * every list below runs from the top bit down (cell 31 before cell 1).
 *
 * Icarus misses a reset that is already low at time zero, and every output reads 0 until
-* the first event. Start dec_rst_n high and pull it low after a few hundred ps, so that
-* the asynchronous reset acts at once. Note that d_cosim passes an unknown output on as
+* the first event. Start dec_rst_n high and pull it low a few ps later, so that the
+* asynchronous reset acts at once. Note that d_cosim passes an unknown output on as
 * 0, so unknowns must be caught by the Icarus reset test, not here.
 .model dec_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model dec_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)

@@ -142,7 +142,7 @@ current is advised until a settled long run confirms the sign.
 |---|---|
 | spice/ | one block a file, and spice/bench/ with the match, package, phase sources and control buffers |
 | benches/ | ngspice decks, one a bench; benches/gen/ holds files written by scripts/controls.tcl and scripts/stress.tcl |
-| scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators |
+| scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, and opencore.tcl, which opens the core for `make power` |
 | rtl/ | the decoder |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, failures, bench CPU times |
