@@ -8,9 +8,11 @@ estimate, because the steering gates (42 devices each), the level shifters (abou
 the muxes (228 each, split for mismatch) grew. A nanosecond of the whole core costs about
 55 to 65 s of CPU at tt.
 
-The times below are ngspice's "Total analysis time" of each run in the first whole
-sign-off run of the schematic (8 cores). Runs that stopped at a failed operating point
-are given with the time they took to fail.
+The times below are ngspice's "Total analysis time" of each run in the clean-clone CI
+run of commit 19f0312 on this machine (8 cores, gear at the default tolerance with KLU),
+where ``make test`` took 71 minutes: 57 for the specification check and 14 for the
+planted fault. Runs that stopped at a failed operating point are given with the time
+they took to fail, and runs stopped by their time limit with that limit.
 
 .. list-table::
    :header-rows: 1
@@ -26,43 +28,43 @@ are given with the time they took to fail.
      - quiet start, s0a31b0, four stress codes, mid-pulse enable change, sector change
      - 11.5
      - 7
-     - 445 to 729 (slow, -40 C: 295, failed)
-     - 64
+     - 565 to 650
+     - 71
      - 110
    * - phase
      - front end and 31 steering gates with their loads, eight sectors, pre-run for VDDF
      - 10 plus 2.5
      - 3 + 8
-     - 392 to 455 (slow: over 30 min, stopped)
-     - 78
+     - 417 to 560; two samples stopped at 15 minutes, one failed after 168
+     - 101
      - 80
    * - ripple
      - s0a31b0 with 50 mV at 20 MHz on VDD, half-period fit
      - 28
      - 3
-     - 1,250 to 1,381 (slow: 260, failed)
-     - 48
+     - 1,325 to 1,454
+     - 69
      - 115
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 883
-     - 15
+     - 1,048
+     - 17
      - 20
    * - function
      - decoder in d_cosim, reset then two codes
      - 17.1
      - 3
-     - 2,414 (tt), 2,713 (fast), in single-bench runs with the decoder connected
-     - about 94
+     - 928 to 1,257
+     - 55
      - 95
    * - startup
      - 1 us 2:1 ramp, phases stopped, then phases on
      - 1,132
      - 3
-     - 664 (tt), 1,274 (fast), 234 (slow, failed)
-     - 36
+     - 804 (tt), 752 (fast), 80 (slow, failed)
+     - 27
      - 30
    * - supply
      - package and decoupling with the core as current sources
@@ -75,25 +77,117 @@ are given with the time they took to fail.
      - phase bench over the 8 mismatch samples on a copy with the slip
      - 12.5
      - 8
-     - about 450
-     - 60
+     - up to the 15-minute limit
+     - about 14 of wall time
      - not planned
 
-The whole sign-off run took 67 minutes of wall time for the specification check and
-about 10 more for the planted fault, on 8 cores, which is over the 30-minute aim. The
-longest single runs (ripple and function, about 23 minutes each) start only after the pa,
-start-up and phase runs, so they set the end. The phase bench's slow run reached its
-30-minute limit. Its limit is now 20 minutes, more than twice the longest finished phase
-run, so that the slow run and the planted fault's runs stop sooner. The budget is met bench by bench except start-up at fast, whose 1 us ramp
-takes 21 minutes because the power-up of 31 latches needs fine steps.
+The run is over the 60-minute aim. The phase bench is over its plan because six of its
+mismatch samples fail the operating point and then run on until they fail or reach the
+limit, and the planted fault repeats that, because its row is in error. The longest runs
+(ripple and function) start after the pa, start-up and phase runs, since ``signoff run``
+takes the rows in the order of the locked file.
 
-The function bench ran with its decoder outputs unconnected in that run (a node-name
-mismatch, see the failure notes). Connected, and before it was shortened to 17.1 ns, its
-tt run took 3,089 s beside seven other runs. With the decoder connected the bench takes
-about 60% more time points than the sim bench over the same 3 ns (2,677 against 1,669),
-at the same cost a point, so a nanosecond of it costs about 140 to 160 s. Those figures
-come from single-bench runs on this machine.
+The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
+specification check on the machine of that time, with 445 to 729 s a pa run. On this
+machine the same options took 1,045 to 1,433 s a pa run.
 
-Two benches serve design work and no row: ``sim`` (one code, 4.2 ns, 335 to 374 s at tt)
-and ``power`` (the same code with each block's power probed, 411 s at tt). ``signoff run``
-runs neither.
+The function bench ran with its decoder outputs unconnected in the first cut's run (a
+node-name mismatch, see the failure notes). Connected, and before it was shortened to
+17.1 ns, its tt run took 3,089 s beside seven other runs (reltol=1e-4). With the decoder
+connected the bench takes about 60% more time points than the sim bench over the same
+3 ns (2,677 against 1,669), at the same cost a point. Those figures come from
+single-bench runs on this machine.
+
+Two benches serve design work and no row: ``sim`` (one code, 4.2 ns, 335 to 374 s at tt
+with reltol=1e-4) and ``power`` (the same code with each block's power probed, 411 s at
+tt with reltol=1e-4). ``signoff run`` runs neither.
+
+Simulator options
+-----------------
+
+This machine (2.0 GHz Xeon, 8 cores) runs the benches 1.6 to 2.6 times slower than the
+machine of the first cut's run. A clean-clone run of commit b1df475 with ``reltol=1e-4 method=gear`` was
+stopped after 41 minutes, when its pa, startup and phase runs were done and the function
+runs had not started, because at that pace the whole CI would have taken about 140
+minutes. The options are now ``method=gear klu`` (the default tolerance and the KLU
+solver), and the phase time limit is 15 minutes. The table compares the two runs, on the
+same circuits and decks, where both gave figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - reltol=1e-4
+     - default, KLU
+   * - pa, tt
+     - CPU s
+     - 1,169
+     - 613
+   * - pa, tt
+     - pout_dbm, efficiency_pct, ptotal_mw
+     - 16.905, 20.44, 239.9
+     - 16.890, 20.40, 239.5
+   * - pa, tt
+     - vgate_max_v, vds_max_v
+     - 1.5089, 1.9524
+     - 1.5078, 1.9524
+   * - pa, tt, -40 C
+     - vgate_max_v, vds_max_v
+     - 1.4905, 1.9879
+     - 1.4875, 1.9853
+   * - pa, fast, -40 C
+     - pout_dbm, efficiency_pct
+     - 18.198, 18.95
+     - 18.193, 18.93
+   * - pa, fast, -40 C
+     - vgate_max_v, vds_max_v, excursion at s0a16b15
+     - 1.8023, 2.4575, 0.481
+     - 1.7864, 2.4316, 0.465
+   * - pa, fast, 85 C
+     - vgate_max_v, vds_max_v
+     - 1.6993, 2.3232
+     - 1.6921, 2.3148
+   * - startup, tt
+     - CPU s
+     - 1,311
+     - 804
+   * - startup, tt
+     - static_ma, vgate_max_v, vds_max_v
+     - 1.2565, 1.4451, 1.9282
+     - 1.2572, 1.4453, 1.9041
+   * - phase, tt
+     - CPU s
+     - 744
+     - 450
+   * - phase, tt
+     - step_error_deg, lag of phiA in sector 3
+     - 1.358, 177.04
+     - 1.008, 178.99
+   * - phase, fast
+     - step_error_deg
+     - 1.236
+     - 1.141
+   * - function, tt and fast (single-bench runs against the CI run)
+     - code_error_lsb
+     - 0.658, 0.378
+     - 0.690, 0.371
+   * - count, tt (first cut's run against the CI run)
+     - inl_lsb
+     - 0.17
+     - 0.169
+   * - ripple, tt and fast (first cut's run against the CI run)
+     - sideband_dbc
+     - -38.4, -32.0
+     - -38.7, -31.9
+
+Power and efficiency agree within 0.2% at tt and fast. Stress agrees within 3 mV at tt,
+but at fast the peaks read up to 26 mV lower and the startup drain stress at tt 24 mV
+lower. The phase bench moves by 0.35 degrees of step error and 2 degrees of absolute lag.
+So the default tolerance does not meet the agreement asked of it (1% on every figure,
+5 mV on stress), and it reads stress and phase errors on the optimistic side. It is kept
+because CI must finish within 120 minutes on this machine. Every row it touches that way
+is unmet today, and no row counts as met on it while its figure lies within those
+differences of its limit. The choice stays open in the pending list. At slow, -40 C the
+pa bench now passes its operating point (7.5 dBm, the front end still loses pulses),
+where the tight run failed it.

@@ -301,8 +301,9 @@ pa bench was run again at fast, -40 C with the array's inner nodes saved.
        its selects at zero for the first nanosecond, VDDF overcharged by 19 mV, and
        code 1 was read inside that drift and the package ring. The decoder now leaves
        reset at 10 ps and code 1 is read 11 ns after the array starts.
-     - function.code_error_lsb: 0.66 LSB at tt and 0.38 LSB at fast in single-bench
-       runs. Slow gives no value (K1), listed.
+     - function.code_error_lsb: 0.69 LSB at tt and 0.37 LSB at fast in the CI run of
+       19f0312 (0.66 and 0.38 in single-bench runs with reltol=1e-4). Slow reads
+       8.5 LSB because the slow front end loses pulses (K1), listed.
    * - K8
      - Bench time limits are wall-clock, so a loaded machine times out runs that take
        7 minutes unloaded.

@@ -121,8 +121,10 @@ Operating point fails at slow and in mismatch
 
 At slow (-40 C) and in 6 of 8 mismatch samples at tt, ngspice stops at the first time
 point with "timestep too small" on an isolbox diode around the fe_supply replica. Every
-run of every bench at slow gives no value. This is the first thing to mend in the next
-round, before any row at slow can be judged.
+run of every bench at slow gave no value. With gear at the default tolerance and KLU
+(see Benches and CPU time), the pa, phase, ripple and function runs at slow now pass
+their operating point, but the start-up run at slow and the same 6 mismatch samples still
+fail it. The cause is not mended yet, and it comes first in the next round.
 
 Function bench reading the turn-on transient
 --------------------------------------------
@@ -140,7 +142,7 @@ ahead of its settled phase.
 
 Reset now falls at 10 ps, so the selects and the front-end load come up within about
 0.4 ns, and code 1 is read in the two periods before the second clock edge, 11 ns after
-the array starts. The bench is also 2.1 ns shorter. At tt it reads 0.66 LSB, of which
-about 1.1 degrees of phase (0.56 LSB) and 0.3 LSB of amplitude still settling 2.3 ns
-after the code change. VDDF still overshoots by 12 mV during the first 0.4 ns, which is
+the array starts. The bench is also 2.1 ns shorter. At tt a single-bench run with
+reltol=1e-4 reads 0.66 LSB (0.69 in the CI run), of which about 1.1 degrees of phase
+(0.56 LSB) and 0.3 LSB of amplitude are still settling 2.3 ns after the code change. VDDF still overshoots by 12 mV during the first 0.4 ns, which is
 for the regulator and the loaded start of every bench to remove.

@@ -25,40 +25,45 @@ on A, the next b on B, and the rest are idle.
 ## Results
 
 This is a first cut at transistor level. Every figure below is from the schematic (no
-layout is drawn yet) with estimated wire loads, in the first whole `signoff run` of commit
-68b6611 on 8 cores. The pending list (signoff/pending) holds every row that is not met
-and every part that is not built. The verdict of that run was not a sign-off.
+layout is drawn yet) with estimated wire loads, in the clean-clone CI run of commit
+19f0312 on 8 cores, where `make test` took 71 minutes. That run uses gear integration at
+ngspice's default tolerance with the KLU solver, which reads some stress peaks and phase
+errors lower than reltol=1e-4 does (Benches and CPU time, Simulator options). The pending
+list (signoff/pending) holds every row that is not met and every part that is not built.
+The verdict of that run was SIGNOFF OPEN, not a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
-| peak power (pa.pout_dbm), -40 / 27 / 85 C | at least 15 dBm | 16.9 / 16.9 / 16.9 | 18.2 / - / 18.2 | no value / - / 7.3 | open |
-| efficiency (pa.efficiency_pct), -40 / 27 / 85 C | at least 18% | 18.6 / 20.4 / 20.2 | 19.0 / - / 18.9 | no value / - / 2.6 | open |
-| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 240 | | | met |
-| gate stress (pa.vgate_max_v), worst of -40 / 85 C | at most 1.45 V | 1.53 | 1.80 | 1.28 (85 C only) | open |
-| drain stress (pa.vds_max_v), worst of -40 / 85 C | at most 1.9 V | 1.99 | 2.46 | 1.83 (85 C only) | open |
-| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.45 | 1.63 | no value | open |
-| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.93 | 1.98 | no value | open |
-| phase steps (phase.step_error_deg) | at most 4 deg | 1.36 | 1.24 | time-out | open |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 2.44 and 3.46 in the 2 samples that ran | | | open |
-| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -38.4 | -32.0 | no value | open |
+| peak power (pa.pout_dbm), -40 / 27 / 85 C | at least 15 dBm | 16.8 / 16.9 / 16.9 | 18.2 / - / 18.2 | 7.5 / - / 7.4 | open |
+| efficiency (pa.efficiency_pct), -40 / 27 / 85 C | at least 18% | 18.6 / 20.4 / 20.2 | 18.9 / - / 18.8 | 2.8 / - / 2.7 | open |
+| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 239 | | | met |
+| gate stress (pa.vgate_max_v), worst of -40 / 85 C | at most 1.45 V | 1.52 | 1.79 | 1.28 | open |
+| drain stress (pa.vds_max_v), worst of -40 / 85 C | at most 1.9 V | 1.99 | 2.43 | 1.89 | open |
+| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.445 | 1.63 | no value | open |
+| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.90 | 1.97 | no value | open |
+| phase steps (phase.step_error_deg) | at most 4 deg | 1.01 | 1.14 | 34.8 | open |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.64 and 3.07 in the 2 samples that ran | | | open |
+| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -38.7 | -31.9 | -2.7 | open |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.17 | | | met |
-| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.66 | 0.38 | no value | open (slow) |
-| static current after power-up (startup.static_ma) | at most 1 mA | 1.26 | 2.57 | no value | open |
+| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.69 | 0.37 | 8.5 | open |
+| static current after power-up (startup.static_ma) | at most 1 mA | 1.26 | 2.58 | no value | open |
 | p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | no value | open |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 62 | 67 | 57 | open |
+| front-end supply stability (fe.phase_margin_deg) | at least 45 deg | not built | | | open |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
 
-The function figures are from single-bench runs (`signoff sim ... function`) at tt and fast
-after the function bench was mended (see the failure notes), schematic. "No value" means
-the run stopped at its operating point. At slow (-40 C) and in six of the
-eight mismatch samples, ngspice fails on the isolbox diodes of the front-end supply's
-replica, which is the first item for the next round. The efficiency figure counts a pin
+At slow the pa, phase, ripple and function runs now pass their operating point, and they
+show the slow front end losing pulses (7.4 dBm, 34.8 degrees, -2.7 dBc, 8.5 LSB). The
+start-up run at slow and six of the eight mismatch samples still stop at the operating
+point on the isolbox diodes of the front-end supply's replica ("no value"). The function
+bench was mended in this round (see the failure notes). With reltol=1e-4, single-bench
+runs of it read 0.66 LSB at tt and 0.38 LSB at fast. The efficiency figure counts a pin
 that returns power as zero and removes the energy that the decoupling gains or loses in
-the measurement window (up to 83 mW at tt). A review of that correction finds it off by
-up to 12%, so efficiency is not yet a trustworthy margin.
+the measurement window (77 mW at tt). A review of that correction finds it off by up to
+12%, so efficiency is not yet a trustworthy margin.
 
 Power at s0a31b0, tt, 27 C (same run): 16.9 dBm (49 mW) out, 122.5 mA from VDD2 and
-16.4 mA into the VDD pin, 20 mW lost in the match inductor.
+16.3 mA into the VDD pin, 20 mW lost in the match inductor.
 
 `make power` splits the supply power of one code block by block, with ngspice's `.probe`
 on each block of the opened core. At s0a31b0, tt, 27 C (schematic, read over 2.5 to
