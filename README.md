@@ -67,7 +67,7 @@ Power at s0a31b0, tt, 27 C (same run): 16.9 dBm (49 mW) out, 122.5 mA from VDD2 
 
 `make power` splits the supply power of one code block by block, with ngspice's `.probe`
 on each block of the opened core. At s0a31b0, tt, 27 C (schematic, read over 2.5 to
-4.17 ns like `make sim`) it gives:
+4.17 ns like `make sim`, in a run of commit b1df475 with reltol=1e-4) it gives:
 
 | part | plan, tt | measured |
 |---|---|---|
