@@ -111,7 +111,7 @@ stopped after 41 minutes, when its pa, startup and phase runs were done and the 
 runs had not started, because at that pace the whole CI would have taken about 140
 minutes. The options are now ``method=gear klu`` (the default tolerance and the KLU
 solver), and the phase time limit is 15 minutes. The table compares the two runs, on the
-same circuits and decks, where both gave figures.
+same circuits and decks, where both gave figures. Every figure in it is from the schematic.
 
 .. list-table::
    :header-rows: 1

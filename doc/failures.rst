@@ -130,8 +130,8 @@ Function bench reading the turn-on transient
 --------------------------------------------
 
 With its decoder connected, the function bench read 2.87 LSB at tt (s3a10b21 against the
-gain of s0a31b0). Steady runs of the sim bench at tt, each read over the same window,
-put the sector rotation at +1.2 degrees for s3a31b0 and s3a0b31 and +1.4 degrees for
+gain of s0a31b0). Steady runs of the sim bench at tt (schematic, reltol=1e-4), each
+read over the same window, put the sector rotation at +1.2 degrees for s3a31b0 and s3a0b31 and +1.4 degrees for
 s4a31b0, and s3a10b21 within 0.06 LSB of the code law. So the error came from the bench.
 d_cosim holds the decoder outputs at 0 until the first event, so until reset at 0.3 ns
 no select was high and the front end drew nothing. The follower, started at VDD2/2 with
@@ -142,7 +142,7 @@ ahead of its settled phase.
 
 Reset now falls at 10 ps, so the selects and the front-end load come up within about
 0.4 ns, and code 1 is read in the two periods before the second clock edge, 11 ns after
-the array starts. The bench is also 2.1 ns shorter. At tt a single-bench run with
-reltol=1e-4 reads 0.66 LSB (0.69 in the CI run), of which about 1.1 degrees of phase
+the array starts. The bench is also 2.1 ns shorter. At tt a single-bench run of the
+schematic with reltol=1e-4 reads 0.66 LSB (0.69 in the CI run), of which about 1.1 degrees of phase
 (0.56 LSB) and 0.3 LSB of amplitude are still settling 2.3 ns after the code change. VDDF still overshoots by 12 mV during the first 0.4 ns, which is
 for the regulator and the loaded start of every bench to remove.
