@@ -298,8 +298,8 @@ pa bench was run again at fast, -40 C with the array's inner nodes saved.
      - The error was split into its parts (see Design failures, "Function bench
        reading the turn-on transient"). Sector rotation and a/b interpolation give
        0.06 to 0.35 LSB in steady sim-bench runs of the schematic. The rest was the
-       bench itself: the decoder held its selects at zero for the first nanosecond, VDDF overcharged by 19 mV, and
-       code 1 was read inside that drift and the package ring. The decoder now leaves
+       bench itself: the decoder held its selects at zero for the first nanosecond,
+       VDDF overcharged by 19 mV, and code 1 was read inside that drift and the package ring. The decoder now leaves
        reset at 10 ps and code 1 is read 11 ns after the array starts.
      - function.code_error_lsb, schematic: 0.69 LSB at tt and 0.37 LSB at fast in the
        CI run of 19f0312 (0.66 and 0.38 in single-bench runs with reltol=1e-4). Slow reads
