@@ -9,6 +9,7 @@ xmn2 out VDD nmid VSS sg13_lv_nmos w=50u l=0.13u ng=20 $ cascode, same width so 
 xmp2 out VDD pmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=50 $ cascode, 2.6 times the NMOS for equal pull-up
 xmp1 pmid GP VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=50
 xcu TOP out cap_cmim w=11.55u l=11.55u $ 200 fF unit, 6.2 pF for the array against 8 ohm
+xmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=12 $ cascode gate decoupling, 1 pF beside the gates; 1 um keeps its RC near 3 ps
 xwout out VSS cparasitic c=10f $ switch node wire
 xwgn GN VSS cparasitic c=15f $ gate wire from the driver
 xwgp GP VSS cparasitic c=15f
@@ -59,6 +60,7 @@ xdmn2 dout VDD dnmid VSS sg13_lv_nmos w=50u l=0.13u ng=20
 xdmp2 dout VDD dpmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=50
 xdmp1 dpmid VDD2 VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=50
 xdcu VSS dout cap_cmim w=11.55u l=11.55u
+xdmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=12
 
 * top plate wire across 32 slots
 xwtop TOP VSS cparasitic c=150f
