@@ -23,6 +23,9 @@ namespace eval stress {
     variable bodies
     variable globals
     variable devices
+
+    # Drawn cells, simulated from their flat extracted netlists
+    variable flat {}
 }
 
 proc stress::fail {message} {
@@ -148,7 +151,7 @@ proc stress::instance_parts {words where} {
 }
 
 # Net names seen from the deck
-proc stress::net_name {node path map} {
+proc stress::net_name {node path map level} {
     variable globals
     if {[dict exists $map $node]} {
         return [dict get $map $node]
@@ -159,16 +162,27 @@ proc stress::net_name {node path map} {
     if {$node in $globals} {
         return $node
     }
-    return $path.$node
+    return [joined $path $node $level]
+}
+
+# Name below a path. An empty path is the deck's top level. A drawn cell comes back
+# from extraction flat, with x1/n read as x1_n, so below its own instances the level
+# (0 in the drawn cell, counting down) joins with an underscore.
+proc stress::joined {path name level} {
+    if {$path eq ""} {
+        return $name
+    }
+    return $path[expr {$level >= 1 ? "_" : "."}]$name
 }
 
 # Expand one subcircuit instance into MOS devices
-proc stress::flatten {name path map stack} {
+proc stress::flatten {name path map stack {level -1}} {
     variable subckts
     variable bodies
     variable leaves
     variable ignored
     variable devices
+    variable flat
 
     if {$name in $stack} {
         fail "$name instantiates itself through [join $stack { > }]"
@@ -178,8 +192,8 @@ proc stress::flatten {name path map stack} {
     foreach instance [dict get $bodies $name] {
         lassign $instance where words
         lassign [instance_parts $words $where] nodes model
-        set instance_path $path.[lindex $words 0]
-        set nets [lmap node $nodes {net_name $node $path $map}]
+        set instance_path [joined $path [lindex $words 0] $level]
+        set nets [lmap node $nodes {net_name $node $path $map $level}]
 
         if {$model in $leaves} {
             if {[llength $nets] != 4} {
@@ -197,7 +211,14 @@ proc stress::flatten {name path map stack} {
             foreach port $ports net $nets {
                 dict set inner $port $net
             }
-            flatten $model $instance_path $inner $stack
+            if {$level >= 0} {
+                set inner_level [expr {$level + 1}]
+            } elseif {$model in $flat} {
+                set inner_level 0
+            } else {
+                set inner_level -1
+            }
+            flatten $model $instance_path $inner $stack $inner_level
         } else {
             fail "$where: unknown subcircuit $model"
         }
@@ -277,13 +298,13 @@ proc stress::main {arguments} {
     variable globals {}
     variable devices {}
 
-    set usage "usage: stress.tcl -top NAME -instance NAME -nets NETS -save FILE -check FILE SPICE..."
+    set usage "usage: stress.tcl -top NAME -instance NAME -nets NETS ?-flat CELLS? -save FILE -check FILE SPICE..."
     set options [dict create]
     set files {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -top - -instance - -nets - -save - -check {
+            -top - -instance - -nets - -flat - -save - -check {
                 if {![llength $arguments]} {
                     fail "$word needs a value\n$usage"
                 }
@@ -306,6 +327,7 @@ proc stress::main {arguments} {
     if {![llength $files]} {
         fail "no SPICE files given\n$usage"
     }
+    variable flat [string tolower [expr {[dict exists $options -flat] ? [dict get $options -flat] : ""}]]
 
     foreach path $files {
         read_netlist $path

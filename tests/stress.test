@@ -130,6 +130,20 @@ test stress-1.3 {a port tied to gnd in the deck is ground} -body {
     regexp {v\(gnd\)} [read_text $work/check.cmd]
 } -result 0
 
+test stress-1.4 {an empty instance puts the cell's blocks at the deck's top level} -body {
+    lassign [generate -top stress_top -instance "" -nets $top_nets \
+        -save $work/save.cmd -check $work/check.cmd $cells] code output
+    set save [join [lsearch -all -inline -not [split [read_text $work/save.cmd] \n] {[*]*}] \n]
+    list $code [lsort [lrange $save 1 end]]
+} -result {0 {n1 n3 n4 n5 n6 n8 xleft.xleaf.gi xright.xleaf.gi}}
+
+test stress-1.5 {below a drawn cell the inner names are flat} -body {
+    lassign [generate -top stress_top -instance xdut -nets $top_nets -flat stress_pair \
+        -save $work/save.cmd -check $work/check.cmd $cells] code output
+    set save [join [lsearch -all -inline -not [split [read_text $work/save.cmd] \n] {[*]*}] \n]
+    list $code [lsort [lrange $save 1 end]]
+} -result {0 {n1 n3 n4 n5 n6 n8 xdut.xleft.xleaf_gi xdut.xright.xleaf_gi}}
+
 # Known peaks through ngspice
 test stress-2.1 {worst gate on g-d, worst drain-source on a later device} -body {
     set output [simulate gd [list $cells] stress_top $top_nets [list \
