@@ -24,6 +24,7 @@ SPICE := $(wildcard spice/*.spice)
 CORE_NETS := $(shell sed -n '/^xcore/,/pawcap$$/p' spice/bench/core.spice | sed 's/^xcore//; s/^+//; s/pawcap$$//')
 
 GENERATED := benches/gen/stress_save.ctl benches/gen/stress_eval.ctl \
+	benches/gen/stress_open_save.ctl benches/gen/stress_open_eval.ctl benches/gen/core_bare.spice \
 	benches/gen/controls_pa.spice benches/gen/controls_count.spice \
 	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice \
 	benches/gen/core_open.spice
@@ -46,6 +47,10 @@ benches/gen/stress_save.ctl benches/gen/stress_eval.ctl &: $(SPICE) spice/bench/
 	tclsh scripts/stress.tcl -top pawcap -instance xcore -nets "$(CORE_NETS)" \
 	    -save benches/gen/stress_save.ctl -check benches/gen/stress_eval.ctl $(SPICE)
 
+benches/gen/stress_open_save.ctl benches/gen/stress_open_eval.ctl &: $(SPICE) spice/bench/core.spice scripts/stress.tcl
+	tclsh scripts/stress.tcl -top pawcap -instance "" -nets "$(CORE_NETS)" \
+	    -save benches/gen/stress_open_save.ctl -check benches/gen/stress_open_eval.ctl $(SPICE)
+
 benches/gen/controls_pa.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0 4.4667n=s0a30b0 5.7167n=s0a16b0 \
 	    6.9667n=s0a16b15 8.2167n=s0a1b30 9.6666n=s0a31b0 10.5n=s1a31b0
@@ -65,6 +70,9 @@ benches/gen/controls_dc.spice: scripts/controls.tcl
 
 benches/gen/core_open.spice: spice/pawcap.spice spice/bench/core.spice scripts/opencore.tcl
 	tclsh scripts/opencore.tcl $@ spice/pawcap.spice spice/bench/core.spice
+
+benches/gen/core_bare.spice: spice/pawcap.spice spice/bench/core.spice scripts/opencore.tcl
+	tclsh scripts/opencore.tcl -bare $@ spice/pawcap.spice spice/bench/core.spice
 
 check-generated:
 	rm -rf build/regen && mkdir -p build/regen

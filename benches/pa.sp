@@ -1,15 +1,23 @@
 Pawcap pa bench: peak power, efficiency and device stress over the stress codes
 .param vdd=1.2 vdd2=2.4 fc=2.4g
 
-* bench and core
-.include ../spice/bench/whole.spice
+* bench
+.include ../spice/bench/phases.spice
+.include ../spice/bench/package.spice
+.include ../spice/bench/match.spice
+.include ../spice/bench/buffers.spice
 vsup1 vdd_src 0 {vdd}
 vsup2 vdd2_src 0 {vdd2}
+
+* core, opened so that the decoupling's terminal currents can be probed
+.include ../spice/pa_cell.spice
+.include gen/core_bare.spice
+.probe i(xdecap)
 
 * VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
 * 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
 * higher) would drift the front-end delay through every window.
-.ic v(xcore.vddf)={vdd2/2}
+.ic v(vddf)={vdd2/2}
 
 * codes
 * All idle with phases running, s0a31b0 from 0.3 ns (measured 2.5 to 4.17 ns), then the
@@ -17,8 +25,8 @@ vsup2 vdd2_src 0 {vdd2}
 .include gen/controls_pa.spice
 
 .control
-.include gen/stress_save.ctl
-save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(xcore.vddf)
+.include gen/stress_open_save.ctl
+save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) i(xdecap:vdd) i(xdecap:vdd2)
 tran 1p 11.5n 0 5p
 
 * output at s0a31b0
@@ -30,46 +38,44 @@ meas tran pvdd_pin avg pin_vdd from=2.5n to=4.1667n
 meas tran pvdd2_pin avg pin_vdd2 from=2.5n to=4.1667n
 meas tran ivdd_avg avg i(vivdd) from=2.5n to=4.1667n
 meas tran ivdd2_avg avg i(vivdd2) from=2.5n to=4.1667n
-meas tran ivdd_rms rms i(vivdd) from=2.5n to=4.1667n
-meas tran ivdd2_rms rms i(vivdd2) from=2.5n to=4.1667n
 meas tran pmatch avg pin_match from=2.5n to=4.1667n
-meas tran vddf_start_v find v(xcore.vddf) at=2.5n
-meas tran vddf_end_v find v(xcore.vddf) at=4.1667n
-meas tran v1a find v(vdd_core) at=2.5n
-meas tran v1b find v(vdd_core) at=4.1667n
-meas tran v2a find v(vdd2_core) at=2.5n
-meas tran v2b find v(vdd2_core) at=4.1667n
+meas tran vddf_start_v find v(vddf) at=2.5n
+meas tran vddf_end_v find v(vddf) at=4.1667n
 let pout_mw = 1000*vout_rms^2/50
 let pout_dbm = 10*log10(pout_mw)
 
-* core side of the decoupling
-* The package still rings in the window, so the energy that the decoupling stacks
-* (3.1 nF each at tt) gain or lose is taken out of the pin powers, and the 50 mohm
-* package loss is added, as a source upstream sees it.
-let cdecap = 3.1e-9
-let twindow = 4.1667e-9 - 2.5e-9
-let ihigh = cdecap*((v2b - v1b) - (v2a - v1a))/twindow
-let ilow = cdecap*(v1b - v1a)/twindow
-let pvdd = pvdd_pin - (v1a + v1b)/2*(ilow - ihigh) + 0.05*ivdd_rms^2
-let pvdd2 = pvdd2_pin - (v2a + v2b)/2*ihigh + 0.05*ivdd2_rms^2
+* supply power without the decoupling
+* The package still rings in the window, so what the decoupling stacks take or give back
+* is taken out at their own terminals. The package's 50 mohm is added at the average
+* current of the rest of the core, as a settled supply would see it.
+let decap_vdd = v(vdd_core)*i(xdecap:vdd)
+let decap_vdd2 = v(vdd2_core)*i(xdecap:vdd2)
+let block_vdd = i(vivdd) - i(xdecap:vdd)
+let block_vdd2 = i(vivdd2) - i(xdecap:vdd2)
+meas tran pdecap_vdd avg decap_vdd from=2.5n to=4.1667n
+meas tran pdecap_vdd2 avg decap_vdd2 from=2.5n to=4.1667n
+meas tran iblock_vdd avg block_vdd from=2.5n to=4.1667n
+meas tran iblock_vdd2 avg block_vdd2 from=2.5n to=4.1667n
+let pvdd = pvdd_pin - pdecap_vdd + 0.05*iblock_vdd^2
+let pvdd2 = pvdd2_pin - pdecap_vdd2 + 0.05*iblock_vdd2^2
 
 * A pin that returns power is counted as zero, because a regulator upstream can't take it back.
 let pvdd_mw = 1000*pvdd
 let pvdd2_mw = 1000*pvdd2
-let pdecap_mw = 1000*((pvdd_pin + pvdd2_pin) - (pvdd + pvdd2))
+let pdecap_mw = 1000*(pdecap_vdd + pdecap_vdd2)
 let ptotal_mw = 1000*(pvdd*(pvdd gt 0) + pvdd2*(pvdd2 gt 0))
 let efficiency_pct = 100*pout_mw/ptotal_mw
 let efficiency_sum_pct = 100*pout_mw/(pvdd_mw + pvdd2_mw)
 let pmatch_loss_mw = 1000*pmatch
-let ivdd_ma = 1000*ivdd_avg
-let ivdd2_ma = 1000*ivdd2_avg
+let ivdd_ma = 1000*iblock_vdd
+let ivdd2_ma = 1000*iblock_vdd2
 print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
-let over1 = v(xcore.xarray.xs1.out) - v(vdd2_core)
-let over31 = v(xcore.xarray.xs31.out) - v(vdd2_core)
-let under1 = -v(xcore.xarray.xs1.out)
-let under31 = -v(xcore.xarray.xs31.out)
+let over1 = v(xarray.xs1.out) - v(vdd2_core)
+let over31 = v(xarray.xs31.out) - v(vdd2_core)
+let under1 = -v(xarray.xs1.out)
+let under31 = -v(xarray.xs31.out)
 meas tran o1_30 max over1 from=4.4667n to=5.7167n
 meas tran o31_30 max over31 from=4.4667n to=5.7167n
 meas tran u1_30 max under1 from=4.4667n to=5.7167n
@@ -93,7 +99,7 @@ let excursion_s0a1b30_v = max(max(o1_130, o31_130), max(u1_130, u31_130))
 print excursion_s0a30b0_v excursion_s0a16b0_v excursion_s0a16b15_v excursion_s0a1b30_v
 
 * stress over the whole run
-.include gen/stress_eval.ctl
+.include gen/stress_open_eval.ctl
 rusage time
 .endc
 .end

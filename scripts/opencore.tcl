@@ -72,8 +72,13 @@ proc opencore::connection {path instance name} {
 }
 
 proc opencore::main {arguments} {
+    set probes 1
+    if {[lindex $arguments 0] eq "-bare"} {
+        set probes 0
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 3} {
-        error "usage: tclsh scripts/opencore.tcl OUTFILE PAWCAP_SPICE CORE_SPICE"
+        error "usage: tclsh scripts/opencore.tcl ?-bare? OUTFILE PAWCAP_SPICE CORE_SPICE"
     }
     lassign $arguments outfile core_file bench_file
 
@@ -101,9 +106,11 @@ proc opencore::main {arguments} {
         lappend lines [join [list $instance {*}$connected [lindex $words end]] " "]
         lappend names $instance
     }
-    lappend lines "" "* block power"
-    foreach instance $names {
-        lappend lines ".probe p($instance)"
+    if {$probes} {
+        lappend lines "" "* block power"
+        foreach instance $names {
+            lappend lines ".probe p($instance)"
+        }
     }
 
     set channel [open $outfile w]
