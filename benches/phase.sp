@@ -260,6 +260,29 @@ let phib=v(out31)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ph0) phia phib
+
+* duty at the steering gates, over the measured period of each sector
+let high_a = v(out16) gt v(vddf)/2
+let high_b = v(out31) gt v(vddf)/2
+let duty_min_pct = 100
+let duty_max_pct = 0
+let sector = 0
+while sector lt 8
+    let stop = t0 + (sector + 1)*tsec
+    let begin = stop - 1/fc
+    let duty_a = -1
+    let duty_b = -1
+    meas tran duty_a avg high_a from=$&begin to=$&stop
+    meas tran duty_b avg high_b from=$&begin to=$&stop
+    if duty_a lt 0 or duty_b lt 0
+        echo "duty: no value in sector $&sector"
+        quit 1
+    end
+    let duty_min_pct = min(duty_min_pct, 100*min(duty_a, duty_b))
+    let duty_max_pct = max(duty_max_pct, 100*max(duty_a, duty_b))
+    let sector = sector + 1
+end
+print duty_min_pct duty_max_pct
 setplot const
 let nsec=8
 print fc t0 tsec nsec > meta.txt

@@ -3,15 +3,16 @@
 
 * input drivers, VDD domain
 * complementary edges for both sides of the latch
-xmpa a IN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ drives 20 fF coupling cap plus junctions, about 25 ps
-xmna a IN VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
-xmpb b a VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ same as the first stage, so both caps see the same edge
-xmnb b a VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpa a IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ 45 fF coupling cap plus junctions; at 1.5 um the kick took 150 ps at slow, -40 C
+xmna a IN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmpb b a VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ same as the first stage, so both caps see the same edge
+xmnb b a VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * coupling
-* 30 fF each against about 10 fF on the latch node, so an edge moves the node by 0.9 V
+* 30 fF against about 10 fF on the latch node, so an edge moves the node by 0.9 V. xb also
+* carries the output buffer and the preset drain, so its cap is larger for the same kick.
 xcc_x b x cap_cmim w=4.5u l=4.5u
-xcc_xb a xb cap_cmim w=4.5u l=4.5u
+xcc_xb a xb cap_cmim w=5.5u l=5.5u
 
 * restore latch, high domain
 * Kept weak so that the coupled edge always wins. NMOS sit in the isolated p-well on VDD.
@@ -23,9 +24,9 @@ xmnl_xb xb x VDD VDD sg13_lv_nmos w=0.3u l=0.13u ng=1
 * output buffer, high domain
 * Taken from xb, which the first input stage pushes on both edges, so rise and fall match.
 xmpo1 xbb xb VDD2 VDD2 sg13_lv_pmos w=1u l=0.13u ng=1 $ small, keeps the latch node light
-xmno1 xbb xb VDD VDD sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmno1 xbb xb VDD VDD sg13_lv_nmos w=1u l=0.13u ng=1 $ as wide as the PMOS, because xb tops out 0.1 V under VDD2 at slow
 xmpo2 OUTH xbb VDD2 VDD2 sg13_lv_pmos w=3u l=0.13u ng=1 $ drives the first high-chain stage, about 10 fF
-xmno2 OUTH xbb VDD VDD sg13_lv_nmos w=2u l=0.13u ng=1
+xmno2 OUTH xbb VDD VDD sg13_lv_nmos w=3u l=0.13u ng=1 $ full swing at slow, -40 C
 
 * idle preset
 * Cascoded DCVS shift of IDLE into the high domain. The PMOS cascodes stop a pulled side
