@@ -2,6 +2,7 @@
 #
 #   make sim CORNER=tt CODE=s0a31b0      one code on the whole core
 #   make test                            generated files, measurement tests, sign-off
+#   make layout drc lvs pex              the drawn output array, its checks and its extracted netlist
 
 SHELL := /bin/bash
 CONFIG := signoff/pawcap.toml
@@ -29,7 +30,8 @@ GENERATED := benches/gen/stress_save.ctl benches/gen/stress_eval.ctl \
 	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice \
 	benches/gen/core_open.spice
 
-.PHONY: all rtl generated check-generated tcltest signoff test sim power sweep-phase mc ripple pending clean
+.PHONY: all rtl generated check-generated tcltest signoff test sim power sweep-phase mc ripple pending clean \
+	layout drc lvs pex
 
 all: rtl generated
 
@@ -39,6 +41,31 @@ rtl: build/rtl/pawcap_decoder.vvp
 build/rtl/pawcap_decoder.vvp: rtl/pawcap_decoder.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# drawn output array
+# Magic returns 0 even when the script stops on an error, so the GDS is removed first and looked for after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_CONFIG := signoff/pa_array.toml
+
+layout: build/layout/pa_array.gds
+
+build/layout/pa_array.gds: layout/pa_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+drc: layout
+	signoff run $(ARRAY_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(ARRAY_CONFIG) --only lvs
+
+# build/extracted/pa_array.spice, as the benches simulate it
+pex: layout
+	signoff extract $(ARRAY_CONFIG) pa_array
+
+doc/pa_array.png: build/layout/pa_array.gds doc/pa_array_png.py
+	$(PYTHON_EXE) doc/pa_array_png.py $< $@
 
 # generated bench includes, committed
 generated: $(GENERATED)
@@ -86,7 +113,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; SIGNOFF OPEN leaves the pending rows to the list
-signoff: rtl
+signoff: rtl layout
 	@set -o pipefail; mkdir -p build; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \

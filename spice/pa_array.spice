@@ -4,15 +4,12 @@
 * Widths give 46 ohm a slice (1.5 ohm for the array) at tt. Cascode gates sit at VDD, so no
 * device sees more than one VDD while the switch node swings VSS..VDD2.
 .subckt pa_slice GN GP TOP VDD VDD2 VSS
-xmn1 nmid GN VSS VSS sg13_lv_nmos w=50u l=0.13u ng=20 $ half of the 46 ohm slice, with Mn2
-xmn2 out VDD nmid VSS sg13_lv_nmos w=50u l=0.13u ng=20 $ cascode, same width so the stack splits the drop evenly
-xmp2 out VDD pmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=50 $ cascode, 2.6 times the NMOS for equal pull-up
-xmp1 pmid GP VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=50
+xmn1 nmid GN VSS VSS sg13_lv_nmos w=50u l=0.13u ng=5 $ half of the 46 ohm slice, with Mn2; 10 um fingers as drawn
+xmn2 out VDD nmid VSS sg13_lv_nmos w=50u l=0.13u ng=5 $ cascode, same width so the stack splits the drop evenly
+xmp2 out VDD pmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=13 $ cascode, 2.6 times the NMOS for equal pull-up
+xmp1 pmid GP VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=13
 xcu TOP out cap_cmim w=11.55u l=11.55u $ 200 fF unit, 6.2 pF for the array against 8 ohm
-xmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=12 $ cascode gate decoupling, 1 pF beside the gates; 1 um keeps its RC near 3 ps
-xwout out VSS cparasitic c=10f $ switch node wire
-xwgn GN VSS cparasitic c=15f $ gate wire from the driver
-xwgp GP VSS cparasitic c=15f
+xmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=6 $ cascode gate decoupling, 1 pF beside the gates; 1 um keeps its RC near 3 ps
 .ends pa_slice
 
 .subckt pa_array
@@ -55,14 +52,11 @@ xs31 GN31 GP31 TOP VDD VDD2 VSS pa_slice
 
 * dummy slot
 * Drawn like a slice for regular edges; held off, its capacitor shorted to VSS.
-xdmn1 dnmid VSS VSS VSS sg13_lv_nmos w=50u l=0.13u ng=20
-xdmn2 dout VDD dnmid VSS sg13_lv_nmos w=50u l=0.13u ng=20
-xdmp2 dout VDD dpmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=50
-xdmp1 dpmid VDD2 VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=50
+xdmn1 dnmid VSS VSS VSS sg13_lv_nmos w=50u l=0.13u ng=5
+xdmn2 dout VDD dnmid VSS sg13_lv_nmos w=50u l=0.13u ng=5
+xdmp2 dout VDD dpmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=13
+xdmp1 dpmid VDD2 VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=13
 xdcu VSS dout cap_cmim w=11.55u l=11.55u
-xdmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=12
-
-* top plate wire across 32 slots
-xwtop TOP VSS cparasitic c=150f
+xdmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=6
 
 .ends pa_array

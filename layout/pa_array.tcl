@@ -1,0 +1,258 @@
+# Output array pa_array from the kit's sg13g2 generators (make layout runs it in Magic)
+
+set output build/layout/pa_array.gds
+
+# sizes
+set slices 31
+set pitch 14.0
+set finger 10.0
+set nmos_fingers 5
+set pmos_fingers 13
+set decap_finger 20.0
+set decap_length 1.0
+set decap_fingers 6
+set cap_side 11.55
+
+proc um {value} {return "${value}um"}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+proc mark {text layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $text c $layer
+}
+
+# source and drain column centres of a device at xc with n fingers of length l
+proc columns {xc n l} {
+    set step [expr {$l + 0.38}]
+    set first [expr {$xc - $n * $step / 2.0}]
+    set list {}
+    for {set k 0} {$k <= $n} {incr k} {lappend list [expr {$first + $k * $step}]}
+    return $list
+}
+
+# via2 on every other column (parity 0 or 1), or on all of them
+proc strap {cols parity y1 y2} {
+    set k 0
+    foreach c $cols {
+        if {$parity eq "all" || $k % 2 == $parity} {
+            rect via2 [expr {$c - 0.1}] $y1 [expr {$c + 0.1}] $y2
+        }
+        incr k
+    }
+}
+
+# gate bar, from column x1 to x2 at height ybar, out to a metal4 track at xt
+proc gate_stub {x1 x2 ybar xt} {
+    set y1 [expr {$ybar - 0.145}]
+    set y2 [expr {$ybar + 0.145}]
+    rect m2 [expr {min($xt - 0.25, $x1)}] $y1 [expr {max($xt + 0.25, $x2)}] $y2
+    rect via2 [expr {$xt - 0.25}] [expr {$ybar - 0.25}] [expr {$xt + 0.25}] [expr {$ybar + 0.25}]
+    rect via3 [expr {$xt - 0.25}] [expr {$ybar - 0.25}] [expr {$xt + 0.25}] [expr {$ybar + 0.25}]
+}
+
+# tap strip: contacts inside, with diffusion and metal1 grown around them, because Magic
+# puts the cuts on a fixed grid and may leave them at the edge of a strip that is just wide enough
+proc tap {type x1 y1 x2 y2} {
+    rect $type [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect ${type}c $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+}
+
+# devices, generated once
+# Each column's via1 covers only the half where its strap lands, which keeps the
+# switch-node metal short beside the neighbouring columns.
+set switch {w $finger l 0.13 conn_gates 1 guard 0 doports 0}
+set nmos_up [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}[subst $switch] nf $nmos_fingers viadrn -48 viasrc +48]
+set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}[subst $switch] nf $nmos_fingers viadrn +48 viasrc -48]
+set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos {*}[subst $switch] nf $pmos_fingers viadrn +48 viasrc -48]
+# The generator runs the vias of a long gate into the gate bar's spacing, so they cover 90% of the finger.
+set decap [magic::gencell_makecell sg13g2::sg13_lv_nmos w $decap_finger l $decap_length nf $decap_fingers conn_gates 1 guard 0 doports 0 viasrc 90 viadrn 90]
+set cap [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side doports 0]
+
+cellname create pa_array
+load pa_array
+select top cell
+
+# heights in the slot, from the bottom edge up
+set half [expr {$finger / 2.0}]
+set decap_half [expr {$decap_finger / 2.0}]
+set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set vdd_rail {0 2.5}
+set decap_y [expr {3.2 + $decap_half + 0.37}]
+set vss_rail [list [expr {$decap_y + $decap_half + 0.73}] [expr {$decap_y + $decap_half + 3.73}]]
+set mn1_y [expr {[lindex $vss_rail 1] + 0.6 + $half + 0.37}]
+set mn2_y [expr {$mn1_y + 2 * ($half + 0.37) + 0.46}]
+set mp2_y [expr {$mn2_y + 2 * ($half + 0.37) + 1.86}]
+set mp1_y [expr {$mp2_y + 2 * ($half + 0.37) + 0.46}]
+set vdd2_rail [list [expr {$mp1_y + $half + 0.83}] [expr {$mp1_y + $half + 3.83}]]
+set tab_y [expr {[lindex $vdd2_rail 1] - 0.6}]
+set cap_y [expr {$tab_y + 1.8 + $cap_half}]
+
+# metal4 tracks, from the slot's left edge
+set gn_x 1.0
+set vdd_x 2.0
+set gp_x 12.5
+
+# One slot: the cascoded inverter, its cascode-gate decap and its capacitor unit.
+# gn and gp name the gate pins; an empty name ties the gate off, as in the dummy slot.
+proc slice {x gn gp} {
+    global nmos_up nmos pmos decap cap finger half decap_half decap_finger decap_length decap_fingers
+    global nmos_fingers pmos_fingers pitch vdd_rail vss_rail vdd2_rail decap_y mn1_y mn2_y mp2_y mp1_y
+    global tab_y cap_y gn_x vdd_x gp_x
+    set xc [expr {$x + $pitch / 2.0}]
+
+    place $decap $xc $decap_y
+    place $nmos_up $xc $mn1_y
+    place $nmos $xc $mn2_y
+    place $pmos $xc $mp2_y
+    place $pmos $xc $mp1_y
+    place $cap $xc $cap_y
+
+    set dcols [columns $xc $decap_fingers $decap_length]
+    set ncols [columns $xc $nmos_fingers 0.13]
+    set pcols [columns $xc $pmos_fingers 0.13]
+    set dx1 [expr {[lindex $dcols 0] - 0.15}]
+    set dx2 [expr {[lindex $dcols end] + 0.15}]
+    set nx1 [expr {[lindex $ncols 0] - 0.15}]
+    set nx2 [expr {[lindex $ncols end] + 0.15}]
+    set px1 [expr {[lindex $pcols 0] - 0.15}]
+    set px2 [expr {[lindex $pcols end] + 0.15}]
+    set lo [expr {$half - 0.3}]
+    set dlo [expr {0.8 * $decap_half}]
+
+    # decap: every column to VSS, gate from below to VDD
+    strap $dcols all [expr {$decap_y - $dlo}] [expr {$decap_y + $dlo}]
+    rect m3 $dx1 [expr {$decap_y - $dlo - 0.05}] $dx2 [lindex $vss_rail 0]
+    gate_stub [lindex $dcols 0] [lindex $dcols end] [expr {$decap_y - $decap_half - 0.22}] [expr {$x + $vdd_x}]
+
+    # Mn1 from VSS to nmid, Mn2 from nmid to out
+    strap $ncols 1 [expr {$mn1_y - $lo}] [expr {$mn1_y - 0.35}]
+    rect m3 $nx1 [lindex $vss_rail 1] $nx2 [expr {$mn1_y - 0.25}]
+    strap $ncols 0 [expr {$mn1_y + 0.35}] [expr {$mn1_y + $lo}]
+    strap $ncols 0 [expr {$mn2_y - $lo}] [expr {$mn2_y - 0.35}]
+    rect m3 $nx1 [expr {$mn1_y + 0.25}] $nx2 [expr {$mn2_y - 0.25}]
+    strap $ncols 1 [expr {$mn2_y + 0.35}] [expr {$mn2_y + $lo}]
+
+    # Mp2 from out to pmid, Mp1 from pmid to VDD2
+    strap $pcols 0 [expr {$mp2_y - $lo}] [expr {$mp2_y - 0.35}]
+    rect m3 $nx1 [expr {$mn2_y + 0.25}] $nx2 [expr {$mp2_y - 0.25}]
+    rect m3 $px1 [expr {$mp2_y - $lo - 0.05}] $px2 [expr {$mp2_y - 0.25}]
+    strap $pcols 1 [expr {$mp2_y + 0.35}] [expr {$mp2_y + $lo}]
+    strap $pcols 0 [expr {$mp1_y - $lo}] [expr {$mp1_y - 0.35}]
+    rect m3 $px1 [expr {$mp2_y + 0.25}] $px2 [expr {$mp1_y - 0.25}]
+    strap $pcols 1 [expr {$mp1_y + 0.35}] [expr {$mp1_y + $lo}]
+    rect m3 $px1 [expr {$mp1_y + 0.25}] $px2 [lindex $vdd2_rail 0]
+
+    # cascode gates to the VDD track, which lands on the VDD rail
+    set bar [expr {$half + 0.22}]
+    gate_stub [lindex $ncols 0] [lindex $ncols end] [expr {$mn2_y + $bar}] [expr {$x + $vdd_x}]
+    gate_stub [lindex $pcols 0] [lindex $pcols end] [expr {$mp2_y - $bar}] [expr {$x + $vdd_x}]
+    set t [expr {$x + $vdd_x}]
+    rect m4 [expr {$t - 0.25}] [lindex $vdd_rail 0] [expr {$t + 0.25}] [expr {$mp2_y - $bar + 0.25}]
+    rect via3 [expr {$t - 0.25}] 0.2 [expr {$t + 0.25}] [expr {[lindex $vdd_rail 1] - 0.2}]
+
+    # switch node up to the capacitor's bottom plate
+    set top_of_out [expr {$tab_y + 1.9}]
+    rect via3 [expr {$xc - 0.8}] [expr {$mn2_y + $half + 0.6}] [expr {$xc + 0.8}] [expr {$mp2_y - $half - 0.6}]
+    rect m4 [expr {$xc - 1.0}] [expr {$mn2_y + $half + 0.4}] [expr {$xc + 1.0}] $top_of_out
+    rect m5 [expr {$xc - 2.0}] $tab_y [expr {$xc + 2.0}] [expr {$top_of_out + 0.1}]
+    rect via4 [expr {$xc - 0.8}] [expr {$tab_y + 0.2}] [expr {$xc + 0.8}] [expr {$top_of_out - 0.1}]
+
+    # gate pins, or gates tied off in the dummy slot
+    set t [expr {$x + $gn_x}]
+    set y [expr {$mn1_y - $bar}]
+    gate_stub [lindex $ncols 0] [lindex $ncols end] $y $t
+    if {$gn eq ""} {
+        rect m4 [expr {$t - 0.25}] [lindex $vss_rail 0] [expr {$t + 0.25}] [expr {$y + 0.25}]
+        rect via3 [expr {$t - 0.25}] [expr {[lindex $vss_rail 0] + 0.2}] [expr {$t + 0.25}] [expr {[lindex $vss_rail 1] - 0.2}]
+    } else {
+        rect m4 [expr {$t - 0.25}] 0 [expr {$t + 0.25}] [expr {$y + 0.25}]
+        mark $gn metal4 [expr {$t - 0.25}] 0 [expr {$t + 0.25}] 0.5
+    }
+    set t [expr {$x + $gp_x}]
+    set y [expr {$mp1_y + $bar}]
+    gate_stub [lindex $pcols 0] [lindex $pcols end] $y $t
+    if {$gp eq ""} {
+        rect m4 [expr {$t - 0.25}] [expr {$y - 0.25}] [expr {$t + 0.25}] [lindex $vdd2_rail 1]
+        rect via3 [expr {$t - 0.25}] [expr {[lindex $vdd2_rail 0] + 0.2}] [expr {$t + 0.25}] [expr {[lindex $vdd2_rail 1] - 0.2}]
+    } else {
+        rect m4 [expr {$t - 0.25}] 0 [expr {$t + 0.25}] [expr {$y + 0.25}]
+        mark $gp metal4 [expr {$t - 0.25}] 0 [expr {$t + 0.25}] 0.5
+    }
+}
+
+# A row end: a capacitor unit with both plates on VSS, so that the outer units see a neighbour.
+proc row_end {x} {
+    global cap pitch vss_rail tab_y cap_y cap_side
+    set xc [expr {$x + $pitch / 2.0}]
+    place $cap $xc $cap_y
+    set top_of_tab [expr {$tab_y + 2.0}]
+    rect m5 [expr {$xc - 2.0}] $tab_y [expr {$xc + 2.0}] $top_of_tab
+    rect m4 [expr {$xc - 1.8}] [lindex $vss_rail 0] [expr {$xc - 0.2}] $top_of_tab
+    rect via3 [expr {$xc - 1.8}] [expr {[lindex $vss_rail 0] + 0.2}] [expr {$xc - 0.2}] [expr {[lindex $vss_rail 1] - 0.2}]
+    rect via4 [expr {$xc - 1.8}] [expr {$tab_y + 0.2}] [expr {$xc - 0.2}] [expr {$top_of_tab - 0.2}]
+    rect via5 [expr {$xc + 0.4}] [expr {$tab_y + 0.4}] [expr {$xc + 1.6}] [expr {$tab_y + 1.6}]
+    rect m6 [expr {$xc + 0.08}] [expr {$tab_y + 0.08}] [expr {$xc + 1.92}] $cap_y
+}
+
+# row: an end unit, the slices, the dummy slot and the other end unit
+row_end 0
+for {set i 1} {$i <= $slices} {incr i} {
+    slice [expr {$i * $pitch}] GN$i GP$i
+}
+set dummy [expr {($slices + 1) * $pitch}]
+slice $dummy "" ""
+row_end [expr {$dummy + $pitch}]
+set width [expr {($slices + 3) * $pitch}]
+
+# supply rails on metal3
+rect m3 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
+rect m3 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
+rect m3 0 [lindex $vdd2_rail 0] $width [lindex $vdd2_rail 1]
+
+# substrate tie under the VSS rail
+set y1 [expr {[lindex $vss_rail 0] + 1.0}]
+set y2 [expr {[lindex $vss_rail 1] - 1.0}]
+tap ptap 0.5 $y1 [expr {$width - 0.5}] $y2
+foreach layer {via1 via2} {rect $layer 0.5 $y1 [expr {$width - 0.5}] $y2}
+
+# n-well of the PMOS pairs, tied to VDD2 along the top and between slots
+set left [expr {$pitch - 0.3}]
+set right [expr {$dummy + $pitch + 0.3}]
+set y1 [expr {[lindex $vdd2_rail 0] + 0.5}]
+set y2 [expr {$y1 + 1.0}]
+set bottom [expr {$mp2_y - $half - 1.5}]
+rect nwell [expr {$left - 0.9}] [expr {$bottom - 0.7}] [expr {$right + 0.9}] [expr {$y2 + 0.8}]
+tap ntap $left $y1 $right $y2
+foreach layer {via1 via2} {rect $layer $left $y1 $right $y2}
+for {set i 1} {$i <= $slices + 2} {incr i} {
+    set x [expr {$i * $pitch}]
+    tap ntap [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $y1
+}
+
+# top plates: TOP across the slices, VSS over the dummy slot and the end units
+set plate [expr {$cap_side / 2.0 - 0.2}]
+set x1 [expr {1.5 * $pitch - $plate}]
+set x2 [expr {($slices + 0.5) * $pitch + $plate}]
+rect m6 $x1 [expr {$cap_y - $plate}] $x2 [expr {$cap_y + $plate}]
+mark TOP metal6 $x1 [expr {$cap_y - 1}] [expr {$x1 + 2}] [expr {$cap_y + 1}]
+rect m6 [expr {$dummy + $pitch / 2.0}] [expr {$cap_y - $plate}] [expr {$dummy + 1.5 * $pitch}] [expr {$cap_y + $plate}]
+
+mark VDD metal3 0 [lindex $vdd_rail 0] 2 [lindex $vdd_rail 1]
+mark VSS metal3 0 [lindex $vss_rail 0] 2 [lindex $vss_rail 1]
+mark VDD2 metal3 0 [lindex $vdd2_rail 0] 2 [lindex $vdd2_rail 1]
+
+select top cell
+puts "pa_array: [box width] um x [box height] um"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
