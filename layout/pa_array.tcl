@@ -67,6 +67,17 @@ proc tap {type x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
 }
 
+# via stack from a metal3 rail up to TopMetal2
+proc supply_stack {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect m6 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 0.42}] [expr {$y1 + 0.42}] [expr {$x2 - 0.42}] [expr {$y2 - 0.42}]
+    rect via6 [expr {$x1 + 0.05}] [expr {$y1 + 0.3}] [expr {$x2 - 0.05}] [expr {$y2 - 0.3}]
+}
+
 # devices, generated once
 # Each column's via1 covers only the half where its strap lands, which keeps the
 # switch-node metal short beside the neighbouring columns.
@@ -218,6 +229,19 @@ set width [expr {($slices + 3) * $pitch}]
 rect m3 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
 rect m3 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
 rect m3 0 [lindex $vdd2_rail 0] $width [lindex $vdd2_rail 1]
+
+# VDD2 and VSS also run on TopMetal2, fed down at every slot, because metal3 alone
+# would carry the array's supply current along half a millimetre
+rect m7 0 $decap_y $width [expr {$mn1_y + $half}]
+rect m7 0 $mp2_y $width [lindex $vdd2_rail 1]
+for {set i 1} {$i <= $slices + 1} {incr i} {
+    foreach offset {2.6 9.6} {
+        set x [expr {$i * $pitch + $offset}]
+        foreach rail [list $vss_rail $vdd2_rail] {
+            supply_stack $x [expr {[lindex $rail 0] + 0.2}] [expr {$x + 2.0}] [expr {[lindex $rail 1] - 0.2}]
+        }
+    }
+}
 
 # substrate tie under the VSS rail
 set y1 [expr {[lindex $vss_rail 0] + 1.0}]
