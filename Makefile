@@ -71,11 +71,11 @@ doc/pa_array.png: build/layout/pa_array.gds doc/pa_array_png.py
 generated: $(GENERATED)
 
 benches/gen/stress_save.ctl benches/gen/stress_eval.ctl &: $(SPICE) spice/bench/core.spice scripts/stress.tcl
-	tclsh scripts/stress.tcl -top pawcap -instance xcore -nets "$(CORE_NETS)" \
+	tclsh scripts/stress.tcl -top pawcap -instance xcore -nets "$(CORE_NETS)" -flat pa_array \
 	    -save benches/gen/stress_save.ctl -check benches/gen/stress_eval.ctl $(SPICE)
 
 benches/gen/stress_open_save.ctl benches/gen/stress_open_eval.ctl &: $(SPICE) spice/bench/core.spice scripts/stress.tcl
-	tclsh scripts/stress.tcl -top pawcap -instance "" -nets "$(CORE_NETS)" \
+	tclsh scripts/stress.tcl -top pawcap -instance "" -nets "$(CORE_NETS)" -flat pa_array \
 	    -save benches/gen/stress_open_save.ctl -check benches/gen/stress_open_eval.ctl $(SPICE)
 
 benches/gen/controls_pa.spice: scripts/controls.tcl

@@ -72,10 +72,10 @@ let ivdd2_ma = 1000*iblock_vdd2
 print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
-let over1 = v(xarray.xs1.out) - v(vdd2_core)
-let over31 = v(xarray.xs31.out) - v(vdd2_core)
-let under1 = -v(xarray.xs1.out)
-let under31 = -v(xarray.xs31.out)
+let over1 = v(xarray.xs1_out) - v(vdd2_core)
+let over31 = v(xarray.xs31_out) - v(vdd2_core)
+let under1 = -v(xarray.xs1_out)
+let under31 = -v(xarray.xs31_out)
 meas tran o1_30 max over1 from=4.4667n to=5.7167n
 meas tran o31_30 max over31 from=4.4667n to=5.7167n
 meas tran u1_30 max under1 from=4.4667n to=5.7167n

@@ -240,22 +240,22 @@ save xcell31.xsteer.sb1 xcell31.xsteer.sb2 xcell31.xsteer.dout xcell31.xsteer.do
 save xcell31.xls.a xcell31.xls.b xcell31.xls.x xcell31.xls.xb xcell31.xls.xbb xcell31.outh
 save xcell31.xls.idleb xcell31.xls.r xcell31.xls.q xcell31.xls.p xcell31.xls.rb xcell31.xls.qb
 save xcell31.xls.pb xcell31.xlow.n1 xcell31.xlow.n2 xcell31.xlow.n3 xcell31.xlow.n4 gn31
-save xcell31.xhigh.n1 gp31 xarray.xs1.nmid xarray.xs1.out xarray.xs1.pmid xarray.xs2.nmid
-save xarray.xs2.out xarray.xs2.pmid xarray.xs3.nmid xarray.xs3.out xarray.xs3.pmid xarray.xs4.nmid
-save xarray.xs4.out xarray.xs4.pmid xarray.xs5.nmid xarray.xs5.out xarray.xs5.pmid xarray.xs6.nmid
-save xarray.xs6.out xarray.xs6.pmid xarray.xs7.nmid xarray.xs7.out xarray.xs7.pmid xarray.xs8.nmid
-save xarray.xs8.out xarray.xs8.pmid xarray.xs9.nmid xarray.xs9.out xarray.xs9.pmid xarray.xs10.nmid
-save xarray.xs10.out xarray.xs10.pmid xarray.xs11.nmid xarray.xs11.out xarray.xs11.pmid
-save xarray.xs12.nmid xarray.xs12.out xarray.xs12.pmid xarray.xs13.nmid xarray.xs13.out
-save xarray.xs13.pmid xarray.xs14.nmid xarray.xs14.out xarray.xs14.pmid xarray.xs15.nmid
-save xarray.xs15.out xarray.xs15.pmid xarray.xs16.nmid xarray.xs16.out xarray.xs16.pmid
-save xarray.xs17.nmid xarray.xs17.out xarray.xs17.pmid xarray.xs18.nmid xarray.xs18.out
-save xarray.xs18.pmid xarray.xs19.nmid xarray.xs19.out xarray.xs19.pmid xarray.xs20.nmid
-save xarray.xs20.out xarray.xs20.pmid xarray.xs21.nmid xarray.xs21.out xarray.xs21.pmid
-save xarray.xs22.nmid xarray.xs22.out xarray.xs22.pmid xarray.xs23.nmid xarray.xs23.out
-save xarray.xs23.pmid xarray.xs24.nmid xarray.xs24.out xarray.xs24.pmid xarray.xs25.nmid
-save xarray.xs25.out xarray.xs25.pmid xarray.xs26.nmid xarray.xs26.out xarray.xs26.pmid
-save xarray.xs27.nmid xarray.xs27.out xarray.xs27.pmid xarray.xs28.nmid xarray.xs28.out
-save xarray.xs28.pmid xarray.xs29.nmid xarray.xs29.out xarray.xs29.pmid xarray.xs30.nmid
-save xarray.xs30.out xarray.xs30.pmid xarray.xs31.nmid xarray.xs31.out xarray.xs31.pmid xarray.dnmid
+save xcell31.xhigh.n1 gp31 xarray.xs1_nmid xarray.xs1_out xarray.xs1_pmid xarray.xs2_nmid
+save xarray.xs2_out xarray.xs2_pmid xarray.xs3_nmid xarray.xs3_out xarray.xs3_pmid xarray.xs4_nmid
+save xarray.xs4_out xarray.xs4_pmid xarray.xs5_nmid xarray.xs5_out xarray.xs5_pmid xarray.xs6_nmid
+save xarray.xs6_out xarray.xs6_pmid xarray.xs7_nmid xarray.xs7_out xarray.xs7_pmid xarray.xs8_nmid
+save xarray.xs8_out xarray.xs8_pmid xarray.xs9_nmid xarray.xs9_out xarray.xs9_pmid xarray.xs10_nmid
+save xarray.xs10_out xarray.xs10_pmid xarray.xs11_nmid xarray.xs11_out xarray.xs11_pmid
+save xarray.xs12_nmid xarray.xs12_out xarray.xs12_pmid xarray.xs13_nmid xarray.xs13_out
+save xarray.xs13_pmid xarray.xs14_nmid xarray.xs14_out xarray.xs14_pmid xarray.xs15_nmid
+save xarray.xs15_out xarray.xs15_pmid xarray.xs16_nmid xarray.xs16_out xarray.xs16_pmid
+save xarray.xs17_nmid xarray.xs17_out xarray.xs17_pmid xarray.xs18_nmid xarray.xs18_out
+save xarray.xs18_pmid xarray.xs19_nmid xarray.xs19_out xarray.xs19_pmid xarray.xs20_nmid
+save xarray.xs20_out xarray.xs20_pmid xarray.xs21_nmid xarray.xs21_out xarray.xs21_pmid
+save xarray.xs22_nmid xarray.xs22_out xarray.xs22_pmid xarray.xs23_nmid xarray.xs23_out
+save xarray.xs23_pmid xarray.xs24_nmid xarray.xs24_out xarray.xs24_pmid xarray.xs25_nmid
+save xarray.xs25_out xarray.xs25_pmid xarray.xs26_nmid xarray.xs26_out xarray.xs26_pmid
+save xarray.xs27_nmid xarray.xs27_out xarray.xs27_pmid xarray.xs28_nmid xarray.xs28_out
+save xarray.xs28_pmid xarray.xs29_nmid xarray.xs29_out xarray.xs29_pmid xarray.xs30_nmid
+save xarray.xs30_out xarray.xs30_pmid xarray.xs31_nmid xarray.xs31_out xarray.xs31_pmid xarray.dnmid
 save xarray.dout xarray.dpmid xdecap.dl xdecap.dh xfe.bias xfe.mid xfe.low
