@@ -60,9 +60,13 @@ drc: layout
 lvs: layout
 	signoff run $(ARRAY_CONFIG) --only lvs
 
-# build/extracted/pa_array.spice, as the benches simulate it
-pex: layout
+# Magic's extraction, and the same with each device's fingers merged, which every bench of
+# the core simulates (a finger a device would cost the whole core about a quarter more CPU)
+pex: build/extracted/pa_array_merged.spice
+
+build/extracted/pa_array_merged.spice: build/layout/pa_array.gds scripts/mergefingers.tcl
 	signoff extract $(ARRAY_CONFIG) pa_array
+	tclsh scripts/mergefingers.tcl build/extracted/pa_array.spice $@
 
 doc/pa_array.png: build/layout/pa_array.gds doc/pa_array_png.py
 	$(PYTHON_EXE) doc/pa_array_png.py $< $@
@@ -113,7 +117,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; SIGNOFF OPEN leaves the pending rows to the list
-signoff: rtl layout
+signoff: rtl layout pex
 	@set -o pipefail; mkdir -p build; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
@@ -126,24 +130,24 @@ pending:
 test: all check-generated tcltest signoff pending
 
 # design runs
-sim: rtl
+sim: rtl pex
 	@tclsh scripts/controls.tcl check $(CODE) > /dev/null
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
 	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
 
 # where the supply power of one code goes, block by block
-power: generated
+power: generated pex
 	@tclsh scripts/controls.tcl check $(CODE) > /dev/null
 	signoff sim $(CONFIG) power --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
 	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
 
-sweep-phase: rtl
+sweep-phase: rtl pex
 	signoff sim $(CONFIG) phase --corner tt,slow,fast --samples 0
 
-mc: rtl
+mc: rtl pex
 	signoff sim $(CONFIG) phase --corner tt --samples 8 --seed $(SEED)
 
-ripple: rtl
+ripple: rtl pex
 	signoff sim $(CONFIG) ripple --corner $(CORNER)
 
 clean:
