@@ -146,3 +146,25 @@ the array starts. The bench is also 2.1 ns shorter. At tt a single-bench run of 
 schematic with reltol=1e-4 reads 0.66 LSB (0.69 in the CI run), of which about 1.1 degrees of phase
 (0.56 LSB) and 0.3 LSB of amplitude are still settling 2.3 ns after the code change. VDDF still overshoots by 12 mV during the first 0.4 ns, which is
 for the regulator and the loaded start of every bench to remove.
+
+Level shifter losing pulses at slow, -40 C
+------------------------------------------
+
+The phase bench at slow read 34.8 degrees because no pulse reached the high chain. Run
+alone at slow with a steering gate in front, the shifter's first input stage took 150 ps
+to swing ``a`` across the 30 fF coupling cap, so ``xb`` rose slowly and peaked at 1.97 V
+against 2.16 V. The 0.5 um buffer NMOS behind it then never pulled ``xbb`` down, and
+OUTH stayed near VDD. A stronger restore latch made it worse, because it fought the kick.
+Both input stages are now twice as wide, ``xb`` has a 45 fF cap for the extra load of the
+buffer and preset, and both buffer NMOS are wider. OUTH now swings rail to rail at every
+corner for 190 ps pulses.
+
+Front-end duty at slow, -40 C
+-----------------------------
+
+With the front end alone (sector held, window after 1.9 ns), the steering outputs at slow
+were high for 44% of the period: the mux gave 43.9%, the driver added 2.5% and the
+steering gate took 2.5% back. Widening the driver's last PMOS moved tt and fast but not
+slow. The 16 um NAND pull-ups in the mux brought slow to 52.1%, tt to 52.8% and fast to
+51.7% in the same runs, and the phase bench now prints the worst duty over all sectors
+(51.1 to 54.0% at tt). The systematic step error at tt grew from 1.0 to 1.9 degrees with it.
