@@ -30,7 +30,7 @@ GENERATED := benches/gen/stress_save.ctl benches/gen/stress_eval.ctl \
 	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice \
 	benches/gen/core_open.spice
 
-.PHONY: all rtl generated check-generated tcltest signoff test sim power sweep-phase mc ripple pending clean \
+.PHONY: all rtl generated check-generated tcltest signoff test sim power settled sweep-phase mc ripple pending clean \
 	layout drc lvs pex
 
 all: rtl generated
@@ -134,6 +134,10 @@ sim: rtl pex
 	@tclsh scripts/controls.tcl check $(CODE) > /dev/null
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
 	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
+
+# settled supply power at s0a31b0 against the pa bench's window, 80 ns (about 90 CPU minutes)
+settled: generated pex
+	signoff sim $(CONFIG) settled --corner $(CORNER) --samples 0
 
 # where the supply power of one code goes, block by block
 power: generated pex

@@ -191,3 +191,35 @@ is unmet today, and no row counts as met on it while its figure lies within thos
 differences of its limit. The choice stays open in the pending list. At slow, -40 C the
 pa bench now passes its operating point (7.5 dBm, the front end still loses pulses),
 where the tight run failed it.
+
+Crossed corners
+---------------
+
+The locked corners tie process, supply, temperature and passives together. The front end
+was also run once, outside CI, at the crossings that the specification's ranges allow,
+with its shortest bench (``frontend``: sector 0 held, 31 loaded steering gates, duty and
+level-shifter swing over the last two periods). The runs are of the schematic, at the
+commit that added the bench, before the front-end regulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Duty of phiA, phiB at the steering gates (%)
+     - Level-shifter swing (V)
+   * - ss, -40 C, 1.32 V (VDD2 2.64 V)
+     - 53.8, 54.0
+     - 1.45
+   * - ff, 85 C, 1.08 V (VDD2 2.16 V)
+     - 52.4, 52.0
+     - 1.14
+   * - ss, -40 C, 1.08 V with bcs passives
+     - 51.6, 49.4
+     - 1.26
+   * - ff, 85 C, 1.32 V with wcs passives
+     - 50.9, 50.5
+     - 1.39
+
+Every crossing stays inside 45 to 55% and passes every pulse. At ss, -40 C and 1.32 V the
+level shifter's output node overshoots VDD2 by 80 mV on each edge, which the stress rows
+of the whole-core benches do not see at that crossing.
