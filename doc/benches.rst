@@ -223,3 +223,41 @@ commit that added the bench, before the front-end regulator.
 Every crossing stays inside 45 to 55% and passes every pulse. At ss, -40 C and 1.32 V the
 level shifter's output node overshoots VDD2 by 80 mV on each edge, which the stress rows
 of the whole-core benches do not see at that crossing.
+
+Efficiency reading
+------------------
+
+The package inductance and the 3 nF decoupling ring for tens of ns after the array
+starts, so the pin power over the pa bench's window (2.5 to 4.17 ns) is not the
+amplifier's power. The pa bench opens the core, so that ngspice's ``.probe i(xdecap)``
+gives the decoupling's own terminal currents, and it takes what the decoupling draws or
+returns out of each pin's power. The package's 50 mohm is added at the average current of
+the rest of the core. A pin that returns power counts as zero.
+
+The settled bench (``make settled``) runs s0a31b0 for 80 ns and reads both the window and
+the settled supply (source voltage times average current, 40 to 80 ns, where the VDD2 ring
+is under 0.1 mV against a 40 mV first droop). It was run once at tt and once at fast on the
+circuit of commit 8108efb (schematic array with estimated wire loads, the first-cut front
+end), and the figures below were computed from that run's waveforms with the formulas that
+the deck now holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window: out, P_VDD, P_VDD2 (mW), efficiency
+     - Settled: out, P_VDD, P_VDD2 (mW), efficiency
+     - Agreement
+   * - tt
+     - 48.8, -14.9, 263.0, 18.57%
+     - 50.1, -17.8, 271.1, 18.48%
+     - 0.5% of the figure
+   * - fast
+     - 65.5, -22.1, 358.9, 18.26%
+     - 66.2, -24.2, 358.6, 18.46%
+     - 1.1% of the figure
+
+Both agree within the 2% asked of the reading. The window reads the output 0.1 dB low at tt,
+because VDD2 at the core is still 10 to 30 mV down, and the supply power 3% low. The
+correction used before (the stacks' charge change as C dV) read 20.4% at tt on the same
+circuit, so it was about 10% optimistic. The VDD pin returns 15 to 24 mW in every run.
