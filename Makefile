@@ -28,7 +28,7 @@ GENERATED := benches/gen/stress_save.ctl benches/gen/stress_eval.ctl \
 	benches/gen/stress_open_save.ctl benches/gen/stress_open_eval.ctl benches/gen/core_bare.spice \
 	benches/gen/controls_pa.spice benches/gen/controls_count.spice \
 	benches/gen/controls_ripple.spice benches/gen/controls_startup.spice benches/gen/controls_dc.spice \
-	benches/gen/core_open.spice
+	benches/gen/core_open.spice benches/gen/array_stress_save.ctl benches/gen/array_stress_eval.ctl
 
 .PHONY: all rtl generated check-generated tcltest signoff test sim power settled sweep-phase mc ripple pending clean \
 	layout drc lvs pex
@@ -81,6 +81,14 @@ benches/gen/stress_save.ctl benches/gen/stress_eval.ctl &: $(SPICE) spice/bench/
 benches/gen/stress_open_save.ctl benches/gen/stress_open_eval.ctl &: $(SPICE) spice/bench/core.spice scripts/stress.tcl
 	tclsh scripts/stress.tcl -top pawcap -instance "" -nets "$(CORE_NETS)" -flat pa_array \
 	    -save benches/gen/stress_open_save.ctl -check benches/gen/stress_open_eval.ctl $(SPICE)
+
+ARRAY_NETS := $(shell sed -n '/^xcore/,/array_core$$/p' benches/array.sp | sed 's/^xcore//; s/^+//; s/array_core$$//')
+ARRAY_SPICE := spice/level_shifter.spice spice/driver_low.spice spice/driver_high.spice spice/pa_array.spice \
+	spice/bench/array_core.spice
+
+benches/gen/array_stress_save.ctl benches/gen/array_stress_eval.ctl &: $(ARRAY_SPICE) benches/array.sp scripts/stress.tcl
+	tclsh scripts/stress.tcl -top array_core -instance xcore -nets "$(ARRAY_NETS)" -flat pa_array \
+	    -save benches/gen/array_stress_save.ctl -check benches/gen/array_stress_eval.ctl $(ARRAY_SPICE)
 
 benches/gen/controls_pa.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0 4.4667n=s0a30b0 5.7167n=s0a16b0 \
