@@ -6,10 +6,9 @@ Pawcap count bench: output amplitude against the unary count on phiA
 vsup1 vdd_src 0 {vdd}
 vsup2 vdd2_src 0 {vdd2}
 
-* VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
-* 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
-* higher) would drift the front-end delay through every window.
-.ic v(xcore.vddf)={vdd2/2}
+* regulator in its loaded state
+.include ../spice/bench/loaded.spice
+.ic v(xcore.vddf)={vddf_loaded} v(xcore.xfe.gate)={gate_loaded}
 
 * codes
 * Counts 0 4 9 13 18 22 27 31 on sector 0, six carrier periods each from 0.3 ns. Four

@@ -13,7 +13,8 @@ Pawcap front end: 31 loaded cells at sector 0, duty and level-shifter swing
 vvdd vdd 0 {vdd}
 vvdd2 vdd2 0 {vdd2}
 
-.ic v(vddf)={vdd2/2}
+.include ../spice/bench/loaded.spice
+.ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
 
 * sector 0 held: SEL never changes within the run
 .param t0=0 tsec=1u tlead={0.7*tper} tsel=30p

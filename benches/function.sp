@@ -6,10 +6,9 @@ Pawcap function bench: whole circuit with its decoder clocked, reset then two co
 vsup1 vdd_src 0 {vdd}
 vsup2 vdd2_src 0 {vdd2}
 
-* VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
-* 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
-* higher) would drift the front-end delay through every window.
-.ic v(xcore.vddf)={vdd2/2}
+* regulator in its loaded state
+.include ../spice/bench/loaded.spice
+.ic v(xcore.vddf)={vddf_loaded} v(xcore.xfe.gate)={gate_loaded}
 
 * decoder at 80 MHz
 * Rising clock edges at 1.25 and 13.75 ns. Reset falls at 10 ps, so that the decoder drives

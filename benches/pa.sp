@@ -14,10 +14,9 @@ vsup2 vdd2_src 0 {vdd2}
 .include gen/core_bare.spice
 .probe i(xdecap)
 
-* VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
-* 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
-* higher) would drift the front-end delay through every window.
-.ic v(vddf)={vdd2/2}
+* regulator in its loaded state
+.include ../spice/bench/loaded.spice
+.ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
 
 * codes
 * All idle with phases running, s0a31b0 from 0.3 ns (measured 2.5 to 4.17 ns), then the

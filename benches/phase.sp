@@ -14,8 +14,8 @@ vvdd vdd 0 {vdd}
 vvdd2 vdd2 0 {vdd2}
 
 * VDDF start
-* The 1 nF on VDDF settles with about 8 ns, longer than the run, so a start off the loaded
-* value drifts through all eight windows and reads as an error at the sector 7 to 0 step.
+* The regulator settles VDDF in about 8 ns after a load step, so a start off the loaded
+* value drifts through the first windows and reads as an error at the sector 7 to 0 step.
 * A pre-run over two windows measures the average load from the third period on, sector
 * change included. An operating point with that load as a DC current gives the settled VDDF,
 * and the real run starts there less the charge the cells miss while the first edges travel
@@ -40,8 +40,8 @@ vvdd2 vdd2 0 {vdd2}
 tran 1p $&tpre 0 10p
 meas tran iavg avg i(vload) from=$&tstart to=$&tpre
 meas tran qload integ i(vload) from=0 to=$&tstart
-* the charge is taken from the 1 nF decap in fe_supply
-let vmiss=(iavg*tstart-qload)/1e-9
+* the charge is taken from the 2 nF decap in fe_supply
+let vmiss=(iavg*tstart-qload)/2e-9
 set vmiss=$&vmiss
 alter iload dc=$&iavg
 op

@@ -12,7 +12,8 @@ vsup2 vdd2_src 0 {vdd2}
 * core, opened so that each block's power can be probed
 .include ../spice/pa_cell.spice
 .include gen/core_open.spice
-.ic v(vddf)={vdd2/2}
+.include ../spice/bench/loaded.spice
+.ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
 
 * code from the parameters, held from time zero
 .include gen/controls_dc.spice

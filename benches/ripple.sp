@@ -6,10 +6,9 @@ Pawcap ripple bench: output sidebands for 50 mV peak-to-peak at 20 MHz on the VD
 vsup1 vdd_src 0 sin({vdd} 25m {fm})
 vsup2 vdd2_src 0 {vdd2}
 
-* VDDF starts at its loaded level (about VDD2/2). The 1 nF on VDDF behind the follower's
-* 8 ohm settles with about 10 ns, so a start from the unloaded operating point (0.3 V
-* higher) would drift the front-end delay through every window.
-.ic v(xcore.vddf)={vdd2/2}
+* regulator in its loaded state
+.include ../spice/bench/loaded.spice
+.ic v(xcore.vddf)={vddf_loaded} v(xcore.xfe.gate)={gate_loaded}
 
 * code
 * s0a31b0 from 0.3 ns. The fit takes half a ripple period (25 ns, 60 carrier periods)

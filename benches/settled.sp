@@ -13,7 +13,8 @@ vsup2 vdd2_src 0 {vdd2}
 .include ../spice/pa_cell.spice
 .include gen/core_bare.spice
 .probe i(xdecap)
-.ic v(vddf)={vdd2/2}
+.include ../spice/bench/loaded.spice
+.ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
 
 * s0a31b0 from 0.3 ns, as in the pa bench
 .include gen/controls_ripple.spice

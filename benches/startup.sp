@@ -1,17 +1,57 @@
-Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, then phases on
+Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, then phases on and off
 .param vdd=1.2 vdd2=2.4 fc=2.4g
 
 * bench and core
 * VDD2 ramps with VDD at 2:1, so the high-domain p-wells (on VDD) never forward bias
 * into the n-wells on VDD2, and VDD2 - VDD never exceeds VDD.
-.include ../spice/bench/whole.spice
-.param tstart=1.12u
+.include ../spice/bench/package.spice
+.include ../spice/bench/match.spice
+.include ../spice/bench/buffers.spice
+.include ../spice/bench/core.spice
+.include ../spice/pawcap.spice
+.include ../spice/pa_cell.spice
 vsup1 vdd_src 0 pwl(0 0 1u {vdd})
 vsup2 vdd2_src 0 pwl(0 0 1u {vdd2})
 
+* phases
+* The bench phases of the other benches (50 ps edges, 100 ohm, 20 fF) with a pulse count,
+* so they start at 1.115 us and stop at 1.1375 us, 7.5 ns after the array starts.
+.param tper={1/fc} tedge=50p tstep={tper/8} twidth={tper/2-tedge}
+.param tstart=1.115u tstop=1.1375u npulse={floor((tstop-tstart)/tper + 0.5)}
+vph0 ph0_src 0 pulse(0 {vdd} {tstart+0*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph1 ph1_src 0 pulse(0 {vdd} {tstart+1*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph2 ph2_src 0 pulse(0 {vdd} {tstart+2*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph3 ph3_src 0 pulse(0 {vdd} {tstart+3*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph4 ph4_src 0 pulse(0 {vdd} {tstart+4*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph5 ph5_src 0 pulse(0 {vdd} {tstart+5*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph6 ph6_src 0 pulse(0 {vdd} {tstart+6*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+vph7 ph7_src 0 pulse(0 {vdd} {tstart+7*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
+rph0 ph0_src ph0 100
+rph1 ph1_src ph1 100
+rph2 ph2_src ph2 100
+rph3 ph3_src ph3 100
+rph4 ph4_src ph4 100
+rph5 ph5_src ph5 100
+rph6 ph6_src ph6 100
+rph7 ph7_src ph7 100
+cph0 ph0 0 20f
+cph1 ph1 0 20f
+cph2 ph2 0 20f
+cph3 ph3 0 20f
+cph4 ph4 0 20f
+cph5 ph5 0 20f
+cph6 ph6 0 20f
+cph7 ph7 0 20f
+
+* solver
+* At slow the operating point at zero supply stops on an isolbox diode (gmin and source
+* stepping fail, timestep too small at the first point). A 1e12 ohm shunt on every node
+* lets gmin stepping finish, and draws 1 pA per volt.
+.option rshunt=1e12
+
 * codes
-* The decoder holds sector 0 and every cell idle in reset. Phases start at 1.12 us and
-* s0a31b0 follows at 1.13 us.
+* Sector 0 with every cell idle until s0a31b0 at 1.13 us. The front end draws its full
+* load from the first phase edge, because idle steering gates toggle their dummies.
 .include gen/controls_startup.spice
 
 * level shifter latches start in the state worst for Mp1 (on), with the idle preset released
@@ -50,7 +90,7 @@ vsup2 vdd2_src 0 pwl(0 0 1u {vdd2})
 .control
 .include gen/stress_save.ctl
 save v(out) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) v(xcore.vddf)
-tran 1n 1.1325u 0 2n
+tran 1n 1.1425u 0 2n
 
 * static current after power-up, phases stopped, every cell idle
 meas tran ivdd_static avg i(vivdd) from=1.05u to=1.1u
@@ -63,10 +103,45 @@ print static_ma ivdd_static_ma ivdd2_static_ma
 
 * p-well to n-well forward bias over the whole run
 let well_bias = v(vdd_core) - v(vdd2_core)
-meas tran well_forward_v max well_bias from=0 to=1.1325u
+meas tran well_forward_v max well_bias from=0 to=1.1425u
 
-* output once running
-meas tran vout_rms rms v(out) from=1.1317u to=1.1325u
+* VDDF when the phases start
+* Settling is taken to 10 mV of the loaded level, above the 3 to 4 mV of 2.4 GHz ripple
+* that the front end leaves on the 2 nF.
+meas tran vddf_start_min min v(xcore.vddf) from=1.115u to=1.13u
+meas tran vddf_loaded_v avg v(xcore.vddf) from=1.126u to=1.13u
+let vddf_droop_mv = 1000*(vddf_stopped_v - vddf_start_min)
+let settle_high = vddf_loaded_v + 0.01
+let settle_low = vddf_loaded_v - 0.01
+set settle_high = $&settle_high
+set settle_low = $&settle_low
+let cross_high = -1
+let cross_low = -1
+if vddf_stopped_v > settle_high
+  meas tran cross_high when v(xcore.vddf)=$settle_high cross=last from=1.115u to=1.13u
+end
+if vddf_start_min < settle_low
+  meas tran cross_low when v(xcore.vddf)=$settle_low cross=last from=1.115u to=1.13u
+end
+meas tran ivdd2_running avg i(vivdd2) from=1.126u to=1.13u
+let ivdd2_running_ma = 1000*ivdd2_running
+print vddf_loaded_v vddf_droop_mv ivdd2_running_ma
+if cross_high < 0
+  echo "startup: VDDF did not come down through 10 mV above its loaded level, no settling time"
+else
+  let vddf_settle_ns = 1e9*(cross_high - 1.115u)
+  if cross_low > cross_high
+    let vddf_settle_ns = 1e9*(cross_low - 1.115u)
+  end
+  print vddf_settle_ns
+end
+
+* VDDF after the phases stop
+meas tran vddf_stop_peak_v max v(xcore.vddf) from=1.1375u to=1.1425u
+print vddf_stop_peak_v
+
+* output while the array runs
+meas tran vout_rms rms v(out) from=1.1367u to=1.1375u
 let pout_dbm = 10*log10(1000*vout_rms^2/50 + 1e-9)
 print pout_dbm
 

@@ -1,27 +1,58 @@
-* Front-end supply, VDDF at about VDD2/2 from an NMOS source follower
-.subckt fe_supply VDD2 VSS VDDF
+* Front-end supply: VDDF held at VDD2/2 by an NMOS follower, an error amplifier and a sink
+.subckt fe_supply VDD VDD2 VSS VDDF SENSE
 
-* replica divider
-* Two diode-connected copies of the follower sit between equal resistors, so the middle node
-* is VDD2/2 and the upper gate is VDD2/2 plus one Vgs at the replica current density.
-xrtop VDD2 bias VSS rppd w=0.5u l=28u b=0 $ about 15 kohm, 40 uA of static current
-xmrep bias bias mid mid sg13_lv_nmos w=2.5u l=0.2u ng=1 $ sets VDDF to VDD2/2 at an 18 mA load, the follower DIBL included
-xmlow mid mid low low sg13_lv_nmos w=2.5u l=0.2u ng=1 $ copy of the replica, keeps mid at VDD2/2
-xrbot low VSS VSS rppd w=0.5u l=28u b=0 $ equal to the top resistor
+* reference
+* Equal resistors and equal capacitors, so REF stays at VDD2/2 through a ramp as well.
+xrreft VDD2 ref VSS rhigh w=0.5u l=74u b=0 $ 200 kohm, 6 uA
+xrrefb ref VSS VSS rhigh w=0.5u l=74u b=0
+xcreft VDD2 ref cap_cmim w=26u l=26u $ 1 pF
+xcrefb ref VSS cap_cmim w=26u l=26u
 
-* gate filter
-* About 200 ns, so the follower gate lags a 1 us VDD2 ramp by no more than 0.3 V.
-xrfilt bias gate VSS rhigh w=0.5u l=37u b=0 $ about 100 kohm
-xcfilt gate VSS cap_cmim w=36u l=36u $ about 2 pF, MIM because the gate sits near 1.8 V
+* amplifier bias
+xmbias nbias nbias VDD2 VDD2 sg13_lv_pmos w=2u l=1u ng=1
+xrbias nbias VSS VSS rppd w=0.5u l=336u b=0 $ 10 uA at tt, rppd like xrgate so that the gate swing tracks it
+xmtail tail nbias VDD2 VDD2 sg13_lv_pmos w=5u l=1u ng=1 $ 25 uA
+
+* input pair
+* The pair sits near the bottom of the high domain (inputs at VDD2/2), so its loads go to
+* VSS, where the reference side keeps its headroom however far VDDF rises.
+xmref loada ref tail VDD2 sg13_lv_pmos w=40u l=0.5u ng=4 $ weak inversion, for the steering at no load
+xmsense loadb SENSE tail VDD2 sg13_lv_pmos w=40u l=0.5u ng=4
+xmloada loada loada VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+xmloadb loadb loadb VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+
+* gate drive
+* The sense side pushes 34 times its current into the gate and the reference side pulls
+* 4 times its own. The net current flows through xrgate to VDDF and sets the follower's
+* Vgs, and the gate pole (2 kohm with about 0.3 pF) sits well above the loop's unity gain
+* at full load.
+xmcopy copy loadb VSS VSS sg13_lv_nmos w=16u l=1u ng=4
+xmcasc mirror VDD copy VSS sg13_lv_nmos w=16u l=0.2u ng=4 $ cascode, keeps the copy under 1.9 V
+xmmirror mirror mirror VDD2 VDD2 sg13_lv_pmos w=5u l=0.3u ng=1
+xmdrive gate mirror VDD2 VDD2 sg13_lv_pmos w=42u l=0.3u ng=7
+xmpull pullc loada VSS VSS sg13_lv_nmos w=16u l=1u ng=4 $ cancels the drive's leakage at fast, no load
+xmpullc gate VDD pullc VSS sg13_lv_nmos w=16u l=0.2u ng=4
+xrgate gate VDDF VSS rppd w=1u l=7.6u b=0 $ 2 kohm
 
 * follower
-xmfol VDD2 gate VDDF VDDF sg13_lv_nmos w=600u l=0.2u ng=60 $ wide, so VDDF falls only 8 mV per mA of load
-xmdec VSS VDDF VSS VSS sg13_lv_nmos w=40u l=2u ng=4 m=1000 $ 1 nF, 2 um channels keep its RC near 15 ps
+* 100 um carries 22 mA at slow with the gate 0.2 V under VDD2. Its p-well is tied to VDD,
+* which sits within 0.1 V of VDDF. On VDDF the well diode let the first Newton pass settle
+* on a false operating point (57 mA) at fast, no load.
+xmfol VDD2 gate VDDF VDD sg13_lv_nmos w=100u l=0.2u ng=10
+xisofol VDD VDD2 VSS isolbox w=40u l=40u
 
-* isolated p-wells
-* Each NMOS bulk is tied to its own source, which removes the body effect from the Vgs match.
-xisorep mid VDD2 VSS isolbox w=6u l=6u $ around the replica
-xisolow low VDD2 VSS isolbox w=6u l=6u $ around its copy
-xisofol VDDF VDD2 VSS isolbox w=70u l=70u $ around the follower fingers
+* sink
+* A PMOS from VDDF to VSS copies a PMOS diode whose source sits about 40 mV above VDD2/2,
+* so it draws tens of uA at the target and mA some 100 mV above it.
+xrsinkt VDD2 high VSS rhigh w=0.5u l=34u b=0 $ 92 kohm
+xrsinkb high VSS VSS rhigh w=0.5u l=38u b=0 $ 103 kohm
+xmsref high sinkg sinkg high sg13_lv_pmos w=1u l=0.2u ng=1
+xrsref sinkg VSS VSS rhigh w=0.5u l=600u b=0 $ 1.6 Mohm, 0.5 uA
+xmsink VSS sinkg VDDF VDDF sg13_lv_pmos w=100u l=0.2u ng=10
+
+* decoupling
+* PMOS in inversion leaks a tenth of what an NMOS of the same area leaks at fast, 85 C
+* (34 against 340 uA per nF at 1.32 V).
+xmdec VDDF VSS VDDF VDDF sg13_lv_pmos w=40u l=2u ng=4 m=2000 $ 2 nF
 
 .ends fe_supply

@@ -6,7 +6,7 @@
 + TOP
 
 * front-end supply
-xfe VDD2 VSS vddf fe_supply
+xfe VDD VDD2 VSS vddf vddf fe_supply
 
 * phase selection
 xmuxa PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SELA0 SELA1 SELA2 SELA3 SELA4 SELA5 SELA6 SELA7 phia_mux vddf VSS phase_mux

@@ -1,7 +1,7 @@
 * Front end for the phase and frontend benches: fe_supply with a sense source and a DC
 * load for pre-runs, both muxes and drivers, the SEL sequence and 31 steering gates, each
 * loaded with its level shifter and low driver
-xfe vdd2 0 vddf fe_supply
+xfe vdd vdd2 0 vddf vddf fe_supply
 vload vddf vddf_load 0
 iload vddf 0 0
 
