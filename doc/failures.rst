@@ -168,3 +168,43 @@ steering gate took 2.5% back. Widening the driver's last PMOS moved tt and fast 
 slow. The 16 um NAND pull-ups in the mux brought slow to 52.1%, tt to 52.8% and fast to
 51.7% in the same runs, and the phase bench now prints the worst duty over all sectors
 (51.1 to 54.0% at tt). The systematic step error at tt grew from 1.0 to 1.9 degrees with it.
+
+Front-end regulator: false operating point with the follower well on VDDF
+-------------------------------------------------------------------------
+
+With the follower's isolated p-well on VDDF, ngspice's operating point at fast with no load
+settled on a false solution drawing 57 mA, with the isolbox diode's inner node at -10 V.
+The well is now tied to VDD, which sits within 0.1 V of VDDF, so the body effect stays
+small, and the operating point converges at every corner. At zero supply at slow the same
+diodes stopped the start-up run's operating point (K1). ``uic`` avoided it but started the
+run at 2 ps, which the stress check refuses, so the start-up bench sets
+``.option rshunt=1e12`` instead.
+
+Front-end regulator: amplifier loads on VDDF and leakage at fast
+----------------------------------------------------------------
+
+The first error amplifier had its loads on VDDF. When VDDF rose, the reference side went
+into triode and the loop locked VDDF at 1.8 V at fast. The loads now go to VSS, with a
+cascoded copy into the gate. At fast with no load, subthreshold leakage in the gate-drive
+mirror kept the follower on and pushed 2 mA into the sink, so a reference-side pull-down
+was added on the gate.
+
+Decoupling leakage against the static row
+-----------------------------------------
+
+The start-up run at fast read 1.6 to 2.6 mA of static current. An operating point of the
+decap block alone at fast, 85 C gave 0.85 mA from VDD and 0.10 mA from VDD2: the NMOS
+stack from VDD to VSS leaks about 340 uA per nF there, against about 34 uA per nF for
+PMOS. Both stacks are now PMOS, and the block draws 0.17 mA at fast, 85 C.
+
+Slew control that cannot hold across corners
+--------------------------------------------
+
+The first stress attempt put Miller capacitors from each switch node to GN and GP and drove
+the gates with a weak current, then a late strong stack. At fast, -40 C it held the
+top plate under 61 mV/ps, but the same weak current gives about 13 mV/ps at tt, and Mp1's
+250 fF gate needs about 100 ps to reach the plateau. The low side turned on while Mp1 was
+still on, and the pa bench at tt read 9.3 dBm and 3.7%. With the late stack's gate on the
+GP side, its gate was also bootstrapped to 3.1 V (1.78 V to its bulk), so the late device
+was moved to the rail side. The drivers went back to the first cut, and the keepers of the
+third attempt were kept (see the stress attempts).
