@@ -12,6 +12,12 @@ set decap_finger 20.0
 set decap_length 1.0
 set decap_fingers 6
 set cap_side 11.55
+set keeper_n_finger 5.0
+set keeper_n_fingers 2
+set keeper_p_finger 3.0
+set keeper_p_fingers 2
+set isolation_width 4.0
+set isolation_height 7.2
 
 proc um {value} {return "${value}um"}
 
@@ -88,6 +94,8 @@ set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos {*}[subst $switch] nf $pm
 # The generator runs the vias of a long gate into the gate bar's spacing, so they cover 90% of the finger.
 set decap [magic::gencell_makecell sg13g2::sg13_lv_nmos w $decap_finger l $decap_length nf $decap_fingers conn_gates 1 guard 0 doports 0 viasrc 90 viadrn 90]
 set cap [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side doports 0]
+set keeper_n [magic::gencell_makecell sg13g2::sg13_lv_pmos w $keeper_n_finger l 0.13 nf $keeper_n_fingers conn_gates 1 guard 0 doports 0 viadrn +48 viasrc -48]
+set keeper_p [magic::gencell_makecell sg13g2::sg13_lv_nmos w $keeper_p_finger l 0.13 nf $keeper_p_fingers conn_gates 1 guard 0 doports 0 viadrn +48 viasrc -48]
 
 cellname create pa_array
 load pa_array
@@ -112,6 +120,7 @@ set cap_y [expr {$tab_y + 1.8 + $cap_half}]
 set gn_x 1.0
 set vdd_x 2.0
 set gp_x 12.5
+set keeper_vdd_x 9.0
 
 # One slot: the cascoded inverter, its cascode-gate decap and its capacitor unit.
 # gn and gp name the gate pins; an empty name ties the gate off, as in the dummy slot.
@@ -119,6 +128,8 @@ proc slice {x gn gp} {
     global nmos_up nmos pmos decap cap finger half decap_half decap_finger decap_length decap_fingers
     global nmos_fingers pmos_fingers pitch vdd_rail vss_rail vdd2_rail decap_y mn1_y mn2_y mp2_y mp1_y
     global tab_y cap_y gn_x vdd_x gp_x
+    global keeper_n keeper_p keeper_n_finger keeper_n_fingers keeper_p_finger keeper_p_fingers
+    global keeper_vdd_x isolation_width isolation_height
     set xc [expr {$x + $pitch / 2.0}]
 
     place $decap $xc $decap_y
@@ -177,6 +188,75 @@ proc slice {x gn gp} {
     rect m4 [expr {$xc - 1.0}] [expr {$mn2_y + $half + 0.4}] [expr {$xc + 1.0}] $top_of_out
     rect m5 [expr {$xc - 2.0}] $tab_y [expr {$xc + 2.0}] [expr {$top_of_out + 0.1}]
     rect via4 [expr {$xc - 0.8}] [expr {$tab_y + 0.2}] [expr {$xc + 0.8}] [expr {$top_of_out - 0.1}]
+
+    # Off-side keepers, left out of the dummy slot. xkn (PMOS in its own VDD n-well) pulls nmid
+    # to VDD while GN is low, and xkp (NMOS in an isolated p-well on VDD) pulls pmid to VDD while GP is high.
+    if {$gn ne ""} {
+        # VDD track on metal4 from the VDD rail
+        set t [expr {$x + $keeper_vdd_x}]
+        set vdd_left [expr {$t - 0.25}]
+
+        # xkn, its lower gate bar on the level of the Mn1 gate bar, so that one metal2 bar feeds both
+        set kn_half [expr {$keeper_n_finger / 2.0}]
+        set kn_x [expr {$x + 10.4}]
+        set kn_y [expr {$mn1_y - $bar + $kn_half + 0.22}]
+        place $keeper_n $kn_x $kn_y
+        set kcols [columns $kn_x $keeper_n_fingers 0.13]
+        set lo [expr {$kn_half - 0.3}]
+        set y [expr {$mn1_y - $bar}]
+        rect m2 [expr {$nx2 - 0.2}] [expr {$y - 0.145}] [expr {[lindex $kcols end] + 0.1}] [expr {$y + 0.145}]
+        # The n-well stays under 3 um wide, or the deck grows an nBuLay under it, too close to the isolated p-well.
+        rect nwell [expr {$kn_x - 1.05}] [expr {$kn_y - $kn_half - 0.41}] [expr {$kn_x + 1.75}] [expr {$kn_y + $kn_half + 0.41}]
+        set y1 [expr {$kn_y - $lo}]
+        set y2 [expr {$kn_y - 0.35}]
+        tap ntap [expr {$kn_x + 1.05}] $y1 [expr {$kn_x + 1.35}] $y2
+        foreach layer {via1 via2} {rect $layer [expr {$kn_x + 1.05}] $y1 [expr {$kn_x + 1.35}] $y2}
+        strap $kcols 0 $y1 $y2
+        rect m3 $vdd_left [expr {$y1 - 0.05}] [expr {$kn_x + 1.7}] [expr {$y2 + 0.05}]
+        rect via3 $vdd_left [expr {$y1 + 0.1}] [expr {$t + 0.25}] [expr {$y2 - 0.1}]
+        strap $kcols 1 [expr {$kn_y + 0.35}] [expr {$kn_y + $lo}]
+        rect m3 [expr {$kn_x - 0.3}] [expr {$kn_y + 0.3}] [expr {$kn_x + 0.3}] [expr {$mn1_y + 1.0}]
+        rect m3 [expr {$nx2 - 0.5}] [expr {$mn1_y + 0.35}] [expr {$kn_x + 0.3}] [expr {$mn1_y + 1.0}]
+
+        # isolated p-well for xkp, its n-ring fed from the VDD2 tap between slots
+        set iso_x1 [expr {$x + 9.5}]
+        set iso_y1 [expr {$kn_y + $kn_half + 0.41 + 3.3}]
+        set iso_x2 [expr {$iso_x1 + $isolation_width}]
+        set iso_y2 [expr {$iso_y1 + $isolation_height}]
+        box values [um $iso_x1] [um $iso_y1] [um $iso_x2] [um $iso_y2]
+        sg13g2::deep_nwell_draw
+        # The generator's ring overlaps the nBuLay by 0.365 um, and nmosi.d asks for 0.62 um.
+        set ring 0.7
+        rect nwell $iso_x1 $iso_y1 [expr {$iso_x1 + $ring}] $iso_y2
+        rect nwell [expr {$iso_x2 - $ring}] $iso_y1 $iso_x2 $iso_y2
+        rect nwell $iso_x1 $iso_y1 $iso_x2 [expr {$iso_y1 + $ring}]
+        rect nwell $iso_x1 [expr {$iso_y2 - $ring}] $iso_x2 $iso_y2
+        rect m1 [expr {$iso_x2 + 0.31}] $iso_y2 [expr {$iso_x2 + 0.48}] [expr {$mp2_y - $half - 1.4}]
+
+        # xkp over its p-well tap
+        set kp_half [expr {$keeper_p_finger / 2.0}]
+        set kp_x [expr {($iso_x1 + $iso_x2) / 2.0}]
+        set tap_y [expr {$iso_y1 + 1.45}]
+        set kp_y [expr {$tap_y + 0.55 + 0.3 + $kp_half + 0.37}]
+        place $keeper_p $kp_x $kp_y
+        set kcols [columns $kp_x $keeper_p_fingers 0.13]
+        set lo [expr {$kp_half - 0.3}]
+        tap ptap [expr {$kp_x - 0.5}] $tap_y [expr {$kp_x + 0.5}] [expr {$tap_y + 0.4}]
+        foreach layer {via1 via2} {rect $layer [expr {$kp_x - 0.5}] $tap_y [expr {$kp_x + 0.5}] [expr {$tap_y + 0.4}]}
+        strap $kcols 0 [expr {$kp_y - $lo}] [expr {$kp_y - 0.35}]
+        rect m3 $vdd_left [expr {$tap_y - 0.1}] [expr {[lindex $kcols end] + 0.3}] [expr {$kp_y - 0.3}]
+        rect via3 $vdd_left $tap_y [expr {$t + 0.25}] [expr {$kp_y - 0.4}]
+        rect m4 $vdd_left [lindex $vdd_rail 0] [expr {$t + 0.25}] [expr {$kp_y - 0.3}]
+        rect via3 $vdd_left 0.2 [expr {$t + 0.25}] [expr {[lindex $vdd_rail 1] - 0.2}]
+        strap $kcols 1 [expr {$kp_y + 0.35}] [expr {$kp_y + $lo}]
+        gate_stub [lindex $kcols 0] [lindex $kcols end] [expr {$kp_y + $kp_half + 0.22}] [expr {$x + $gp_x}]
+
+        # xkp drain up to pmid
+        set up_x [expr {$kp_x - 0.3}]
+        set pmid_y [expr {$mp2_y + 0.75}]
+        rect m3 $up_x [expr {$kp_y + 0.3}] [expr {$kp_x + 0.3}] [expr {$pmid_y + 1.0}]
+        rect m3 [expr {$up_x - 1.5}] $pmid_y [expr {$kp_x + 0.3}] [expr {$pmid_y + 1.0}]
+    }
 
     # gate pins, or gates tied off in the dummy slot
     set t [expr {$x + $gn_x}]

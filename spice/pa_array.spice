@@ -10,6 +10,10 @@ xmp2 out VDD pmid VDD2 sg13_lv_pmos w=130u l=0.13u ng=13 $ cascode, 2.6 times th
 xmp1 pmid GP VDD2 VDD2 sg13_lv_pmos w=130u l=0.13u ng=13
 xcu TOP out cap_cmim w=11.55u l=11.55u $ 200 fF unit, 6.2 pF for the array against 8 ohm
 xmcg VSS VDD VSS VSS sg13_lv_nmos w=120u l=1u ng=6 $ cascode gate decoupling, 1 pF beside the gates; 1 um keeps its RC near 3 ps
+xkn nmid GN VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 $ keeper, nmid at VDD while the cell is held high
+* xkp sits in an isolated p-well (nBuLay under an n-ring on VDD2). Its well diodes are left out
+* because Magic extracts no isolbox, so LVS and the extracted netlist could not carry one.
+xkp pmid GP VDD VDD sg13_lv_nmos w=6u l=0.13u ng=2 $ keeper, pmid at VDD while the cell is held low; at 1 um it lost to the next edge
 .ends pa_slice
 
 .subckt pa_array
