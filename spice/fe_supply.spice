@@ -2,13 +2,10 @@
 .subckt fe_supply VDD VDD2 VSS VDDF SENSE
 
 * reference
-* REF sits 2.3% above VDD2/2, so that the loaded VDDF, which the loop's modest gain leaves
-* about 29 mV under REF at slow, stays near VDD2/2. The front end's duty at slow, -40 C
-* moves by about 3% for every 10 mV of VDDF. The capacitors keep the same ratio, so REF
-* tracks through a ramp as well.
+* Equal resistors and equal capacitors, so REF stays at VDD2/2 through a ramp as well.
 xrreft VDD2 ref VSS rhigh w=0.5u l=74u b=0 $ 200 kohm, 6 uA
-xrrefb ref VSS VSS rhigh w=0.5u l=77.5u b=0
-xcreft VDD2 ref cap_cmim w=26.6u l=26.6u $ 1 pF
+xrrefb ref VSS VSS rhigh w=0.5u l=74u b=0
+xcreft VDD2 ref cap_cmim w=26u l=26u $ 1 pF
 xcrefb ref VSS cap_cmim w=26u l=26u
 
 * amplifier bias
