@@ -360,3 +360,81 @@ Review of the revised plan
      - minor
      - Simulator options measured, benches trimmed to their rows.
      - Clean-clone CI time. Open, listed.
+
+Review of the regulator, the stress attempts and the drawn array
+----------------------------------------------------------------
+
+The changes of this round (the front-end regulator, the loaded start of the benches, the
+start-up bench with the phases stopping, the larger PMOS decoupling, the front-end sizes,
+the slice keepers, the drawn and extracted array, the efficiency reading at the
+decoupling's terminals and the fault moved to phase_step) were reviewed by a reviewer who
+saw only the specification, the plan and a summary of the changes, worked by hand and with
+small runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The Miller attempt lost 8.6 dB where linear 62 to 100 ps edges should cost 0.3 to
+       0.8 dB. The loss came from the other side still conducting, which the lever's own
+       rule (opposite device off first) forbids, so the attempt does not test the lever.
+       Two attempts have no power and efficiency at every corner.
+     - serious
+     - Redo slew control with break-before-make, and record power and efficiency at every
+       corner for each attempt.
+     - pa stress rows at fast, -40 C and the power rows at every corner. Open, listed.
+   * - W2
+     - The worst drain stress (2.10 V at fast, -40 C) is now in a level-shifter preset
+       cascode, which no attempt touched. The wider input stages and the 45 fF xb cap may
+       have raised it.
+     - serious
+     - A second cascode or a clamp on the latch nodes, as its own recorded attempt.
+     - pa and start-up stress rows. Open, listed.
+   * - W3
+     - By the plan's budget with the measured front-end currents, slow, 85 C comes to
+       about 16.4% against 18%.
+     - serious
+     - Savings in the VDD2-fed blocks (front-end current, the follower's drop).
+     - pa efficiency row at slow, 85 C. Open, listed.
+   * - W4
+     - The start-up bench ends 5 ns after the phases stop, before the loop settles, and
+       has no ramp-down. At fast the stopped VDDF is 1.407 V, 43 mV under the gate limit.
+     - serious
+     - Run 50 ns after the stop and a 1 us ramp-down, or raise the loop gain.
+     - Start-up bench. Open, listed (also C6).
+   * - W5
+     - CPU: the start-up bench now switches for 22.5 ns, and the model bench is still to
+       come, so CI would need near-perfect packing for 60 minutes.
+     - minor
+     - Shorter start-up switching, faults on short benches, long runs first.
+     - Clean-clone CI time. Open, listed.
+   * - W6
+     - The static row is at risk at fast, 85 C: the sink may draw 0.2 to 0.8 mA at the
+       stopped level.
+     - minor
+     - More loop gain or a higher sink knee.
+     - startup.static_ma at fast. Open until the CI run gives it.
+   * - W7
+     - The efficiency reading leaves out the 2 nF inside fe_supply, and the settled check
+       was not run at slow, 85 C, where the row binds.
+     - minor
+     - Probe fe_supply's decap as well, and run the settled check at slow, 85 C.
+     - Settled bench. Open, listed.
+   * - W8
+     - Capacitance-only extraction leaves out the rail and top-plate resistance, about 0.1
+       to 0.3 points of efficiency.
+     - minor
+     - Extract resistance on the supply rails, the top plate and the switch nodes.
+     - pa bench with an R+C extraction. Open, listed.
+   * - W9
+     - Before the error amplifier wakes during the ramp, VDDF stays near 0, so IDLE (a
+       VDDF-domain signal) cannot preset the level shifters.
+     - minor
+     - Take the preset from a VDD-domain signal, or give the follower a start-up path.
+     - Start-up bench, peak current during the ramp. Open, listed.

@@ -165,9 +165,13 @@ Front-end duty at slow, -40 C
 With the front end alone (sector held, window after 1.9 ns), the steering outputs at slow
 were high for 44% of the period: the mux gave 43.9%, the driver added 2.5% and the
 steering gate took 2.5% back. Widening the driver's last PMOS moved tt and fast but not
-slow. The 16 um NAND pull-ups in the mux brought slow to 52.1%, tt to 52.8% and fast to
-51.7% in the same runs, and the phase bench now prints the worst duty over all sectors
-(51.1 to 54.0% at tt). The systematic step error at tt grew from 1.0 to 1.9 degrees with it.
+slow. With the first-cut follower, 16 um NAND pull-ups in the mux brought slow to 52.1%,
+tt to 52.8% and fast to 51.7% in the same runs. The regulator then held VDDF at slow
+29 mV lower (1.05 V), and the same sizes gave 61 to 67% and lost pulses in the level
+shifter: at slow, -40 C the duty moves by about 3% for every 10 mV of VDDF and by about 5%
+for every um of pull-up. The pull-ups are now 13 um, which gave 50.6 and 49.8% at slow and
+50.7 and 49.4% at tt with the regulator (frontend bench). The phase bench prints the worst
+duty over all sectors, and two project rows hold it inside 45 to 55%.
 
 Front-end regulator: false operating point with the follower well on VDDF
 -------------------------------------------------------------------------
