@@ -124,11 +124,10 @@ Second review
      - When the phases stop, the open-loop follower in fe_supply carries only leakage
        and VDDF rises toward 1.6 V at fast.
      - serious
-     - Not fixed yet. A regulated supply, with its own stability row, is the
-       suggested fix and needs its own review.
-     - startup bench prints vddf_stopped_v and its stress rows see it. A front-end run
-       read 1.49 V at tt and 1.59 V at fast with the phases stopped. Open, listed in
-       the pending list.
+     - fe_supply is now a regulator with a sink path and its own stability row
+       (fe_stability), reviewed in the latest review below.
+     - startup bench (phases stopped after running) and fe bench. Covered. Stopped
+       VDDF reads 1.41 V at fast; the window after the stop is short (W4).
    * - S3
      - The VDD pin sinks about 20 mA, which an ordinary regulator can't absorb, and
        the efficiency row credited the returned power.
@@ -140,10 +139,11 @@ Second review
      - The package still rings during the efficiency window, so pin power can read a
        true 15% as 25%.
      - serious
-     - The pa bench takes the energy that the decoupling stacks gain or lose in the
-       window out of the pin powers, and adds the package resistance loss. It prints
-       the correction (pdecap_mw).
-     - pa.efficiency_pct. Covered. The check against a long settled run is not done.
+     - The pa bench takes what the decoupling draws or returns at its own terminals out
+       of the pin powers, and adds the package resistance loss. It prints that term
+       (pdecap_mw).
+     - pa.efficiency_pct and the settled bench (agreement 0.5% at tt and 1.1% at fast,
+       Benches and CPU time). Covered, except the 2 nF inside fe_supply (W7).
    * - S5
      - The phase bench can pass with mux B or driver B out of limits, because a code
        on path A alone never measures path B.
@@ -155,9 +155,9 @@ Second review
      - Codes alternating 31 and 1 every 12.5 ns can build the package ringing up to
        twice its single-step value, about 100 mV on VDD2.
      - serious
-     - Not fixed yet. Damping the decoupling with a series kit resistor, sized from a
-       linear package model, is planned.
-     - Open, listed in the pending list.
+     - The stacks are 5.2 nF each, 3.7 nF of it damped by 0.15 ohm of rppd.
+     - supply.ring_vdd2_mv (43 / 46 / 40 mV at tt / fast / slow in single runs).
+       Covered.
 
 Review of the changed plan
 --------------------------
@@ -265,7 +265,8 @@ pa bench was run again at fast, -40 C with the array's inner nodes saved.
        in a front-end run), because the follower cannot sink.
      - serious
      - fe_supply becomes a regulator with a sink path, judged by the row fe_stability.
-     - startup bench with the phases stopping from full load, fe bench. Open, listed.
+     - startup bench with the phases stopping from full load, fe bench (52 to 94 degrees
+       of margin in single runs). Covered; the window after the stop is W4.
    * - K3
      - At fast, -40 C the top plate slews at 120 mV/ps and the idle cell at s0a30b0
        reaches -0.34 V, so its Mp2 sees 2.04 V drain to source.
@@ -277,7 +278,8 @@ pa bench was run again at fast, -40 C with the array's inner nodes saved.
        240 mW at tt.
      - serious
      - Read where the error is removed, and check once against a settled run.
-     - pa efficiency and supply-power rows. Open, listed.
+     - pa bench at the decoupling's terminals, settled bench at tt and fast. Covered
+       (W7 open).
    * - K5
      - CI took 99 minutes, and the planted fault reruns eight mismatch samples of a row
        that is in error.
@@ -309,7 +311,7 @@ pa bench was run again at fast, -40 C with the array's inner nodes saved.
        7 minutes unloaded.
      - minor
      - Limits near three times an unloaded run, and short benches.
-     - Clean-clone CI. Open, listed.
+     - The limits in pawcap.toml are set that way. Covered by the clean-clone CI.
 
 Review of the revised plan
 --------------------------
@@ -330,14 +332,15 @@ Review of the revised plan
      - serious
      - Every bench but start-up starts from the regulator's loaded state. The start-up
        bench shows the droop and its settling.
-     - The function bench now drives the front end from 10 ps. The regulator and the
-       other benches are open, listed.
+     - Every whole-core bench starts VDDF and the follower gate at the loaded state
+       read in the start-up bench (spice/bench/loaded.spice); the start-up bench prints
+       the droop (62 to 83 mV) and settling (7.4 to 7.8 ns). Covered.
    * - V2
      - A soft cascode gate only moves the stress to gate-to-bulk of Mn2, so no gate bias
        allows more than 0.26 V of excursion at fast.
      - serious
      - Cascode gates stay at VDD, decoupled locally.
-     - pa stress rows. Open, listed.
+     - 1 pF of MOS decoupling in each slice, drawn. The stress rows are open, listed.
    * - V3
      - The slow-corner budget gave 19% where its items give 17.8%.
      - minor
@@ -353,7 +356,8 @@ Review of the revised plan
        so a 40 ns reference is 10% unsettled.
      - minor
      - The reference runs until the ring is under 1% of its step.
-     - Recorded settled run. Open, listed.
+     - Settled bench: the ring is under 0.1 mV from 40 ns, read from 40 to 80 ns.
+       Covered.
    * - V6
      - The first cut's runs, the model's five codes and the fault already fill about 61
        minutes of CI.
