@@ -125,12 +125,13 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; SIGNOFF OPEN leaves the pending rows to the list
+# every configuration runs even when an earlier one fails, so that none hides another
 signoff: rtl layout pex
-	@set -o pipefail; mkdir -p build; for config in signoff/*.toml; do \
+	@set -o pipefail; mkdir -p build; status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
-	done
+	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; grep -v '^\s*\(#\|$$\)' signoff/pending
