@@ -212,3 +212,17 @@ still on, and the pa bench at tt read 9.3 dBm and 3.7%. With the late stack's ga
 GP side, its gate was also bootstrapped to 3.1 V (1.78 V to its bulk), so the late device
 was moved to the rail side. The drivers went back to the first cut, and the keepers of the
 third attempt were kept (see the stress attempts).
+
+Output stage starved at slow, -40 C
+-----------------------------------
+
+With the front end mended, the pa bench at slow still read about 3 dBm and 2.5%, and the
+array bench (pulse-fed steering outputs, real level shifters and drivers) 13 dBm. A
+single cell at slow (steering gate, level shifter, both drivers, 208 ps pulses) shows the
+cause: the high driver's skew (4 um pull-up against 8 um pull-down in its first stage,
+set so that Mp1 turns off early) leaves GP low for only 115 ps, and in that time GP falls
+only to 1.47 V, so Mp1 sees 0.69 V of gate drive against VDD2 = 2.16 V and hardly
+conducts. The same cell gives GP low for 128 ps at tt and 146 ps at fast. With an 8 um
+pull-up the single cell gives 212 ps and a full swing at slow, 185 ps at tt and 182 ps at
+fast. That change moves the dead time against the low chain at every corner and has not
+been run on the whole core yet, so it is not applied.

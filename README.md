@@ -22,85 +22,29 @@ PH0..7 ─┬─ mux A ─ drv A ─ phiA ─┐                      VDD2
 A code is written s3a31b0: sector 3, 31 cells on phiA and none on phiB. Cells 1 to a are
 on A, the next b on B, and the rest are idle.
 
+## Design
+
+The 8:1 muxes, the two phase drivers and the 31 steering gates run on VDDF, which the
+front-end regulator (fe_supply) holds near VDD2/2 from VDD2 alone: an NMOS follower
+carries the load, an error amplifier in the VDD to VDD2 domain sets its gate, and a sink
+path catches VDDF when the phases stop. Each cell's level shifter and high gate driver
+run from VDD to VDD2, and its low gate driver from VSS to VDD. In each slice of the output
+array two keepers hold the mid-nodes of the off side at VDD, and 1 pF of MOS decoupling
+holds the cascode gates at VDD. The decoupling block stacks 5.2 nF from VDD2 to VDD and
+5.2 nF from VDD to VSS, most of it damped by 0.15 ohm.
+
+The output array is drawn in Magic from the kit's generators (layout/pa_array.tcl): 31
+slices and a dummy slot at a 14 um pitch, with dummy capacitor units at both ends and the
+top plate on TopMetal1, 476 by 91 um (43,340 um^2). It is DRC clean and matches its
+schematic in LVS. Every bench simulates its capacitance extraction, with each device's
+parallel fingers merged into one instance (scripts/mergefingers.tcl). The muxes, drivers
+and cells stay schematic, with estimated wire loads.
+
+![Output array](doc/pa_array.png)
+
 ## Results
 
-This is a first cut at transistor level. Every figure below is from the schematic (no
-layout is drawn yet) with estimated wire loads, in the clean-clone CI run of commit
-19f0312 on 8 cores, where `make test` took 71 minutes. That run uses gear integration at
-ngspice's default tolerance with the KLU solver, which reads some stress peaks and phase
-errors lower than reltol=1e-4 does (Benches and CPU time, Simulator options). The pending
-list (signoff/pending) holds every row that is not met and every part that is not built.
-The verdict of that run was SIGNOFF OPEN, not a sign-off.
-
-| Row | Limit | tt | fast | slow | Status |
-|---|---|---|---|---|---|
-| peak power (pa.pout_dbm), -40 / 27 / 85 C | at least 15 dBm | 16.8 / 16.9 / 16.9 | 18.2 / - / 18.2 | 7.5 / - / 7.4 | open |
-| efficiency (pa.efficiency_pct), -40 / 27 / 85 C | at least 18% | 18.6 / 20.4 / 20.2 | 18.9 / - / 18.8 | 2.8 / - / 2.7 | open |
-| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 239 | | | met |
-| gate stress (pa.vgate_max_v), worst of -40 / 85 C | at most 1.45 V | 1.52 | 1.79 | 1.28 | open |
-| drain stress (pa.vds_max_v), worst of -40 / 85 C | at most 1.9 V | 1.99 | 2.43 | 1.89 | open |
-| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.445 | 1.63 | no value | open |
-| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.90 | 1.97 | no value | open |
-| phase steps (phase.step_error_deg) | at most 4 deg | 1.01 | 1.14 | 34.8 | open |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.64 and 3.07 in the 2 samples that ran | | | open |
-| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -38.7 | -31.9 | -2.7 | open |
-| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.17 | | | met |
-| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.69 | 0.37 | 8.5 | open |
-| static current after power-up (startup.static_ma) | at most 1 mA | 1.26 | 2.58 | no value | open |
-| p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | no value | open |
-| VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 62 | 67 | 57 | open |
-| front-end supply stability (fe.phase_margin_deg) | at least 45 deg | not built | | | open |
-| model agreement, decoder bench and reset, flow | | not built | | | open |
-
-At slow the pa, phase, ripple and function runs now pass their operating point, and they
-show the slow front end losing pulses (7.4 dBm, 34.8 degrees, -2.7 dBc, 8.5 LSB). The
-start-up run at slow and six of the eight mismatch samples still stop at the operating
-point on the isolbox diodes of the front-end supply's replica ("no value"). The function
-bench was mended in this round (see the failure notes). With reltol=1e-4, single-bench
-runs of it read 0.66 LSB at tt and 0.38 LSB at fast. The efficiency figure counts a pin
-that returns power as zero and removes the energy that the decoupling gains or loses in
-the measurement window (77 mW at tt). A review of that correction finds it off by up to
-12%, so efficiency is not yet a trustworthy margin.
-
-Power at s0a31b0, tt, 27 C (same run): 16.9 dBm (49 mW) out, 122.5 mA from VDD2 and
-16.3 mA into the VDD pin, 20 mW lost in the match inductor.
-
-`make power` splits the supply power of one code block by block, with ngspice's `.probe`
-on each block of the opened core. At s0a31b0, tt, 27 C (schematic, read over 2.5 to
-4.17 ns like `make sim`, in a run of commit b1df475 with reltol=1e-4) it gives:
-
-| part | plan, tt | measured |
-|---|---|---|
-| output into 50 ohm | 60 mW | 49.5 mW |
-| match inductor | 22 mW | 20.2 mW |
-| array (on-resistance, switch nodes, stack mid-nodes, shoot-through) | 116 mW | 76.4 mW |
-| 31 cells (steering gates, level shifters, gate drivers) | 65 mW without the steering gates | 61.1 mW |
-| front end (fe_supply 22.1, muxes 2.8, phase drivers 15.1) | 37 mW with the steering gates | 40.0 mW |
-| decoupling | | 60.2 mW |
-| total at the pins | 300 mW | 307.7 mW |
-
-The plan column splits the plan's 95 mW series path by its resistances (1.5 ohm of array,
-2.9 ohm of inductor, 8 ohm of load) and adds the switch nodes (60 mW), mid-nodes (35 mW)
-and shoot-through (10 mW) to the array. The blocks add up to 307.5 mW. The decoupling
-takes 60 mW in this window because the supply still rings and charges after the start
-(finding K4), so the window is not yet a settled efficiency figure.
-
-Switch-node excursion past a rail at the four stress codes (finding R1 of the design
-review), largest of cells 1 and 31, from the pa bench in the clean-clone CI run of
-commit 8087907 (schematic, same circuits as 68b6611):
-
-| code | tt, -40 / 27 / 85 C | fast, -40 / 85 C |
-|---|---|---|
-| s0a30b0 | 0.29 / 0.31 / 0.32 V | 0.34 / 0.36 V |
-| s0a16b0 | 0.28 / 0.30 / 0.32 V | 0.34 / 0.35 V |
-| s0a16b15 | 0.11 / 0.12 / 0.12 V | 0.48 / 0.38 V |
-| s0a1b30 | 0.29 / 0.30 / 0.29 V | 0.33 / 0.33 V |
-
-With the cascode gates at VDD, a cascode keeps 1.45 V gate to drain only while the
-excursion stays below 1.45 V - VDD, which is 0.25 V at tt and 0.13 V at fast. The margin
-is therefore -0.07 V at tt and -0.35 V at fast (s0a16b15, -40 C), as the review
-predicted. None of the levers (Cu, a static hold stack, the edge rate, the load angle)
-has been tried yet.
+RESULTS_TABLE
 
 ## Using it
 
@@ -113,16 +57,20 @@ first and then runs the tests.
 |---|---|
 | `make sim` | builds the decoder and the generated bench files, then simulates one code on the whole core (CORNER, VDD, VDD2, T, CODE; defaults tt and s0a31b0) |
 | `make power` | the same conditions as `make sim`, with the supply power split block by block |
-| `make test` | builds everything, checks the generated files, runs the Tcl test suite, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make test` | builds everything (the decoder, the generated bench files, the array's GDS and its extraction), checks the generated files, runs the Tcl test suite, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-Other targets are `sweep-phase` (phase bench at the three corners), `mc SEED=7` (phase
-bench over eight mismatch samples) and `ripple`. A malformed code, a sector above 7 or
-a + b above 31 stops `make sim` with an error before anything runs.
+Other targets are `layout` (the array's GDS under build/layout/), `drc`, `lvs`, `pex` (the
+extraction that the benches simulate, under build/extracted/), `doc/pa_array.png`,
+`settled` (80 ns of s0a31b0, the reference for the efficiency reading, about 90 CPU
+minutes), `sweep-phase` (phase bench at the three corners), `mc SEED=7` (phase bench over
+eight mismatch samples) and `ripple`. A malformed code, a sector above 7 or a + b above 31
+stops `make sim` with an error before anything runs.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of this
 machine, which runs the benches and judges every row), ngspice 45 with the OSDI models of
 IHP SG13G2 under $PDK_ROOT, Icarus Verilog 13 (ngspice's d_cosim loads its ivlng
-library), tclsh 8.6 and GNU make. Only a last line of SIGNOFF PASS from `signoff run` is
+library), Magic 8.3 with the kit's setup, tclsh 8.6 and GNU make. The PNG of the layout
+needs KLayout's Python module ($PYTHON_EXE). Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
 reason.
 
@@ -137,18 +85,20 @@ reason.
 VDD2 must track twice VDD while the supplies ramp, so that VDD <= VDD2 <= VDD + 1.45 V at
 every instant, with ramps of 1 us or longer. Powering VDD first with VDD2 at 0 V would
 forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. The gate
-charge of the high-side drivers returns current into VDD. In the pa bench the VDD pin
-still draws 16 to 18 mA on average at peak code, but a VDD supply that can also sink
-current is advised until a settled long run confirms the sign.
+charge of the high-side drivers returns current into VDD, and at peak code the VDD pin
+returns more than the VDD-fed blocks draw: 14.8 mA at tt and 18.4 mA at fast in the
+settled runs (schematic, commit 8108efb). The VDD supply must therefore sink at least
+20 mA. The efficiency row counts that returned power as zero.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, and spice/bench/ with the match, package, phase sources and control buffers |
+| spice/ | one block a file, and spice/bench/ with the match, package, phase sources, control buffers, the regulator's loaded state and the shared front end of the phase benches |
+| layout/ | the Magic script that draws the output array |
 | benches/ | ngspice decks, one a bench; benches/gen/ holds files written by scripts/controls.tcl and scripts/stress.tcl |
-| scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, and opencore.tcl, which opens the core for `make power` |
+| scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, opencore.tcl, which opens the core for `make power` and the pa bench, and mergefingers.tcl, which merges the extracted array's fingers |
 | rtl/ | the decoder |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, failures, bench CPU times |
+| signoff/ | the configurations (pawcap.toml for the core, pa_array.toml for the drawn array), the locked limits and the pending list |
+| doc/ | design review, design failures, bench CPU times and simulator options, the stress attempts, the layout picture and its generator |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
