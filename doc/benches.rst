@@ -2,17 +2,18 @@ Benches and CPU time
 ====================
 
 Every bench is a plain ngspice deck in benches/, run by ``signoff run`` at each corner the
-rows ask for, one ngspice thread a run. The whole core has 3,057 lv devices (the stress
-probes count them) plus 78 kit buffers on the control lines, about twice the plan's
-estimate, because the steering gates (42 devices each), the level shifters (about 30) and
-the muxes (228 each, split for mismatch) grew. A nanosecond of the whole core costs about
-55 to 65 s of CPU at tt.
+rows ask for, one ngspice thread a run. The whole core has 3,163 lv devices (the stress
+probes count them) plus 78 kit buffers on the control lines. The output array is
+simulated from its extraction with each device's fingers merged, 225 devices with 974
+capacitors, where Magic's own netlist has 1,502 devices; the array alone with its drivers
+then costs about what its schematic did. A nanosecond of the whole core costs about 55 to
+65 s of CPU at tt.
 
-The times below are ngspice's "Total analysis time" of each run in the clean-clone CI
-run of commit 19f0312 on this machine (8 cores, gear at the default tolerance with KLU),
-where ``make test`` took 71 minutes: 57 for the specification check and 14 for the
-planted fault. Runs that stopped at a failed operating point are given with the time
-they took to fail, and runs stopped by their time limit with that limit.
+The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
+of commit 4ccf8d7 on this machine (8 cores, gear at the default tolerance with KLU), where
+``make test`` took about 80 minutes (the run stopped at its end with SIGNOFF FAIL, because the
+pending list of that commit missed some rows; it has been matched to the run since). Eight
+runs share the cores, so these are close to wall time under load.
 
 .. list-table::
    :header-rows: 1
@@ -21,86 +22,82 @@ they took to fail, and runs stopped by their time limit with that limit.
      - Content
      - ns
      - Runs
-     - CPU s a run
+     - s a run
      - CPU min in all
-     - Plan, CPU min
    * - pa
      - quiet start, s0a31b0, four stress codes, mid-pulse enable change, sector change
      - 11.5
      - 7
-     - 565 to 650
-     - 71
-     - 110
+     - 609 to 691
+     - 75
    * - phase
      - front end and 31 steering gates with their loads, eight sectors, pre-run for VDDF
      - 10 plus 2.5
      - 3 + 8
-     - 417 to 560; two samples stopped at 15 minutes, one failed after 168
-     - 101
-     - 80
+     - 396 to 485 (3 samples stop at the operating point within seconds)
+     - 53
    * - ripple
      - s0a31b0 with 50 mV at 20 MHz on VDD, half-period fit
      - 28
      - 3
-     - 1,325 to 1,454
+     - 1,332 to 1,445
      - 69
-     - 115
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 1,048
+     - 1,027
      - 17
-     - 20
    * - function
      - decoder in d_cosim, reset then two codes
      - 17.1
      - 3
-     - 928 to 1,257
-     - 55
-     - 95
+     - 943 to 1,369
+     - 57
    * - startup
-     - 1 us 2:1 ramp, phases stopped, then phases on
-     - 1,132
+     - 1 us 2:1 ramp, phases stopped, then 22.5 ns running and stopped again
+     - 1,142.5
      - 3
-     - 804 (tt), 752 (fast), 80 (slow, failed)
-     - 27
-     - 30
+     - 1,148 to 1,333
+     - 62
+   * - fe
+     - regulator alone, .ac loop gain at no load and full load
+     - (ac)
+     - 6
+     - seconds
+     - 0
    * - supply
      - package and decoupling with the core as current sources
      - 76
      - 3
-     - under 5
+     - seconds
      - 0
-     - not planned
+   * - array (pa_array configuration)
+     - extracted array with 31 level shifters and driver pairs, s0a31b0
+     - 3.5
+     - 3
+     - about 370 (with the other two)
+     - about 6
    * - fault mux_input_slip
-     - phase bench over the 8 mismatch samples on a copy with the slip
+     - phase bench at the three corners on a copy with the slip
      - 12.5
-     - 8
-     - up to the 15-minute limit
-     - about 14 of wall time
-     - not planned
+     - 3
+     - 450 to 755
+     - 27
 
-The run is over the 60-minute aim. The phase bench is over its plan because six of its
-mismatch samples fail the operating point and then run on until they fail or reach the
-limit, and the planted fault repeats that, because its row is in error. The longest runs
-(ripple and function) start after the pa, start-up and phase runs, since ``signoff run``
-takes the rows in the order of the locked file.
+The pa_array configuration (DRC 46 s, LVS 34 s, extraction 31 s, the array bench and the
+layout fault) runs first and took about 9 minutes. The whole core's specification check
+took 59 minutes (3,555 s), over the 60-minute aim for the whole CI. The start-up bench
+grew by 10 minutes a run with its 22.5 ns of switching (review case W5), and the ripple
+and function runs, which start after the pa, start-up and phase runs, set the end.
 
 The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
-specification check on the machine of that time, with 445 to 729 s a pa run. On this
-machine the same options took 1,045 to 1,433 s a pa run.
+specification check on the machine of that time, with 445 to 729 s a pa run.
 
-The function bench ran with its decoder outputs unconnected in the first cut's run (a
-node-name mismatch, see the failure notes). Connected, and before it was shortened to
-17.1 ns, its tt run took 3,089 s beside seven other runs (reltol=1e-4). With the decoder
-connected the bench takes about 60% more time points than the sim bench over the same
-3 ns (2,677 against 1,669), at the same cost a point. Those figures come from
-single-bench runs on this machine.
-
-Two benches serve design work and no row: ``sim`` (one code, 4.2 ns, 335 to 374 s at tt
-with reltol=1e-4) and ``power`` (the same code with each block's power probed, 411 s at
-tt with reltol=1e-4). ``signoff run`` runs neither.
+Four benches serve design work and no row: ``sim`` (one code, 4.2 ns), ``power`` (the same
+code with each block's power probed), ``frontend`` (the front end at sector 0 for 3 ns,
+about 4 minutes) and ``settled`` (80 ns, about 90 CPU minutes). ``signoff run`` runs none
+of them.
 
 Simulator options
 -----------------

@@ -44,7 +44,50 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone CI run of commit 4ccf8d7 on 8 cores (gear at
+ngspice's default tolerance with KLU). Rows on the pa bench name their temperatures. The
+output array is simulated from its extraction (capacitance only, fingers merged); every
+other block is schematic with estimated wire loads. That run ended SIGNOFF FAIL, because
+its pending list missed rows that it found open; the list now holds every row that misses,
+with its reason, so the same run reads SIGNOFF OPEN. Neither is a sign-off.
+
+| Row | Limit | tt | fast | slow | Status |
+|---|---|---|---|---|---|
+| peak power (pa.pout_dbm), -40 / 27 / 85 C | at least 15 dBm | 16.7 / 16.5 / 16.3 | 18.2 / - / 17.9 | 3.1 / - / 3.0 | open (slow) |
+| efficiency (pa.efficiency_pct), -40 / 27 / 85 C | at least 18% | 20.7 / 19.9 / 18.8 | 21.1 / - / 18.8 | 2.5 / - / 2.6 | open (slow) |
+| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 225 | | | met |
+| gate stress (pa.vgate_max_v), -40 / 27 / 85 C | at most 1.45 V | 1.447 / 1.449 / 1.468 | 1.615 / - / 1.639 | 1.334 / - / 1.273 | open |
+| drain stress (pa.vds_max_v), -40 / 27 / 85 C | at most 1.9 V | 1.99 / 1.95 / 1.92 | 2.09 / - / 2.04 | 1.88 / - / 1.82 | open |
+| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.459 | 1.619 | 2.219 | open |
+| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.918 | 1.954 | 2.080 | open |
+| static current after power-up (startup.static_ma) | at most 1 mA | 0.46 | 0.82 | 0.95 | met |
+| p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | below 0 | met |
+| phase steps (phase.step_error_deg) | at most 4 deg | 0.88 | 1.12 | 53.6 | open (slow) |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.98 to 4.69 in 5 samples, 3 stop at the operating point | | | open |
+| steering-gate duty (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.1 / 51.7 | 49.2 / 50.0 | 18.9 / 45.2 | open (slow) |
+| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -27.8 | -37.3 | -4.9 | open |
+| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.17 | | | met |
+| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.43 | 0.52 | 20.6 | open (slow) |
+| front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 64.2 | 52.2 | 80.8 | met |
+| VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
+| array alone (array.pout_dbm, pa_array configuration, extracted) | at least 15 dBm | 16.7 | 18.0 | 13.0 | open (slow) |
+| model agreement, decoder bench and reset, flow | | not built | | | open |
+
+Three causes account for the open rows. At slow the high gate driver leaves Mp1's gate low
+for only 115 ps and only down to 1.47 V, so the output stage barely pulls up (peak power,
+efficiency, ripple, function and the array row at slow). In the phase bench the
+regulator's follower gate starts at its no-load state, and at slow, where the steering
+duty moves about 3% for every 10 mV of VDDF, the front end loses its pulses as VDDF sags
+(the frontend bench, which starts the gate loaded, reads 50.6% at slow). The stress rows
+are not met after three recorded attempts (doc/stress.rst), and a review of this round
+shows they are not yet out of reach. The ripple at tt got worse with the regulator; its
+follower well and amplifier bias on VDD are the likely path, which has not been checked
+yet. The design failures (doc/failures.rst) give each cause that was found.
+
+Efficiency and supply power are read at the decoupling's own terminals, so that the package
+ring in the window does not count. An 80 ns settled run agrees with that reading within
+0.5% at tt and 1.1% at fast (Benches and CPU time, Efficiency reading). The VDD pin returns
+power at peak code, and a pin that returns power counts as zero.
 
 ## Using it
 
