@@ -209,7 +209,9 @@ with small runs of its own. Its block sizes were estimates where the plan gives 
      - serious
      - Make (p, pb) a full latch that swings to VDD, or buffer p through a high-domain
        inverter pair.
-     - startup bench at slow (worst latch state). Open, listed.
+     - startup bench at slow (worst latch state): the start-up run at slow now reaches its
+       operating point and reads 0.95 mA of static current after power-up with every latch
+       started Mp1-on (CI run of 4ccf8d7), so the preset flips them. Covered.
    * - C5
      - The 20 fF kick lifts the released preset node while its stack's middle node is
        still near 0 V, so the preset's PMOS cascode sees 1.95 to 1.97 V drain to source

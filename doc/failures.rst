@@ -124,7 +124,10 @@ point with "timestep too small" on an isolbox diode around the fe_supply replica
 run of every bench at slow gave no value. With gear at the default tolerance and KLU
 (see Benches and CPU time), the pa, phase, ripple and function runs at slow now pass
 their operating point, but the start-up run at slow and the same 6 mismatch samples still
-fail it. The cause is not mended yet, and it comes first in the next round.
+fail it. The regulator replaced the replica. The start-up run at slow now passes its
+operating point with ``.option rshunt=1e12``, but 3 of the 8 mismatch samples of the phase
+bench still stop at the operating point of the pre-run, now on the isolbox around the
+follower (CI run of 4ccf8d7).
 
 Function bench reading the turn-on transient
 --------------------------------------------

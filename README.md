@@ -48,8 +48,8 @@ Every figure below comes from the clean-clone CI run of commit 4ccf8d7 on 8 core
 ngspice's default tolerance with KLU). Rows on the pa bench name their temperatures. The
 output array is simulated from its extraction (capacitance only, fingers merged); every
 other block is schematic with estimated wire loads. That run ended SIGNOFF FAIL, because
-its pending list missed rows that it found open; the list now holds every row that misses,
-with its reason, so the same run reads SIGNOFF OPEN. Neither is a sign-off.
+its pending list missed rows that it found open; the list now holds every row that the run
+found open, with its reason. Neither verdict is a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
