@@ -25,9 +25,10 @@ on A, the next b on B, and the rest are idle.
 ## Design
 
 The 8:1 muxes, the two phase drivers and the 31 steering gates run on VDDF, which the
-front-end regulator (fe_supply) holds near VDD2/2 from VDD2 alone: an NMOS follower
-carries the load, an error amplifier in the VDD to VDD2 domain sets its gate, and a sink
-path catches VDDF when the phases stop. Each cell's level shifter and high gate driver
+front-end regulator (fe_supply) holds near VDD2/2: an NMOS follower from VDD2 carries the
+load, an error amplifier compares VDDF with a VDD2/2 divider and sets the follower's gate,
+and a sink path catches VDDF when the phases stop. The follower's isolated p-well and a
+cascode bias sit on VDD. Each cell's level shifter and high gate driver
 run from VDD to VDD2, and its low gate driver from VSS to VDD. In each slice of the output
 array two keepers hold the mid-nodes of the off side at VDD, and 1 pF of MOS decoupling
 holds the cascode gates at VDD. The decoupling block stacks 5.2 nF from VDD2 to VDD and
@@ -73,7 +74,7 @@ found open, with its reason. Neither verdict is a sign-off.
 | array alone (array.pout_dbm, pa_array configuration, extracted) | at least 15 dBm | 16.7 | 18.0 | 13.0 | open (slow) |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
 
-Three causes account for the open rows. At slow the high gate driver leaves Mp1's gate low
+The open rows come from a few causes. At slow the high gate driver leaves Mp1's gate low
 for only 115 ps and only down to 1.47 V, so the output stage barely pulls up (peak power,
 efficiency, ripple, function and the array row at slow). In the phase bench the
 regulator's follower gate starts at its no-load state, and at slow, where the steering
