@@ -76,10 +76,10 @@ found open, with its reason. Neither verdict is a sign-off.
 
 The open rows come from a few causes. At slow the high gate driver leaves Mp1's gate low
 for only 115 ps and only down to 1.47 V, so the output stage barely pulls up (peak power,
-efficiency, ripple, function and the array row at slow). In the phase bench the
-regulator's follower gate starts at its no-load state, and at slow, where the steering
-duty moves about 3% for every 10 mV of VDDF, the front end loses its pulses as VDDF sags
-(the frontend bench, which starts the gate loaded, reads 50.6% at slow). The stress rows
+efficiency, ripple, function and the array row at slow). The phase bench at slow reads a
+steering duty between 19 and 45% over the eight sectors and loses its pulses, where the
+frontend bench (sector 0 held for 3 ns) reads 50.6%. Starting the follower gate loaded
+did not change that in a single run, so the cause is still open. The stress rows
 are not met after three recorded attempts (doc/stress.rst), and a review of this round
 shows they are not yet out of reach. The ripple at tt got worse with the regulator; its
 follower well and amplifier bias on VDD are the likely path, which has not been checked
