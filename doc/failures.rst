@@ -227,5 +227,8 @@ set so that Mp1 turns off early) leaves GP low for only 115 ps, and in that time
 only to 1.47 V, so Mp1 sees 0.69 V of gate drive against VDD2 = 2.16 V and hardly
 conducts. The same cell gives GP low for 128 ps at tt and 146 ps at fast. With an 8 um
 pull-up the single cell gives 212 ps and a full swing at slow, 185 ps at tt and 182 ps at
-fast. That change moves the dead time against the low chain at every corner and has not
-been run on the whole core yet, so it is not applied.
+fast. On the whole core (pa bench, single runs after the CI run of 4ccf8d7, extracted
+array) the 8 um pull-up lifts slow to 13.0 to 13.3 dBm and 12.9 to 13.5%, still under both
+rows, while tt drops to 17.9 to 20.2% and draws 256 mW instead of 225 mW, because Mp1 now
+overlaps Mn1. It is not applied. The high chain needs its turn-off kept early while its
+turn-on is made stronger, and slow needs more than this.
