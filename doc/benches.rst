@@ -196,7 +196,7 @@ The locked corners tie process, supply, temperature and passives together. The f
 was also run once, outside CI, at the crossings that the specification's ranges allow,
 with its shortest bench (``frontend``: sector 0 held, 31 loaded steering gates, duty and
 level-shifter swing over the last two periods). The runs are of the schematic, at the
-commit that added the bench, with the first-cut follower and 16 um mux pull-ups. They have
+commit that added the bench (e6131f0), with the first-cut follower and 16 um mux pull-ups. They have
 not been repeated since the regulator and the 13 um pull-ups came in.
 
 .. list-table::

@@ -232,3 +232,26 @@ array) the 8 um pull-up lifts slow to 13.0 to 13.3 dBm and 12.9 to 13.5%, still 
 rows, while tt drops to 17.9 to 20.2% and draws 256 mW instead of 225 mW, because Mp1 now
 overlaps Mn1. It is not applied. The high chain needs its turn-off kept early while its
 turn-on is made stronger, and slow needs more than this.
+
+Drawing the array with the kit's Magic generators
+-------------------------------------------------
+
+The kit's via5 helper rejects a correct box when the units are microns (it halves the box
+width through its unit conversion), so via5 and Metal6 are painted directly. Gate stubs
+that ended between the generator's via tabs left Metal2 notches (M2.b), and the decap's
+source and drain vias sat 0.105 um from the gate bar, so both now cover the whole bar or
+90% of the finger. Magic places contact cuts on a fixed grid, which put them at the edge
+of narrow tap strips (Cnt.c, M1.c1), so diffusion and Metal1 grow 0.15 and 0.1 um around
+them. Full-height vias on every column put 1.35 pF between out and pmid across the array;
+half-height Via1 brought it to 0.75 pF. For the keepers, the isolated well's tap moved in
+from the buried layer's edge (nmosi.b), a 0.7 um n-well band was painted inside the ring
+(nmosi.d), and the isolated well moved away from the PMOS keeper's n-well (NBL.c, NBL.d).
+
+Efficiency read with the charge of the decoupling
+-------------------------------------------------
+
+The first cut took the decoupling's charge change as C dV out of the pin power, with a
+fixed 3.1 nF. On the same circuit that read 20.4% at tt where an 80 ns settled run gives
+18.5%, because the MOS capacitance is not fixed and the damped part lags its terminals.
+The pa bench now subtracts the power at the decoupling's own terminals, which agrees with
+the settled run within 0.5% at tt and 1.1% at fast (Benches and CPU time).

@@ -13,7 +13,9 @@ The attempts below were judged on the array bench (``benches/array.sp``: the arr
 31 level shifters and gate-driver pairs, fed from pulse sources at the steering outputs,
 with the match and load) and on the whole-core pa bench. The excursions are listed for
 the four stress codes s0a30b0, s0a16b0, s0a16b15 and s0a1b30. Every figure is from the
-schematic array with estimated wire loads. The array-bench runs in this table used a
+schematic array with estimated wire loads and the first-cut level shifter, in single runs
+on working copies of commit 8108efb carrying each attempt's changes (``signoff sim`` and
+direct ngspice runs with the kit's corner libraries); only the third attempt was kept. The array-bench runs in this table used a
 stand-in for the level shifter (its measured delay) instead of the shifter itself, which
 the bench now contains.
 

@@ -33,7 +33,6 @@ proc mergefingers::device {line} {
     }
     set nodes {}
     set params [dict create]
-    set model ""
     foreach word [lrange $words 1 end] {
         if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
             dict set params [string tolower $key] $value
