@@ -124,14 +124,18 @@ check-generated:
 tcltest:
 	tclsh tests/all.tcl
 
-# every configuration in signoff/, whole; SIGNOFF OPEN leaves the pending rows to the list
-# every configuration runs even when an earlier one fails, so that none hides another
+# every configuration whole; SIGNOFF OPEN leaves the pending rows to the list
+# The array's configuration (layout checks and three short runs) takes two cores beside the
+# core's, whose last long runs leave cores idle. Both run to the end even when one fails.
+ARRAY_CORES := 2
 signoff: rtl layout pex
-	@set -o pipefail; mkdir -p build; status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	done; exit $$status
+	@set -o pipefail; mkdir -p build; status=0; \
+	signoff run $(ARRAY_CONFIG) -j $(ARRAY_CORES) > build/signoff-pa_array.log 2>&1 & array=$$!; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff-pawcap.log || status=1; \
+	wait $$array || status=1; \
+	echo "== signoff run $(ARRAY_CONFIG)"; cat build/signoff-pa_array.log; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; grep -v '^\s*\(#\|$$\)' signoff/pending
