@@ -6,8 +6,8 @@ Pawcap front-end supply: loop gain at no load and at full load
 * T = (Tv Ti - 1)/(Tv + Ti + 2) keeps the loading on both sides of the break.
 
 * supplies
-vsup1 vdd 0 {vdd}
-vsup2 vdd2 0 {vdd2}
+vsup1 vdd 0 {vdd} ac 0
+vsup2 vdd2 0 {vdd2} ac 0
 
 * full load
 * Average current of the front end (both muxes, both phase drivers, 31 steering gates)
@@ -58,6 +58,14 @@ let vddf_noload_v = v(vddf0)
 let vddf_full_v = v(vddf1)
 let gate_full_v = v(xfull.gate)
 print vddf_noload_v vddf_full_v gate_full_v
+
+* A false operating point (VDDF near or below ground, follower off) has no loop to measure
+* and would read as a stable one.
+let half = v(vdd2)/2
+if abs(vddf_full_v/half - 1) > 0.15 or abs(vddf_noload_v/half - 1) > 0.25
+  echo "fe: VDDF far from VDD2/2 at the operating point, no figures"
+  quit 1
+end
 
 * voltage run, then current run
 alter @vinj0[acmag] = 1
@@ -152,5 +160,24 @@ if pm_full_deg < pm_noload_deg
 end
 print gain_noload_db gain_full_db ugf_noload_mhz ugf_full_mhz pm_noload_deg pm_full_deg
 print phase_margin_deg
+
+* supply ripple at 20 MHz, loop closed
+* VDDF feeds the phase path and must hold 3.4 mV for the 25 mV peak that the ripple bench
+* puts on VDD. VDD2 sets the target, so at full load VDDF follows about half of its ripple.
+alter @iinj0[acmag] = 0
+alter @iinj1[acmag] = 0
+alter @iinjk[acmag] = 0
+alter @vsup1[acmag] = 1
+ac lin 1 20meg 20meg
+alter @vsup1[acmag] = 0
+alter @vsup2[acmag] = 1
+ac lin 1 20meg 20meg
+let vdd_gain = max(mag(ac3.v(vddf0)), mag(ac3.v(vddf1)))
+let vdd2_gain_noload = mag(ac4.v(vddf0))
+let vdd2_gain_full = mag(ac4.v(vddf1))
+let vddf_ripple_mv = 25*vdd_gain
+let vdd_rejection_db = -db(vdd_gain)
+print vdd2_gain_noload vdd2_gain_full vddf_ripple_mv
+print vdd_rejection_db
 .endc
 .end

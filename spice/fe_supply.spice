@@ -8,6 +8,14 @@ xrrefb ref VSS VSS rhigh w=0.5u l=74u b=0
 xcreft VDD2 ref cap_cmim w=26u l=26u $ 1 pF
 xcrefb ref VSS cap_cmim w=26u l=26u
 
+* cascode bias
+* The cascode gates sat on VDD and let its ripple into the gate drive. They now sit on their
+* own VDD2/2 divider, which carries no signal current, so REF stays clean.
+xrcasct VDD2 cascode VSS rhigh w=0.5u l=74u b=0 $ 200 kohm
+xrcascb cascode VSS VSS rhigh w=0.5u l=74u b=0
+xccasct VDD2 cascode cap_cmim w=26u l=26u $ 1 pF
+xccascb cascode VSS cap_cmim w=26u l=26u
+
 * amplifier bias
 xmbias nbias nbias VDD2 VDD2 sg13_lv_pmos w=2u l=1u ng=1
 xrbias nbias VSS VSS rppd w=0.5u l=336u b=0 $ 10 uA at tt, rppd like xrgate so that the gate swing tracks it
@@ -27,17 +35,19 @@ xmloadb loadb loadb VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * Vgs, and the gate pole (2 kohm with about 0.3 pF) sits well above the loop's unity gain
 * at full load.
 xmcopy copy loadb VSS VSS sg13_lv_nmos w=16u l=1u ng=4
-xmcasc mirror VDD copy VSS sg13_lv_nmos w=16u l=0.2u ng=4 $ cascode, keeps the copy under 1.9 V
+xmcasc mirror cascode copy VSS sg13_lv_nmos w=16u l=0.2u ng=4 $ cascode, keeps the copy under 1.9 V
 xmmirror mirror mirror VDD2 VDD2 sg13_lv_pmos w=5u l=0.3u ng=1
 xmdrive gate mirror VDD2 VDD2 sg13_lv_pmos w=42u l=0.3u ng=7
 xmpull pullc loada VSS VSS sg13_lv_nmos w=16u l=1u ng=4 $ cancels the drive's leakage at fast, no load
-xmpullc gate VDD pullc VSS sg13_lv_nmos w=16u l=0.2u ng=4
+xmpullc gate cascode pullc VSS sg13_lv_nmos w=16u l=0.2u ng=4
 xrgate gate VDDF VSS rppd w=1u l=7.6u b=0 $ 2 kohm
 
 * follower
-* 100 um carries 22 mA at slow with the gate 0.2 V under VDD2. Its p-well is tied to VDD,
-* which sits within 0.1 V of VDDF. On VDDF the well diode let the first Newton pass settle
-* on a false operating point (57 mA) at fast, no load.
+* 100 um carries 22 mA at slow with the gate 0.2 V under VDD2. Its p-well stays on VDD,
+* which sits within 0.1 V of VDDF, and is the one path left from VDD to VDDF (about 2% at
+* 20 MHz, full load). With the well on VDDF, or on a VDD2/2 divider with or without a clamp
+* diode to the substrate, 2 to 3 of 135 operating points over corners, supplies and loads
+* settled with VDDF at 0.5 to 1.0 V. With the well on VDD none did.
 xmfol VDD2 gate VDDF VDD sg13_lv_nmos w=100u l=0.2u ng=10
 xisofol VDD VDD2 VSS isolbox w=40u l=40u
 
