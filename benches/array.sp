@@ -121,7 +121,7 @@ xcore inl1 inl2 inl3 inl4 inl5 inl6 inl7 inl8 inl9 inl10 inl11 inl12 inl13 inl14
 
 .control
 .include gen/array_stress_save.ctl
-save v(out) v(top) v(match_mid) i(vivdd) i(vivdd2) i(lmatch)
+save v(out) v(top) v(match_mid) i(vivdd) i(vivdd2) i(lmatch) v(xcore.gp1) v(xcore.gn1)
 tran 1p 3.5n 0 1p
 
 * power over the last four periods
@@ -150,6 +150,30 @@ meas tran edge_fall trig v(xcore.xarray.xs1_out) val=$&high_level fall=4 targ v(
 let edge_rise_ps = 1e12*edge_rise
 let edge_fall_ps = 1e12*edge_fall
 print top_slope_mv_ps edge_rise_ps edge_fall_ps
+
+* gate timing of cell 1
+* Conduction counts from mid-swing. Dead time is taken where each gate is 0.35 V past its
+* off rail, and is positive when the opposite switch has turned off first.
+let gp_mid = (v(vdd) + v(vdd2))/2
+let gp_on = v(xcore.gp1) lt gp_mid
+let gn_on = v(xcore.gn1) gt v(vdd)/2
+meas tran gp_on_avg avg gp_on from=1.8333n to=3.5n
+meas tran gn_on_avg avg gn_on from=1.8333n to=3.5n
+meas tran gp_min_v min v(xcore.gp1) from=1.8333n to=3.5n
+meas tran gn_max_v max v(xcore.gn1) from=1.8333n to=3.5n
+let gp_low_pct = 100*gp_on_avg
+let gn_high_pct = 100*gn_on_avg
+let gp_threshold = v(vdd2)[0] - 0.35
+meas tran gn_off_t when v(xcore.gn1)=0.35 fall=LAST
+meas tran gp_on_t when v(xcore.gp1)=$&gp_threshold fall=LAST
+meas tran gp_off_t when v(xcore.gp1)=$&gp_threshold rise=LAST
+meas tran gn_on_t when v(xcore.gn1)=0.35 rise=LAST
+let period = 1/2.4e9
+let lag_np = gp_on_t - gn_off_t
+let lag_pn = gn_on_t - gp_off_t
+let dead_np_ps = 1e12*(lag_np - period*floor(lag_np/period + 0.5))
+let dead_pn_ps = 1e12*(lag_pn - period*floor(lag_pn/period + 0.5))
+print gp_low_pct gn_high_pct gp_min_v gn_max_v dead_np_ps dead_pn_ps
 
 * largest excursion of any switch node past its rail
 let excursion_v = -1
