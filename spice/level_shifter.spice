@@ -33,23 +33,25 @@ xmpo2 OUTH xbb VDD2 VDD2 sg13_lv_pmos w=9u l=0.13u ng=3 $ drives the 40 um high 
 xmno2 OUTH xbb VDD VDD sg13_lv_nmos w=8u l=0.13u ng=2
 
 * idle preset
-* Cascoded DCVS shift of IDLE into the high domain. The PMOS cascodes stop a pulled side
-* near VDD + |Vtp|, so the stacks are wide to get the cross pair well past its flip point.
-* While IDLE is high, p sits low and mpre forces x to VDD2, so xb and OUTH sit at VDD
-* and Mp1 stays off.
-xmsinv idleb IDLE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ IDLE arrives on VDDF, close to VDD
+* p and pb form a weak latch on VDD..VDD2 (NMOS in the isolated p-well), so neither leaves
+* the high domain. While IDLE is high, p sits at VDD and mpre holds x at VDD2, which
+* keeps Mp1 off. The caps below set the latch on every IDLE edge and during the ramp, and
+* nothing draws current once it holds.
+xmsinv idleb IDLE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmsinvn idleb IDLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmsi r IDLE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ twice the cross PMOS, through two cascodes
-xmsn q VDD r VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ cascode, limits r to VDD - Vtn
-xmsp p VDD q VDD2 sg13_lv_pmos w=0.6u l=0.13u ng=1 $ cascode, limits p to VDD + |Vtp|
-xmsib rb idleb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmsnb qb VDD rb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmspb pb VDD qb VDD2 sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmx p pb VDD2 VDD2 sg13_lv_pmos w=0.3u l=0.13u ng=1 $ a tenth of the stack cascodes, so the stacks win
-xmxb pb p VDD2 VDD2 sg13_lv_pmos w=0.3u l=0.13u ng=1
-xcsp idleb p cap_cmim w=3.65u l=3.65u $ 20 fF kick on each edge, the cross pair alone takes nanoseconds from the cascode floor
-xcspb IDLE pb cap_cmim w=3.65u l=3.65u
-xmpre x p VDD2 VDD2 sg13_lv_pmos w=3u l=0.13u ng=1 $ ten times the latch NMOS, so it flips a latch that powered up the wrong way
+xmx p pb VDD2 VDD2 sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, so the kicks flip it
+xmxb pb p VDD2 VDD2 sg13_lv_pmos w=0.15u l=1u ng=1
+xmnx p pb VDD VDD sg13_lv_nmos w=0.15u l=0.3u ng=1 $ holds the low side at VDD against the kicks
+xmnxb pb p VDD VDD sg13_lv_nmos w=0.15u l=0.3u ng=1
+xmpre x p VDD2 VDD2 sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the main latch from the wrong state; at 3 um it held it against the first kicks after release (1.9 V across the latch at fast)
+
+* kicks and power-up bias
+* An IDLE edge flips the latch through these caps. During the ramp IDLE rises with VDD, so
+* the same caps and the two small ones to the rails wake the latch in the idle state.
+xcsp idleb p cap_cmim w=2.5u l=2.5u
+xcspb IDLE pb cap_cmim w=5u l=5u
+xcpup p VDD cap_cmim w=2u l=2u
+xcpupb pb VDD2 cap_cmim w=2u l=2u
 
 * isolated p-well of the high-domain NMOS
 xiso VDD VDD2 VSS isolbox w=8u l=8u

@@ -1,5 +1,5 @@
-* Steering gate, OUT = PHIA & ENA | PHIB & ENB, VDDF domain
-.subckt steer PHIA PHIB ENA ENB OUT IDLE VDDF VSS
+* Steering gate, OUT = PHIA & ENA | PHIB & ENB, VDDF domain with the idle flag on VDD
+.subckt steer PHIA PHIB ENA ENB OUT IDLE VDDF VDD VSS
 
 * NAND2 gates use two series stacks with swapped inputs, so PHIA and PHIB see the same delay
 
@@ -27,8 +27,10 @@ xmonb2 OUT nb go2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stack partner
 xmona2 go2 na VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stack partner
 
 * idle flag
-xmip1 ip ENA VDDF VDDF sg13_lv_pmos w=1u l=0.13u ng=1 $ static, only a 3 fF load
-xmip2 IDLE ENB ip VDDF sg13_lv_pmos w=1u l=0.13u ng=1 $ static, only a 3 fF load
+* On VDD rather than VDDF, so that IDLE is high from the start of the ramp, whenever the
+* regulator comes up, and the level shifter's preset wakes in the idle state.
+xmip1 ip ENA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ static, only a 3 fF load
+xmip2 IDLE ENB ip VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ static, only a 3 fF load
 xmina IDLE ENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static
 xminb IDLE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static
 

@@ -23,249 +23,234 @@ save xcell1.xsteer.gb1 xcell1.xsteer.gb2 xcell1.out xcell1.xsteer.go1 xcell1.xst
 save xcell1.xsteer.ip xcell1.idle xcell1.xsteer.da xcell1.xsteer.sa1 xcell1.xsteer.sa2
 save xcell1.xsteer.db xcell1.xsteer.sb1 xcell1.xsteer.sb2 xcell1.xsteer.dout xcell1.xsteer.do1
 save xcell1.xsteer.do2 xcell1.xls.ib xcell1.xls.a xcell1.xls.b xcell1.xls.x xcell1.xls.xb
-save xcell1.xls.xbb xcell1.outh xcell1.xls.idleb xcell1.xls.r xcell1.xls.q xcell1.xls.p xcell1.xls.rb
-save xcell1.xls.qb xcell1.xls.pb xcell1.xlow.n1 xcell1.xlow.n2 xcell1.xlow.n3 xcell1.xlow.n4
-save xcell1.xlow.n5 xcell1.xlow.n6 gn1 gp1 xcell2.xsteer.na ena2 xcell2.xsteer.ga1 xcell2.xsteer.ga2
-save xcell2.xsteer.nb enb2 xcell2.xsteer.gb1 xcell2.xsteer.gb2 xcell2.out xcell2.xsteer.go1
-save xcell2.xsteer.go2 xcell2.xsteer.ip xcell2.idle xcell2.xsteer.da xcell2.xsteer.sa1
-save xcell2.xsteer.sa2 xcell2.xsteer.db xcell2.xsteer.sb1 xcell2.xsteer.sb2 xcell2.xsteer.dout
-save xcell2.xsteer.do1 xcell2.xsteer.do2 xcell2.xls.ib xcell2.xls.a xcell2.xls.b xcell2.xls.x
-save xcell2.xls.xb xcell2.xls.xbb xcell2.outh xcell2.xls.idleb xcell2.xls.r xcell2.xls.q xcell2.xls.p
-save xcell2.xls.rb xcell2.xls.qb xcell2.xls.pb xcell2.xlow.n1 xcell2.xlow.n2 xcell2.xlow.n3
-save xcell2.xlow.n4 xcell2.xlow.n5 xcell2.xlow.n6 gn2 gp2 xcell3.xsteer.na ena3 xcell3.xsteer.ga1
-save xcell3.xsteer.ga2 xcell3.xsteer.nb enb3 xcell3.xsteer.gb1 xcell3.xsteer.gb2 xcell3.out
-save xcell3.xsteer.go1 xcell3.xsteer.go2 xcell3.xsteer.ip xcell3.idle xcell3.xsteer.da
-save xcell3.xsteer.sa1 xcell3.xsteer.sa2 xcell3.xsteer.db xcell3.xsteer.sb1 xcell3.xsteer.sb2
-save xcell3.xsteer.dout xcell3.xsteer.do1 xcell3.xsteer.do2 xcell3.xls.ib xcell3.xls.a xcell3.xls.b
-save xcell3.xls.x xcell3.xls.xb xcell3.xls.xbb xcell3.outh xcell3.xls.idleb xcell3.xls.r xcell3.xls.q
-save xcell3.xls.p xcell3.xls.rb xcell3.xls.qb xcell3.xls.pb xcell3.xlow.n1 xcell3.xlow.n2
-save xcell3.xlow.n3 xcell3.xlow.n4 xcell3.xlow.n5 xcell3.xlow.n6 gn3 gp3 xcell4.xsteer.na ena4
-save xcell4.xsteer.ga1 xcell4.xsteer.ga2 xcell4.xsteer.nb enb4 xcell4.xsteer.gb1 xcell4.xsteer.gb2
-save xcell4.out xcell4.xsteer.go1 xcell4.xsteer.go2 xcell4.xsteer.ip xcell4.idle xcell4.xsteer.da
-save xcell4.xsteer.sa1 xcell4.xsteer.sa2 xcell4.xsteer.db xcell4.xsteer.sb1 xcell4.xsteer.sb2
-save xcell4.xsteer.dout xcell4.xsteer.do1 xcell4.xsteer.do2 xcell4.xls.ib xcell4.xls.a xcell4.xls.b
-save xcell4.xls.x xcell4.xls.xb xcell4.xls.xbb xcell4.outh xcell4.xls.idleb xcell4.xls.r xcell4.xls.q
-save xcell4.xls.p xcell4.xls.rb xcell4.xls.qb xcell4.xls.pb xcell4.xlow.n1 xcell4.xlow.n2
-save xcell4.xlow.n3 xcell4.xlow.n4 xcell4.xlow.n5 xcell4.xlow.n6 gn4 gp4 xcell5.xsteer.na ena5
-save xcell5.xsteer.ga1 xcell5.xsteer.ga2 xcell5.xsteer.nb enb5 xcell5.xsteer.gb1 xcell5.xsteer.gb2
-save xcell5.out xcell5.xsteer.go1 xcell5.xsteer.go2 xcell5.xsteer.ip xcell5.idle xcell5.xsteer.da
-save xcell5.xsteer.sa1 xcell5.xsteer.sa2 xcell5.xsteer.db xcell5.xsteer.sb1 xcell5.xsteer.sb2
-save xcell5.xsteer.dout xcell5.xsteer.do1 xcell5.xsteer.do2 xcell5.xls.ib xcell5.xls.a xcell5.xls.b
-save xcell5.xls.x xcell5.xls.xb xcell5.xls.xbb xcell5.outh xcell5.xls.idleb xcell5.xls.r xcell5.xls.q
-save xcell5.xls.p xcell5.xls.rb xcell5.xls.qb xcell5.xls.pb xcell5.xlow.n1 xcell5.xlow.n2
-save xcell5.xlow.n3 xcell5.xlow.n4 xcell5.xlow.n5 xcell5.xlow.n6 gn5 gp5 xcell6.xsteer.na ena6
-save xcell6.xsteer.ga1 xcell6.xsteer.ga2 xcell6.xsteer.nb enb6 xcell6.xsteer.gb1 xcell6.xsteer.gb2
-save xcell6.out xcell6.xsteer.go1 xcell6.xsteer.go2 xcell6.xsteer.ip xcell6.idle xcell6.xsteer.da
-save xcell6.xsteer.sa1 xcell6.xsteer.sa2 xcell6.xsteer.db xcell6.xsteer.sb1 xcell6.xsteer.sb2
-save xcell6.xsteer.dout xcell6.xsteer.do1 xcell6.xsteer.do2 xcell6.xls.ib xcell6.xls.a xcell6.xls.b
-save xcell6.xls.x xcell6.xls.xb xcell6.xls.xbb xcell6.outh xcell6.xls.idleb xcell6.xls.r xcell6.xls.q
-save xcell6.xls.p xcell6.xls.rb xcell6.xls.qb xcell6.xls.pb xcell6.xlow.n1 xcell6.xlow.n2
-save xcell6.xlow.n3 xcell6.xlow.n4 xcell6.xlow.n5 xcell6.xlow.n6 gn6 gp6 xcell7.xsteer.na ena7
-save xcell7.xsteer.ga1 xcell7.xsteer.ga2 xcell7.xsteer.nb enb7 xcell7.xsteer.gb1 xcell7.xsteer.gb2
-save xcell7.out xcell7.xsteer.go1 xcell7.xsteer.go2 xcell7.xsteer.ip xcell7.idle xcell7.xsteer.da
-save xcell7.xsteer.sa1 xcell7.xsteer.sa2 xcell7.xsteer.db xcell7.xsteer.sb1 xcell7.xsteer.sb2
-save xcell7.xsteer.dout xcell7.xsteer.do1 xcell7.xsteer.do2 xcell7.xls.ib xcell7.xls.a xcell7.xls.b
-save xcell7.xls.x xcell7.xls.xb xcell7.xls.xbb xcell7.outh xcell7.xls.idleb xcell7.xls.r xcell7.xls.q
-save xcell7.xls.p xcell7.xls.rb xcell7.xls.qb xcell7.xls.pb xcell7.xlow.n1 xcell7.xlow.n2
-save xcell7.xlow.n3 xcell7.xlow.n4 xcell7.xlow.n5 xcell7.xlow.n6 gn7 gp7 xcell8.xsteer.na ena8
-save xcell8.xsteer.ga1 xcell8.xsteer.ga2 xcell8.xsteer.nb enb8 xcell8.xsteer.gb1 xcell8.xsteer.gb2
-save xcell8.out xcell8.xsteer.go1 xcell8.xsteer.go2 xcell8.xsteer.ip xcell8.idle xcell8.xsteer.da
-save xcell8.xsteer.sa1 xcell8.xsteer.sa2 xcell8.xsteer.db xcell8.xsteer.sb1 xcell8.xsteer.sb2
-save xcell8.xsteer.dout xcell8.xsteer.do1 xcell8.xsteer.do2 xcell8.xls.ib xcell8.xls.a xcell8.xls.b
-save xcell8.xls.x xcell8.xls.xb xcell8.xls.xbb xcell8.outh xcell8.xls.idleb xcell8.xls.r xcell8.xls.q
-save xcell8.xls.p xcell8.xls.rb xcell8.xls.qb xcell8.xls.pb xcell8.xlow.n1 xcell8.xlow.n2
-save xcell8.xlow.n3 xcell8.xlow.n4 xcell8.xlow.n5 xcell8.xlow.n6 gn8 gp8 xcell9.xsteer.na ena9
-save xcell9.xsteer.ga1 xcell9.xsteer.ga2 xcell9.xsteer.nb enb9 xcell9.xsteer.gb1 xcell9.xsteer.gb2
-save xcell9.out xcell9.xsteer.go1 xcell9.xsteer.go2 xcell9.xsteer.ip xcell9.idle xcell9.xsteer.da
-save xcell9.xsteer.sa1 xcell9.xsteer.sa2 xcell9.xsteer.db xcell9.xsteer.sb1 xcell9.xsteer.sb2
-save xcell9.xsteer.dout xcell9.xsteer.do1 xcell9.xsteer.do2 xcell9.xls.ib xcell9.xls.a xcell9.xls.b
-save xcell9.xls.x xcell9.xls.xb xcell9.xls.xbb xcell9.outh xcell9.xls.idleb xcell9.xls.r xcell9.xls.q
-save xcell9.xls.p xcell9.xls.rb xcell9.xls.qb xcell9.xls.pb xcell9.xlow.n1 xcell9.xlow.n2
-save xcell9.xlow.n3 xcell9.xlow.n4 xcell9.xlow.n5 xcell9.xlow.n6 gn9 gp9 xcell10.xsteer.na ena10
-save xcell10.xsteer.ga1 xcell10.xsteer.ga2 xcell10.xsteer.nb enb10 xcell10.xsteer.gb1
-save xcell10.xsteer.gb2 xcell10.out xcell10.xsteer.go1 xcell10.xsteer.go2 xcell10.xsteer.ip
-save xcell10.idle xcell10.xsteer.da xcell10.xsteer.sa1 xcell10.xsteer.sa2 xcell10.xsteer.db
-save xcell10.xsteer.sb1 xcell10.xsteer.sb2 xcell10.xsteer.dout xcell10.xsteer.do1 xcell10.xsteer.do2
-save xcell10.xls.ib xcell10.xls.a xcell10.xls.b xcell10.xls.x xcell10.xls.xb xcell10.xls.xbb
-save xcell10.outh xcell10.xls.idleb xcell10.xls.r xcell10.xls.q xcell10.xls.p xcell10.xls.rb
-save xcell10.xls.qb xcell10.xls.pb xcell10.xlow.n1 xcell10.xlow.n2 xcell10.xlow.n3 xcell10.xlow.n4
-save xcell10.xlow.n5 xcell10.xlow.n6 gn10 gp10 xcell11.xsteer.na ena11 xcell11.xsteer.ga1
-save xcell11.xsteer.ga2 xcell11.xsteer.nb enb11 xcell11.xsteer.gb1 xcell11.xsteer.gb2 xcell11.out
-save xcell11.xsteer.go1 xcell11.xsteer.go2 xcell11.xsteer.ip xcell11.idle xcell11.xsteer.da
-save xcell11.xsteer.sa1 xcell11.xsteer.sa2 xcell11.xsteer.db xcell11.xsteer.sb1 xcell11.xsteer.sb2
-save xcell11.xsteer.dout xcell11.xsteer.do1 xcell11.xsteer.do2 xcell11.xls.ib xcell11.xls.a
-save xcell11.xls.b xcell11.xls.x xcell11.xls.xb xcell11.xls.xbb xcell11.outh xcell11.xls.idleb
-save xcell11.xls.r xcell11.xls.q xcell11.xls.p xcell11.xls.rb xcell11.xls.qb xcell11.xls.pb
-save xcell11.xlow.n1 xcell11.xlow.n2 xcell11.xlow.n3 xcell11.xlow.n4 xcell11.xlow.n5 xcell11.xlow.n6
-save gn11 gp11 xcell12.xsteer.na ena12 xcell12.xsteer.ga1 xcell12.xsteer.ga2 xcell12.xsteer.nb enb12
+save xcell1.xls.xbb xcell1.outh xcell1.xls.idleb xcell1.xls.p xcell1.xls.pb xcell1.xlow.n1
+save xcell1.xlow.n2 xcell1.xlow.n3 xcell1.xlow.n4 xcell1.xlow.n5 xcell1.xlow.n6 gn1 gp1
+save xcell2.xsteer.na ena2 xcell2.xsteer.ga1 xcell2.xsteer.ga2 xcell2.xsteer.nb enb2
+save xcell2.xsteer.gb1 xcell2.xsteer.gb2 xcell2.out xcell2.xsteer.go1 xcell2.xsteer.go2
+save xcell2.xsteer.ip xcell2.idle xcell2.xsteer.da xcell2.xsteer.sa1 xcell2.xsteer.sa2
+save xcell2.xsteer.db xcell2.xsteer.sb1 xcell2.xsteer.sb2 xcell2.xsteer.dout xcell2.xsteer.do1
+save xcell2.xsteer.do2 xcell2.xls.ib xcell2.xls.a xcell2.xls.b xcell2.xls.x xcell2.xls.xb
+save xcell2.xls.xbb xcell2.outh xcell2.xls.idleb xcell2.xls.p xcell2.xls.pb xcell2.xlow.n1
+save xcell2.xlow.n2 xcell2.xlow.n3 xcell2.xlow.n4 xcell2.xlow.n5 xcell2.xlow.n6 gn2 gp2
+save xcell3.xsteer.na ena3 xcell3.xsteer.ga1 xcell3.xsteer.ga2 xcell3.xsteer.nb enb3
+save xcell3.xsteer.gb1 xcell3.xsteer.gb2 xcell3.out xcell3.xsteer.go1 xcell3.xsteer.go2
+save xcell3.xsteer.ip xcell3.idle xcell3.xsteer.da xcell3.xsteer.sa1 xcell3.xsteer.sa2
+save xcell3.xsteer.db xcell3.xsteer.sb1 xcell3.xsteer.sb2 xcell3.xsteer.dout xcell3.xsteer.do1
+save xcell3.xsteer.do2 xcell3.xls.ib xcell3.xls.a xcell3.xls.b xcell3.xls.x xcell3.xls.xb
+save xcell3.xls.xbb xcell3.outh xcell3.xls.idleb xcell3.xls.p xcell3.xls.pb xcell3.xlow.n1
+save xcell3.xlow.n2 xcell3.xlow.n3 xcell3.xlow.n4 xcell3.xlow.n5 xcell3.xlow.n6 gn3 gp3
+save xcell4.xsteer.na ena4 xcell4.xsteer.ga1 xcell4.xsteer.ga2 xcell4.xsteer.nb enb4
+save xcell4.xsteer.gb1 xcell4.xsteer.gb2 xcell4.out xcell4.xsteer.go1 xcell4.xsteer.go2
+save xcell4.xsteer.ip xcell4.idle xcell4.xsteer.da xcell4.xsteer.sa1 xcell4.xsteer.sa2
+save xcell4.xsteer.db xcell4.xsteer.sb1 xcell4.xsteer.sb2 xcell4.xsteer.dout xcell4.xsteer.do1
+save xcell4.xsteer.do2 xcell4.xls.ib xcell4.xls.a xcell4.xls.b xcell4.xls.x xcell4.xls.xb
+save xcell4.xls.xbb xcell4.outh xcell4.xls.idleb xcell4.xls.p xcell4.xls.pb xcell4.xlow.n1
+save xcell4.xlow.n2 xcell4.xlow.n3 xcell4.xlow.n4 xcell4.xlow.n5 xcell4.xlow.n6 gn4 gp4
+save xcell5.xsteer.na ena5 xcell5.xsteer.ga1 xcell5.xsteer.ga2 xcell5.xsteer.nb enb5
+save xcell5.xsteer.gb1 xcell5.xsteer.gb2 xcell5.out xcell5.xsteer.go1 xcell5.xsteer.go2
+save xcell5.xsteer.ip xcell5.idle xcell5.xsteer.da xcell5.xsteer.sa1 xcell5.xsteer.sa2
+save xcell5.xsteer.db xcell5.xsteer.sb1 xcell5.xsteer.sb2 xcell5.xsteer.dout xcell5.xsteer.do1
+save xcell5.xsteer.do2 xcell5.xls.ib xcell5.xls.a xcell5.xls.b xcell5.xls.x xcell5.xls.xb
+save xcell5.xls.xbb xcell5.outh xcell5.xls.idleb xcell5.xls.p xcell5.xls.pb xcell5.xlow.n1
+save xcell5.xlow.n2 xcell5.xlow.n3 xcell5.xlow.n4 xcell5.xlow.n5 xcell5.xlow.n6 gn5 gp5
+save xcell6.xsteer.na ena6 xcell6.xsteer.ga1 xcell6.xsteer.ga2 xcell6.xsteer.nb enb6
+save xcell6.xsteer.gb1 xcell6.xsteer.gb2 xcell6.out xcell6.xsteer.go1 xcell6.xsteer.go2
+save xcell6.xsteer.ip xcell6.idle xcell6.xsteer.da xcell6.xsteer.sa1 xcell6.xsteer.sa2
+save xcell6.xsteer.db xcell6.xsteer.sb1 xcell6.xsteer.sb2 xcell6.xsteer.dout xcell6.xsteer.do1
+save xcell6.xsteer.do2 xcell6.xls.ib xcell6.xls.a xcell6.xls.b xcell6.xls.x xcell6.xls.xb
+save xcell6.xls.xbb xcell6.outh xcell6.xls.idleb xcell6.xls.p xcell6.xls.pb xcell6.xlow.n1
+save xcell6.xlow.n2 xcell6.xlow.n3 xcell6.xlow.n4 xcell6.xlow.n5 xcell6.xlow.n6 gn6 gp6
+save xcell7.xsteer.na ena7 xcell7.xsteer.ga1 xcell7.xsteer.ga2 xcell7.xsteer.nb enb7
+save xcell7.xsteer.gb1 xcell7.xsteer.gb2 xcell7.out xcell7.xsteer.go1 xcell7.xsteer.go2
+save xcell7.xsteer.ip xcell7.idle xcell7.xsteer.da xcell7.xsteer.sa1 xcell7.xsteer.sa2
+save xcell7.xsteer.db xcell7.xsteer.sb1 xcell7.xsteer.sb2 xcell7.xsteer.dout xcell7.xsteer.do1
+save xcell7.xsteer.do2 xcell7.xls.ib xcell7.xls.a xcell7.xls.b xcell7.xls.x xcell7.xls.xb
+save xcell7.xls.xbb xcell7.outh xcell7.xls.idleb xcell7.xls.p xcell7.xls.pb xcell7.xlow.n1
+save xcell7.xlow.n2 xcell7.xlow.n3 xcell7.xlow.n4 xcell7.xlow.n5 xcell7.xlow.n6 gn7 gp7
+save xcell8.xsteer.na ena8 xcell8.xsteer.ga1 xcell8.xsteer.ga2 xcell8.xsteer.nb enb8
+save xcell8.xsteer.gb1 xcell8.xsteer.gb2 xcell8.out xcell8.xsteer.go1 xcell8.xsteer.go2
+save xcell8.xsteer.ip xcell8.idle xcell8.xsteer.da xcell8.xsteer.sa1 xcell8.xsteer.sa2
+save xcell8.xsteer.db xcell8.xsteer.sb1 xcell8.xsteer.sb2 xcell8.xsteer.dout xcell8.xsteer.do1
+save xcell8.xsteer.do2 xcell8.xls.ib xcell8.xls.a xcell8.xls.b xcell8.xls.x xcell8.xls.xb
+save xcell8.xls.xbb xcell8.outh xcell8.xls.idleb xcell8.xls.p xcell8.xls.pb xcell8.xlow.n1
+save xcell8.xlow.n2 xcell8.xlow.n3 xcell8.xlow.n4 xcell8.xlow.n5 xcell8.xlow.n6 gn8 gp8
+save xcell9.xsteer.na ena9 xcell9.xsteer.ga1 xcell9.xsteer.ga2 xcell9.xsteer.nb enb9
+save xcell9.xsteer.gb1 xcell9.xsteer.gb2 xcell9.out xcell9.xsteer.go1 xcell9.xsteer.go2
+save xcell9.xsteer.ip xcell9.idle xcell9.xsteer.da xcell9.xsteer.sa1 xcell9.xsteer.sa2
+save xcell9.xsteer.db xcell9.xsteer.sb1 xcell9.xsteer.sb2 xcell9.xsteer.dout xcell9.xsteer.do1
+save xcell9.xsteer.do2 xcell9.xls.ib xcell9.xls.a xcell9.xls.b xcell9.xls.x xcell9.xls.xb
+save xcell9.xls.xbb xcell9.outh xcell9.xls.idleb xcell9.xls.p xcell9.xls.pb xcell9.xlow.n1
+save xcell9.xlow.n2 xcell9.xlow.n3 xcell9.xlow.n4 xcell9.xlow.n5 xcell9.xlow.n6 gn9 gp9
+save xcell10.xsteer.na ena10 xcell10.xsteer.ga1 xcell10.xsteer.ga2 xcell10.xsteer.nb enb10
+save xcell10.xsteer.gb1 xcell10.xsteer.gb2 xcell10.out xcell10.xsteer.go1 xcell10.xsteer.go2
+save xcell10.xsteer.ip xcell10.idle xcell10.xsteer.da xcell10.xsteer.sa1 xcell10.xsteer.sa2
+save xcell10.xsteer.db xcell10.xsteer.sb1 xcell10.xsteer.sb2 xcell10.xsteer.dout xcell10.xsteer.do1
+save xcell10.xsteer.do2 xcell10.xls.ib xcell10.xls.a xcell10.xls.b xcell10.xls.x xcell10.xls.xb
+save xcell10.xls.xbb xcell10.outh xcell10.xls.idleb xcell10.xls.p xcell10.xls.pb xcell10.xlow.n1
+save xcell10.xlow.n2 xcell10.xlow.n3 xcell10.xlow.n4 xcell10.xlow.n5 xcell10.xlow.n6 gn10 gp10
+save xcell11.xsteer.na ena11 xcell11.xsteer.ga1 xcell11.xsteer.ga2 xcell11.xsteer.nb enb11
+save xcell11.xsteer.gb1 xcell11.xsteer.gb2 xcell11.out xcell11.xsteer.go1 xcell11.xsteer.go2
+save xcell11.xsteer.ip xcell11.idle xcell11.xsteer.da xcell11.xsteer.sa1 xcell11.xsteer.sa2
+save xcell11.xsteer.db xcell11.xsteer.sb1 xcell11.xsteer.sb2 xcell11.xsteer.dout xcell11.xsteer.do1
+save xcell11.xsteer.do2 xcell11.xls.ib xcell11.xls.a xcell11.xls.b xcell11.xls.x xcell11.xls.xb
+save xcell11.xls.xbb xcell11.outh xcell11.xls.idleb xcell11.xls.p xcell11.xls.pb xcell11.xlow.n1
+save xcell11.xlow.n2 xcell11.xlow.n3 xcell11.xlow.n4 xcell11.xlow.n5 xcell11.xlow.n6 gn11 gp11
+save xcell12.xsteer.na ena12 xcell12.xsteer.ga1 xcell12.xsteer.ga2 xcell12.xsteer.nb enb12
 save xcell12.xsteer.gb1 xcell12.xsteer.gb2 xcell12.out xcell12.xsteer.go1 xcell12.xsteer.go2
 save xcell12.xsteer.ip xcell12.idle xcell12.xsteer.da xcell12.xsteer.sa1 xcell12.xsteer.sa2
 save xcell12.xsteer.db xcell12.xsteer.sb1 xcell12.xsteer.sb2 xcell12.xsteer.dout xcell12.xsteer.do1
 save xcell12.xsteer.do2 xcell12.xls.ib xcell12.xls.a xcell12.xls.b xcell12.xls.x xcell12.xls.xb
-save xcell12.xls.xbb xcell12.outh xcell12.xls.idleb xcell12.xls.r xcell12.xls.q xcell12.xls.p
-save xcell12.xls.rb xcell12.xls.qb xcell12.xls.pb xcell12.xlow.n1 xcell12.xlow.n2 xcell12.xlow.n3
-save xcell12.xlow.n4 xcell12.xlow.n5 xcell12.xlow.n6 gn12 gp12 xcell13.xsteer.na ena13
-save xcell13.xsteer.ga1 xcell13.xsteer.ga2 xcell13.xsteer.nb enb13 xcell13.xsteer.gb1
-save xcell13.xsteer.gb2 xcell13.out xcell13.xsteer.go1 xcell13.xsteer.go2 xcell13.xsteer.ip
-save xcell13.idle xcell13.xsteer.da xcell13.xsteer.sa1 xcell13.xsteer.sa2 xcell13.xsteer.db
-save xcell13.xsteer.sb1 xcell13.xsteer.sb2 xcell13.xsteer.dout xcell13.xsteer.do1 xcell13.xsteer.do2
-save xcell13.xls.ib xcell13.xls.a xcell13.xls.b xcell13.xls.x xcell13.xls.xb xcell13.xls.xbb
-save xcell13.outh xcell13.xls.idleb xcell13.xls.r xcell13.xls.q xcell13.xls.p xcell13.xls.rb
-save xcell13.xls.qb xcell13.xls.pb xcell13.xlow.n1 xcell13.xlow.n2 xcell13.xlow.n3 xcell13.xlow.n4
-save xcell13.xlow.n5 xcell13.xlow.n6 gn13 gp13 xcell14.xsteer.na ena14 xcell14.xsteer.ga1
-save xcell14.xsteer.ga2 xcell14.xsteer.nb enb14 xcell14.xsteer.gb1 xcell14.xsteer.gb2 xcell14.out
-save xcell14.xsteer.go1 xcell14.xsteer.go2 xcell14.xsteer.ip xcell14.idle xcell14.xsteer.da
-save xcell14.xsteer.sa1 xcell14.xsteer.sa2 xcell14.xsteer.db xcell14.xsteer.sb1 xcell14.xsteer.sb2
-save xcell14.xsteer.dout xcell14.xsteer.do1 xcell14.xsteer.do2 xcell14.xls.ib xcell14.xls.a
-save xcell14.xls.b xcell14.xls.x xcell14.xls.xb xcell14.xls.xbb xcell14.outh xcell14.xls.idleb
-save xcell14.xls.r xcell14.xls.q xcell14.xls.p xcell14.xls.rb xcell14.xls.qb xcell14.xls.pb
-save xcell14.xlow.n1 xcell14.xlow.n2 xcell14.xlow.n3 xcell14.xlow.n4 xcell14.xlow.n5 xcell14.xlow.n6
-save gn14 gp14 xcell15.xsteer.na ena15 xcell15.xsteer.ga1 xcell15.xsteer.ga2 xcell15.xsteer.nb enb15
+save xcell12.xls.xbb xcell12.outh xcell12.xls.idleb xcell12.xls.p xcell12.xls.pb xcell12.xlow.n1
+save xcell12.xlow.n2 xcell12.xlow.n3 xcell12.xlow.n4 xcell12.xlow.n5 xcell12.xlow.n6 gn12 gp12
+save xcell13.xsteer.na ena13 xcell13.xsteer.ga1 xcell13.xsteer.ga2 xcell13.xsteer.nb enb13
+save xcell13.xsteer.gb1 xcell13.xsteer.gb2 xcell13.out xcell13.xsteer.go1 xcell13.xsteer.go2
+save xcell13.xsteer.ip xcell13.idle xcell13.xsteer.da xcell13.xsteer.sa1 xcell13.xsteer.sa2
+save xcell13.xsteer.db xcell13.xsteer.sb1 xcell13.xsteer.sb2 xcell13.xsteer.dout xcell13.xsteer.do1
+save xcell13.xsteer.do2 xcell13.xls.ib xcell13.xls.a xcell13.xls.b xcell13.xls.x xcell13.xls.xb
+save xcell13.xls.xbb xcell13.outh xcell13.xls.idleb xcell13.xls.p xcell13.xls.pb xcell13.xlow.n1
+save xcell13.xlow.n2 xcell13.xlow.n3 xcell13.xlow.n4 xcell13.xlow.n5 xcell13.xlow.n6 gn13 gp13
+save xcell14.xsteer.na ena14 xcell14.xsteer.ga1 xcell14.xsteer.ga2 xcell14.xsteer.nb enb14
+save xcell14.xsteer.gb1 xcell14.xsteer.gb2 xcell14.out xcell14.xsteer.go1 xcell14.xsteer.go2
+save xcell14.xsteer.ip xcell14.idle xcell14.xsteer.da xcell14.xsteer.sa1 xcell14.xsteer.sa2
+save xcell14.xsteer.db xcell14.xsteer.sb1 xcell14.xsteer.sb2 xcell14.xsteer.dout xcell14.xsteer.do1
+save xcell14.xsteer.do2 xcell14.xls.ib xcell14.xls.a xcell14.xls.b xcell14.xls.x xcell14.xls.xb
+save xcell14.xls.xbb xcell14.outh xcell14.xls.idleb xcell14.xls.p xcell14.xls.pb xcell14.xlow.n1
+save xcell14.xlow.n2 xcell14.xlow.n3 xcell14.xlow.n4 xcell14.xlow.n5 xcell14.xlow.n6 gn14 gp14
+save xcell15.xsteer.na ena15 xcell15.xsteer.ga1 xcell15.xsteer.ga2 xcell15.xsteer.nb enb15
 save xcell15.xsteer.gb1 xcell15.xsteer.gb2 xcell15.out xcell15.xsteer.go1 xcell15.xsteer.go2
 save xcell15.xsteer.ip xcell15.idle xcell15.xsteer.da xcell15.xsteer.sa1 xcell15.xsteer.sa2
 save xcell15.xsteer.db xcell15.xsteer.sb1 xcell15.xsteer.sb2 xcell15.xsteer.dout xcell15.xsteer.do1
 save xcell15.xsteer.do2 xcell15.xls.ib xcell15.xls.a xcell15.xls.b xcell15.xls.x xcell15.xls.xb
-save xcell15.xls.xbb xcell15.outh xcell15.xls.idleb xcell15.xls.r xcell15.xls.q xcell15.xls.p
-save xcell15.xls.rb xcell15.xls.qb xcell15.xls.pb xcell15.xlow.n1 xcell15.xlow.n2 xcell15.xlow.n3
-save xcell15.xlow.n4 xcell15.xlow.n5 xcell15.xlow.n6 gn15 gp15 xcell16.xsteer.na ena16
-save xcell16.xsteer.ga1 xcell16.xsteer.ga2 xcell16.xsteer.nb enb16 xcell16.xsteer.gb1
-save xcell16.xsteer.gb2 xcell16.out xcell16.xsteer.go1 xcell16.xsteer.go2 xcell16.xsteer.ip
-save xcell16.idle xcell16.xsteer.da xcell16.xsteer.sa1 xcell16.xsteer.sa2 xcell16.xsteer.db
-save xcell16.xsteer.sb1 xcell16.xsteer.sb2 xcell16.xsteer.dout xcell16.xsteer.do1 xcell16.xsteer.do2
-save xcell16.xls.ib xcell16.xls.a xcell16.xls.b xcell16.xls.x xcell16.xls.xb xcell16.xls.xbb
-save xcell16.outh xcell16.xls.idleb xcell16.xls.r xcell16.xls.q xcell16.xls.p xcell16.xls.rb
-save xcell16.xls.qb xcell16.xls.pb xcell16.xlow.n1 xcell16.xlow.n2 xcell16.xlow.n3 xcell16.xlow.n4
-save xcell16.xlow.n5 xcell16.xlow.n6 gn16 gp16 xcell17.xsteer.na ena17 xcell17.xsteer.ga1
-save xcell17.xsteer.ga2 xcell17.xsteer.nb enb17 xcell17.xsteer.gb1 xcell17.xsteer.gb2 xcell17.out
-save xcell17.xsteer.go1 xcell17.xsteer.go2 xcell17.xsteer.ip xcell17.idle xcell17.xsteer.da
-save xcell17.xsteer.sa1 xcell17.xsteer.sa2 xcell17.xsteer.db xcell17.xsteer.sb1 xcell17.xsteer.sb2
-save xcell17.xsteer.dout xcell17.xsteer.do1 xcell17.xsteer.do2 xcell17.xls.ib xcell17.xls.a
-save xcell17.xls.b xcell17.xls.x xcell17.xls.xb xcell17.xls.xbb xcell17.outh xcell17.xls.idleb
-save xcell17.xls.r xcell17.xls.q xcell17.xls.p xcell17.xls.rb xcell17.xls.qb xcell17.xls.pb
-save xcell17.xlow.n1 xcell17.xlow.n2 xcell17.xlow.n3 xcell17.xlow.n4 xcell17.xlow.n5 xcell17.xlow.n6
-save gn17 gp17 xcell18.xsteer.na ena18 xcell18.xsteer.ga1 xcell18.xsteer.ga2 xcell18.xsteer.nb enb18
+save xcell15.xls.xbb xcell15.outh xcell15.xls.idleb xcell15.xls.p xcell15.xls.pb xcell15.xlow.n1
+save xcell15.xlow.n2 xcell15.xlow.n3 xcell15.xlow.n4 xcell15.xlow.n5 xcell15.xlow.n6 gn15 gp15
+save xcell16.xsteer.na ena16 xcell16.xsteer.ga1 xcell16.xsteer.ga2 xcell16.xsteer.nb enb16
+save xcell16.xsteer.gb1 xcell16.xsteer.gb2 xcell16.out xcell16.xsteer.go1 xcell16.xsteer.go2
+save xcell16.xsteer.ip xcell16.idle xcell16.xsteer.da xcell16.xsteer.sa1 xcell16.xsteer.sa2
+save xcell16.xsteer.db xcell16.xsteer.sb1 xcell16.xsteer.sb2 xcell16.xsteer.dout xcell16.xsteer.do1
+save xcell16.xsteer.do2 xcell16.xls.ib xcell16.xls.a xcell16.xls.b xcell16.xls.x xcell16.xls.xb
+save xcell16.xls.xbb xcell16.outh xcell16.xls.idleb xcell16.xls.p xcell16.xls.pb xcell16.xlow.n1
+save xcell16.xlow.n2 xcell16.xlow.n3 xcell16.xlow.n4 xcell16.xlow.n5 xcell16.xlow.n6 gn16 gp16
+save xcell17.xsteer.na ena17 xcell17.xsteer.ga1 xcell17.xsteer.ga2 xcell17.xsteer.nb enb17
+save xcell17.xsteer.gb1 xcell17.xsteer.gb2 xcell17.out xcell17.xsteer.go1 xcell17.xsteer.go2
+save xcell17.xsteer.ip xcell17.idle xcell17.xsteer.da xcell17.xsteer.sa1 xcell17.xsteer.sa2
+save xcell17.xsteer.db xcell17.xsteer.sb1 xcell17.xsteer.sb2 xcell17.xsteer.dout xcell17.xsteer.do1
+save xcell17.xsteer.do2 xcell17.xls.ib xcell17.xls.a xcell17.xls.b xcell17.xls.x xcell17.xls.xb
+save xcell17.xls.xbb xcell17.outh xcell17.xls.idleb xcell17.xls.p xcell17.xls.pb xcell17.xlow.n1
+save xcell17.xlow.n2 xcell17.xlow.n3 xcell17.xlow.n4 xcell17.xlow.n5 xcell17.xlow.n6 gn17 gp17
+save xcell18.xsteer.na ena18 xcell18.xsteer.ga1 xcell18.xsteer.ga2 xcell18.xsteer.nb enb18
 save xcell18.xsteer.gb1 xcell18.xsteer.gb2 xcell18.out xcell18.xsteer.go1 xcell18.xsteer.go2
 save xcell18.xsteer.ip xcell18.idle xcell18.xsteer.da xcell18.xsteer.sa1 xcell18.xsteer.sa2
 save xcell18.xsteer.db xcell18.xsteer.sb1 xcell18.xsteer.sb2 xcell18.xsteer.dout xcell18.xsteer.do1
 save xcell18.xsteer.do2 xcell18.xls.ib xcell18.xls.a xcell18.xls.b xcell18.xls.x xcell18.xls.xb
-save xcell18.xls.xbb xcell18.outh xcell18.xls.idleb xcell18.xls.r xcell18.xls.q xcell18.xls.p
-save xcell18.xls.rb xcell18.xls.qb xcell18.xls.pb xcell18.xlow.n1 xcell18.xlow.n2 xcell18.xlow.n3
-save xcell18.xlow.n4 xcell18.xlow.n5 xcell18.xlow.n6 gn18 gp18 xcell19.xsteer.na ena19
-save xcell19.xsteer.ga1 xcell19.xsteer.ga2 xcell19.xsteer.nb enb19 xcell19.xsteer.gb1
-save xcell19.xsteer.gb2 xcell19.out xcell19.xsteer.go1 xcell19.xsteer.go2 xcell19.xsteer.ip
-save xcell19.idle xcell19.xsteer.da xcell19.xsteer.sa1 xcell19.xsteer.sa2 xcell19.xsteer.db
-save xcell19.xsteer.sb1 xcell19.xsteer.sb2 xcell19.xsteer.dout xcell19.xsteer.do1 xcell19.xsteer.do2
-save xcell19.xls.ib xcell19.xls.a xcell19.xls.b xcell19.xls.x xcell19.xls.xb xcell19.xls.xbb
-save xcell19.outh xcell19.xls.idleb xcell19.xls.r xcell19.xls.q xcell19.xls.p xcell19.xls.rb
-save xcell19.xls.qb xcell19.xls.pb xcell19.xlow.n1 xcell19.xlow.n2 xcell19.xlow.n3 xcell19.xlow.n4
-save xcell19.xlow.n5 xcell19.xlow.n6 gn19 gp19 xcell20.xsteer.na ena20 xcell20.xsteer.ga1
-save xcell20.xsteer.ga2 xcell20.xsteer.nb enb20 xcell20.xsteer.gb1 xcell20.xsteer.gb2 xcell20.out
-save xcell20.xsteer.go1 xcell20.xsteer.go2 xcell20.xsteer.ip xcell20.idle xcell20.xsteer.da
-save xcell20.xsteer.sa1 xcell20.xsteer.sa2 xcell20.xsteer.db xcell20.xsteer.sb1 xcell20.xsteer.sb2
-save xcell20.xsteer.dout xcell20.xsteer.do1 xcell20.xsteer.do2 xcell20.xls.ib xcell20.xls.a
-save xcell20.xls.b xcell20.xls.x xcell20.xls.xb xcell20.xls.xbb xcell20.outh xcell20.xls.idleb
-save xcell20.xls.r xcell20.xls.q xcell20.xls.p xcell20.xls.rb xcell20.xls.qb xcell20.xls.pb
-save xcell20.xlow.n1 xcell20.xlow.n2 xcell20.xlow.n3 xcell20.xlow.n4 xcell20.xlow.n5 xcell20.xlow.n6
-save gn20 gp20 xcell21.xsteer.na ena21 xcell21.xsteer.ga1 xcell21.xsteer.ga2 xcell21.xsteer.nb enb21
+save xcell18.xls.xbb xcell18.outh xcell18.xls.idleb xcell18.xls.p xcell18.xls.pb xcell18.xlow.n1
+save xcell18.xlow.n2 xcell18.xlow.n3 xcell18.xlow.n4 xcell18.xlow.n5 xcell18.xlow.n6 gn18 gp18
+save xcell19.xsteer.na ena19 xcell19.xsteer.ga1 xcell19.xsteer.ga2 xcell19.xsteer.nb enb19
+save xcell19.xsteer.gb1 xcell19.xsteer.gb2 xcell19.out xcell19.xsteer.go1 xcell19.xsteer.go2
+save xcell19.xsteer.ip xcell19.idle xcell19.xsteer.da xcell19.xsteer.sa1 xcell19.xsteer.sa2
+save xcell19.xsteer.db xcell19.xsteer.sb1 xcell19.xsteer.sb2 xcell19.xsteer.dout xcell19.xsteer.do1
+save xcell19.xsteer.do2 xcell19.xls.ib xcell19.xls.a xcell19.xls.b xcell19.xls.x xcell19.xls.xb
+save xcell19.xls.xbb xcell19.outh xcell19.xls.idleb xcell19.xls.p xcell19.xls.pb xcell19.xlow.n1
+save xcell19.xlow.n2 xcell19.xlow.n3 xcell19.xlow.n4 xcell19.xlow.n5 xcell19.xlow.n6 gn19 gp19
+save xcell20.xsteer.na ena20 xcell20.xsteer.ga1 xcell20.xsteer.ga2 xcell20.xsteer.nb enb20
+save xcell20.xsteer.gb1 xcell20.xsteer.gb2 xcell20.out xcell20.xsteer.go1 xcell20.xsteer.go2
+save xcell20.xsteer.ip xcell20.idle xcell20.xsteer.da xcell20.xsteer.sa1 xcell20.xsteer.sa2
+save xcell20.xsteer.db xcell20.xsteer.sb1 xcell20.xsteer.sb2 xcell20.xsteer.dout xcell20.xsteer.do1
+save xcell20.xsteer.do2 xcell20.xls.ib xcell20.xls.a xcell20.xls.b xcell20.xls.x xcell20.xls.xb
+save xcell20.xls.xbb xcell20.outh xcell20.xls.idleb xcell20.xls.p xcell20.xls.pb xcell20.xlow.n1
+save xcell20.xlow.n2 xcell20.xlow.n3 xcell20.xlow.n4 xcell20.xlow.n5 xcell20.xlow.n6 gn20 gp20
+save xcell21.xsteer.na ena21 xcell21.xsteer.ga1 xcell21.xsteer.ga2 xcell21.xsteer.nb enb21
 save xcell21.xsteer.gb1 xcell21.xsteer.gb2 xcell21.out xcell21.xsteer.go1 xcell21.xsteer.go2
 save xcell21.xsteer.ip xcell21.idle xcell21.xsteer.da xcell21.xsteer.sa1 xcell21.xsteer.sa2
 save xcell21.xsteer.db xcell21.xsteer.sb1 xcell21.xsteer.sb2 xcell21.xsteer.dout xcell21.xsteer.do1
 save xcell21.xsteer.do2 xcell21.xls.ib xcell21.xls.a xcell21.xls.b xcell21.xls.x xcell21.xls.xb
-save xcell21.xls.xbb xcell21.outh xcell21.xls.idleb xcell21.xls.r xcell21.xls.q xcell21.xls.p
-save xcell21.xls.rb xcell21.xls.qb xcell21.xls.pb xcell21.xlow.n1 xcell21.xlow.n2 xcell21.xlow.n3
-save xcell21.xlow.n4 xcell21.xlow.n5 xcell21.xlow.n6 gn21 gp21 xcell22.xsteer.na ena22
-save xcell22.xsteer.ga1 xcell22.xsteer.ga2 xcell22.xsteer.nb enb22 xcell22.xsteer.gb1
-save xcell22.xsteer.gb2 xcell22.out xcell22.xsteer.go1 xcell22.xsteer.go2 xcell22.xsteer.ip
-save xcell22.idle xcell22.xsteer.da xcell22.xsteer.sa1 xcell22.xsteer.sa2 xcell22.xsteer.db
-save xcell22.xsteer.sb1 xcell22.xsteer.sb2 xcell22.xsteer.dout xcell22.xsteer.do1 xcell22.xsteer.do2
-save xcell22.xls.ib xcell22.xls.a xcell22.xls.b xcell22.xls.x xcell22.xls.xb xcell22.xls.xbb
-save xcell22.outh xcell22.xls.idleb xcell22.xls.r xcell22.xls.q xcell22.xls.p xcell22.xls.rb
-save xcell22.xls.qb xcell22.xls.pb xcell22.xlow.n1 xcell22.xlow.n2 xcell22.xlow.n3 xcell22.xlow.n4
-save xcell22.xlow.n5 xcell22.xlow.n6 gn22 gp22 xcell23.xsteer.na ena23 xcell23.xsteer.ga1
-save xcell23.xsteer.ga2 xcell23.xsteer.nb enb23 xcell23.xsteer.gb1 xcell23.xsteer.gb2 xcell23.out
-save xcell23.xsteer.go1 xcell23.xsteer.go2 xcell23.xsteer.ip xcell23.idle xcell23.xsteer.da
-save xcell23.xsteer.sa1 xcell23.xsteer.sa2 xcell23.xsteer.db xcell23.xsteer.sb1 xcell23.xsteer.sb2
-save xcell23.xsteer.dout xcell23.xsteer.do1 xcell23.xsteer.do2 xcell23.xls.ib xcell23.xls.a
-save xcell23.xls.b xcell23.xls.x xcell23.xls.xb xcell23.xls.xbb xcell23.outh xcell23.xls.idleb
-save xcell23.xls.r xcell23.xls.q xcell23.xls.p xcell23.xls.rb xcell23.xls.qb xcell23.xls.pb
-save xcell23.xlow.n1 xcell23.xlow.n2 xcell23.xlow.n3 xcell23.xlow.n4 xcell23.xlow.n5 xcell23.xlow.n6
-save gn23 gp23 xcell24.xsteer.na ena24 xcell24.xsteer.ga1 xcell24.xsteer.ga2 xcell24.xsteer.nb enb24
+save xcell21.xls.xbb xcell21.outh xcell21.xls.idleb xcell21.xls.p xcell21.xls.pb xcell21.xlow.n1
+save xcell21.xlow.n2 xcell21.xlow.n3 xcell21.xlow.n4 xcell21.xlow.n5 xcell21.xlow.n6 gn21 gp21
+save xcell22.xsteer.na ena22 xcell22.xsteer.ga1 xcell22.xsteer.ga2 xcell22.xsteer.nb enb22
+save xcell22.xsteer.gb1 xcell22.xsteer.gb2 xcell22.out xcell22.xsteer.go1 xcell22.xsteer.go2
+save xcell22.xsteer.ip xcell22.idle xcell22.xsteer.da xcell22.xsteer.sa1 xcell22.xsteer.sa2
+save xcell22.xsteer.db xcell22.xsteer.sb1 xcell22.xsteer.sb2 xcell22.xsteer.dout xcell22.xsteer.do1
+save xcell22.xsteer.do2 xcell22.xls.ib xcell22.xls.a xcell22.xls.b xcell22.xls.x xcell22.xls.xb
+save xcell22.xls.xbb xcell22.outh xcell22.xls.idleb xcell22.xls.p xcell22.xls.pb xcell22.xlow.n1
+save xcell22.xlow.n2 xcell22.xlow.n3 xcell22.xlow.n4 xcell22.xlow.n5 xcell22.xlow.n6 gn22 gp22
+save xcell23.xsteer.na ena23 xcell23.xsteer.ga1 xcell23.xsteer.ga2 xcell23.xsteer.nb enb23
+save xcell23.xsteer.gb1 xcell23.xsteer.gb2 xcell23.out xcell23.xsteer.go1 xcell23.xsteer.go2
+save xcell23.xsteer.ip xcell23.idle xcell23.xsteer.da xcell23.xsteer.sa1 xcell23.xsteer.sa2
+save xcell23.xsteer.db xcell23.xsteer.sb1 xcell23.xsteer.sb2 xcell23.xsteer.dout xcell23.xsteer.do1
+save xcell23.xsteer.do2 xcell23.xls.ib xcell23.xls.a xcell23.xls.b xcell23.xls.x xcell23.xls.xb
+save xcell23.xls.xbb xcell23.outh xcell23.xls.idleb xcell23.xls.p xcell23.xls.pb xcell23.xlow.n1
+save xcell23.xlow.n2 xcell23.xlow.n3 xcell23.xlow.n4 xcell23.xlow.n5 xcell23.xlow.n6 gn23 gp23
+save xcell24.xsteer.na ena24 xcell24.xsteer.ga1 xcell24.xsteer.ga2 xcell24.xsteer.nb enb24
 save xcell24.xsteer.gb1 xcell24.xsteer.gb2 xcell24.out xcell24.xsteer.go1 xcell24.xsteer.go2
 save xcell24.xsteer.ip xcell24.idle xcell24.xsteer.da xcell24.xsteer.sa1 xcell24.xsteer.sa2
 save xcell24.xsteer.db xcell24.xsteer.sb1 xcell24.xsteer.sb2 xcell24.xsteer.dout xcell24.xsteer.do1
 save xcell24.xsteer.do2 xcell24.xls.ib xcell24.xls.a xcell24.xls.b xcell24.xls.x xcell24.xls.xb
-save xcell24.xls.xbb xcell24.outh xcell24.xls.idleb xcell24.xls.r xcell24.xls.q xcell24.xls.p
-save xcell24.xls.rb xcell24.xls.qb xcell24.xls.pb xcell24.xlow.n1 xcell24.xlow.n2 xcell24.xlow.n3
-save xcell24.xlow.n4 xcell24.xlow.n5 xcell24.xlow.n6 gn24 gp24 xcell25.xsteer.na ena25
-save xcell25.xsteer.ga1 xcell25.xsteer.ga2 xcell25.xsteer.nb enb25 xcell25.xsteer.gb1
-save xcell25.xsteer.gb2 xcell25.out xcell25.xsteer.go1 xcell25.xsteer.go2 xcell25.xsteer.ip
-save xcell25.idle xcell25.xsteer.da xcell25.xsteer.sa1 xcell25.xsteer.sa2 xcell25.xsteer.db
-save xcell25.xsteer.sb1 xcell25.xsteer.sb2 xcell25.xsteer.dout xcell25.xsteer.do1 xcell25.xsteer.do2
-save xcell25.xls.ib xcell25.xls.a xcell25.xls.b xcell25.xls.x xcell25.xls.xb xcell25.xls.xbb
-save xcell25.outh xcell25.xls.idleb xcell25.xls.r xcell25.xls.q xcell25.xls.p xcell25.xls.rb
-save xcell25.xls.qb xcell25.xls.pb xcell25.xlow.n1 xcell25.xlow.n2 xcell25.xlow.n3 xcell25.xlow.n4
-save xcell25.xlow.n5 xcell25.xlow.n6 gn25 gp25 xcell26.xsteer.na ena26 xcell26.xsteer.ga1
-save xcell26.xsteer.ga2 xcell26.xsteer.nb enb26 xcell26.xsteer.gb1 xcell26.xsteer.gb2 xcell26.out
-save xcell26.xsteer.go1 xcell26.xsteer.go2 xcell26.xsteer.ip xcell26.idle xcell26.xsteer.da
-save xcell26.xsteer.sa1 xcell26.xsteer.sa2 xcell26.xsteer.db xcell26.xsteer.sb1 xcell26.xsteer.sb2
-save xcell26.xsteer.dout xcell26.xsteer.do1 xcell26.xsteer.do2 xcell26.xls.ib xcell26.xls.a
-save xcell26.xls.b xcell26.xls.x xcell26.xls.xb xcell26.xls.xbb xcell26.outh xcell26.xls.idleb
-save xcell26.xls.r xcell26.xls.q xcell26.xls.p xcell26.xls.rb xcell26.xls.qb xcell26.xls.pb
-save xcell26.xlow.n1 xcell26.xlow.n2 xcell26.xlow.n3 xcell26.xlow.n4 xcell26.xlow.n5 xcell26.xlow.n6
-save gn26 gp26 xcell27.xsteer.na ena27 xcell27.xsteer.ga1 xcell27.xsteer.ga2 xcell27.xsteer.nb enb27
+save xcell24.xls.xbb xcell24.outh xcell24.xls.idleb xcell24.xls.p xcell24.xls.pb xcell24.xlow.n1
+save xcell24.xlow.n2 xcell24.xlow.n3 xcell24.xlow.n4 xcell24.xlow.n5 xcell24.xlow.n6 gn24 gp24
+save xcell25.xsteer.na ena25 xcell25.xsteer.ga1 xcell25.xsteer.ga2 xcell25.xsteer.nb enb25
+save xcell25.xsteer.gb1 xcell25.xsteer.gb2 xcell25.out xcell25.xsteer.go1 xcell25.xsteer.go2
+save xcell25.xsteer.ip xcell25.idle xcell25.xsteer.da xcell25.xsteer.sa1 xcell25.xsteer.sa2
+save xcell25.xsteer.db xcell25.xsteer.sb1 xcell25.xsteer.sb2 xcell25.xsteer.dout xcell25.xsteer.do1
+save xcell25.xsteer.do2 xcell25.xls.ib xcell25.xls.a xcell25.xls.b xcell25.xls.x xcell25.xls.xb
+save xcell25.xls.xbb xcell25.outh xcell25.xls.idleb xcell25.xls.p xcell25.xls.pb xcell25.xlow.n1
+save xcell25.xlow.n2 xcell25.xlow.n3 xcell25.xlow.n4 xcell25.xlow.n5 xcell25.xlow.n6 gn25 gp25
+save xcell26.xsteer.na ena26 xcell26.xsteer.ga1 xcell26.xsteer.ga2 xcell26.xsteer.nb enb26
+save xcell26.xsteer.gb1 xcell26.xsteer.gb2 xcell26.out xcell26.xsteer.go1 xcell26.xsteer.go2
+save xcell26.xsteer.ip xcell26.idle xcell26.xsteer.da xcell26.xsteer.sa1 xcell26.xsteer.sa2
+save xcell26.xsteer.db xcell26.xsteer.sb1 xcell26.xsteer.sb2 xcell26.xsteer.dout xcell26.xsteer.do1
+save xcell26.xsteer.do2 xcell26.xls.ib xcell26.xls.a xcell26.xls.b xcell26.xls.x xcell26.xls.xb
+save xcell26.xls.xbb xcell26.outh xcell26.xls.idleb xcell26.xls.p xcell26.xls.pb xcell26.xlow.n1
+save xcell26.xlow.n2 xcell26.xlow.n3 xcell26.xlow.n4 xcell26.xlow.n5 xcell26.xlow.n6 gn26 gp26
+save xcell27.xsteer.na ena27 xcell27.xsteer.ga1 xcell27.xsteer.ga2 xcell27.xsteer.nb enb27
 save xcell27.xsteer.gb1 xcell27.xsteer.gb2 xcell27.out xcell27.xsteer.go1 xcell27.xsteer.go2
 save xcell27.xsteer.ip xcell27.idle xcell27.xsteer.da xcell27.xsteer.sa1 xcell27.xsteer.sa2
 save xcell27.xsteer.db xcell27.xsteer.sb1 xcell27.xsteer.sb2 xcell27.xsteer.dout xcell27.xsteer.do1
 save xcell27.xsteer.do2 xcell27.xls.ib xcell27.xls.a xcell27.xls.b xcell27.xls.x xcell27.xls.xb
-save xcell27.xls.xbb xcell27.outh xcell27.xls.idleb xcell27.xls.r xcell27.xls.q xcell27.xls.p
-save xcell27.xls.rb xcell27.xls.qb xcell27.xls.pb xcell27.xlow.n1 xcell27.xlow.n2 xcell27.xlow.n3
-save xcell27.xlow.n4 xcell27.xlow.n5 xcell27.xlow.n6 gn27 gp27 xcell28.xsteer.na ena28
-save xcell28.xsteer.ga1 xcell28.xsteer.ga2 xcell28.xsteer.nb enb28 xcell28.xsteer.gb1
-save xcell28.xsteer.gb2 xcell28.out xcell28.xsteer.go1 xcell28.xsteer.go2 xcell28.xsteer.ip
-save xcell28.idle xcell28.xsteer.da xcell28.xsteer.sa1 xcell28.xsteer.sa2 xcell28.xsteer.db
-save xcell28.xsteer.sb1 xcell28.xsteer.sb2 xcell28.xsteer.dout xcell28.xsteer.do1 xcell28.xsteer.do2
-save xcell28.xls.ib xcell28.xls.a xcell28.xls.b xcell28.xls.x xcell28.xls.xb xcell28.xls.xbb
-save xcell28.outh xcell28.xls.idleb xcell28.xls.r xcell28.xls.q xcell28.xls.p xcell28.xls.rb
-save xcell28.xls.qb xcell28.xls.pb xcell28.xlow.n1 xcell28.xlow.n2 xcell28.xlow.n3 xcell28.xlow.n4
-save xcell28.xlow.n5 xcell28.xlow.n6 gn28 gp28 xcell29.xsteer.na ena29 xcell29.xsteer.ga1
-save xcell29.xsteer.ga2 xcell29.xsteer.nb enb29 xcell29.xsteer.gb1 xcell29.xsteer.gb2 xcell29.out
-save xcell29.xsteer.go1 xcell29.xsteer.go2 xcell29.xsteer.ip xcell29.idle xcell29.xsteer.da
-save xcell29.xsteer.sa1 xcell29.xsteer.sa2 xcell29.xsteer.db xcell29.xsteer.sb1 xcell29.xsteer.sb2
-save xcell29.xsteer.dout xcell29.xsteer.do1 xcell29.xsteer.do2 xcell29.xls.ib xcell29.xls.a
-save xcell29.xls.b xcell29.xls.x xcell29.xls.xb xcell29.xls.xbb xcell29.outh xcell29.xls.idleb
-save xcell29.xls.r xcell29.xls.q xcell29.xls.p xcell29.xls.rb xcell29.xls.qb xcell29.xls.pb
-save xcell29.xlow.n1 xcell29.xlow.n2 xcell29.xlow.n3 xcell29.xlow.n4 xcell29.xlow.n5 xcell29.xlow.n6
-save gn29 gp29 xcell30.xsteer.na ena30 xcell30.xsteer.ga1 xcell30.xsteer.ga2 xcell30.xsteer.nb enb30
+save xcell27.xls.xbb xcell27.outh xcell27.xls.idleb xcell27.xls.p xcell27.xls.pb xcell27.xlow.n1
+save xcell27.xlow.n2 xcell27.xlow.n3 xcell27.xlow.n4 xcell27.xlow.n5 xcell27.xlow.n6 gn27 gp27
+save xcell28.xsteer.na ena28 xcell28.xsteer.ga1 xcell28.xsteer.ga2 xcell28.xsteer.nb enb28
+save xcell28.xsteer.gb1 xcell28.xsteer.gb2 xcell28.out xcell28.xsteer.go1 xcell28.xsteer.go2
+save xcell28.xsteer.ip xcell28.idle xcell28.xsteer.da xcell28.xsteer.sa1 xcell28.xsteer.sa2
+save xcell28.xsteer.db xcell28.xsteer.sb1 xcell28.xsteer.sb2 xcell28.xsteer.dout xcell28.xsteer.do1
+save xcell28.xsteer.do2 xcell28.xls.ib xcell28.xls.a xcell28.xls.b xcell28.xls.x xcell28.xls.xb
+save xcell28.xls.xbb xcell28.outh xcell28.xls.idleb xcell28.xls.p xcell28.xls.pb xcell28.xlow.n1
+save xcell28.xlow.n2 xcell28.xlow.n3 xcell28.xlow.n4 xcell28.xlow.n5 xcell28.xlow.n6 gn28 gp28
+save xcell29.xsteer.na ena29 xcell29.xsteer.ga1 xcell29.xsteer.ga2 xcell29.xsteer.nb enb29
+save xcell29.xsteer.gb1 xcell29.xsteer.gb2 xcell29.out xcell29.xsteer.go1 xcell29.xsteer.go2
+save xcell29.xsteer.ip xcell29.idle xcell29.xsteer.da xcell29.xsteer.sa1 xcell29.xsteer.sa2
+save xcell29.xsteer.db xcell29.xsteer.sb1 xcell29.xsteer.sb2 xcell29.xsteer.dout xcell29.xsteer.do1
+save xcell29.xsteer.do2 xcell29.xls.ib xcell29.xls.a xcell29.xls.b xcell29.xls.x xcell29.xls.xb
+save xcell29.xls.xbb xcell29.outh xcell29.xls.idleb xcell29.xls.p xcell29.xls.pb xcell29.xlow.n1
+save xcell29.xlow.n2 xcell29.xlow.n3 xcell29.xlow.n4 xcell29.xlow.n5 xcell29.xlow.n6 gn29 gp29
+save xcell30.xsteer.na ena30 xcell30.xsteer.ga1 xcell30.xsteer.ga2 xcell30.xsteer.nb enb30
 save xcell30.xsteer.gb1 xcell30.xsteer.gb2 xcell30.out xcell30.xsteer.go1 xcell30.xsteer.go2
 save xcell30.xsteer.ip xcell30.idle xcell30.xsteer.da xcell30.xsteer.sa1 xcell30.xsteer.sa2
 save xcell30.xsteer.db xcell30.xsteer.sb1 xcell30.xsteer.sb2 xcell30.xsteer.dout xcell30.xsteer.do1
 save xcell30.xsteer.do2 xcell30.xls.ib xcell30.xls.a xcell30.xls.b xcell30.xls.x xcell30.xls.xb
-save xcell30.xls.xbb xcell30.outh xcell30.xls.idleb xcell30.xls.r xcell30.xls.q xcell30.xls.p
-save xcell30.xls.rb xcell30.xls.qb xcell30.xls.pb xcell30.xlow.n1 xcell30.xlow.n2 xcell30.xlow.n3
-save xcell30.xlow.n4 xcell30.xlow.n5 xcell30.xlow.n6 gn30 gp30 xcell31.xsteer.na ena31
-save xcell31.xsteer.ga1 xcell31.xsteer.ga2 xcell31.xsteer.nb enb31 xcell31.xsteer.gb1
-save xcell31.xsteer.gb2 xcell31.out xcell31.xsteer.go1 xcell31.xsteer.go2 xcell31.xsteer.ip
-save xcell31.idle xcell31.xsteer.da xcell31.xsteer.sa1 xcell31.xsteer.sa2 xcell31.xsteer.db
-save xcell31.xsteer.sb1 xcell31.xsteer.sb2 xcell31.xsteer.dout xcell31.xsteer.do1 xcell31.xsteer.do2
-save xcell31.xls.ib xcell31.xls.a xcell31.xls.b xcell31.xls.x xcell31.xls.xb xcell31.xls.xbb
-save xcell31.outh xcell31.xls.idleb xcell31.xls.r xcell31.xls.q xcell31.xls.p xcell31.xls.rb
-save xcell31.xls.qb xcell31.xls.pb xcell31.xlow.n1 xcell31.xlow.n2 xcell31.xlow.n3 xcell31.xlow.n4
-save xcell31.xlow.n5 xcell31.xlow.n6 gn31 gp31 xarray.xs1_nmid xarray.xs1_out xarray.xs1_pmid
-save xarray.xs2_nmid xarray.xs2_out xarray.xs2_pmid xarray.xs3_nmid xarray.xs3_out xarray.xs3_pmid
-save xarray.xs4_nmid xarray.xs4_out xarray.xs4_pmid xarray.xs5_nmid xarray.xs5_out xarray.xs5_pmid
-save xarray.xs6_nmid xarray.xs6_out xarray.xs6_pmid xarray.xs7_nmid xarray.xs7_out xarray.xs7_pmid
-save xarray.xs8_nmid xarray.xs8_out xarray.xs8_pmid xarray.xs9_nmid xarray.xs9_out xarray.xs9_pmid
-save xarray.xs10_nmid xarray.xs10_out xarray.xs10_pmid xarray.xs11_nmid xarray.xs11_out
-save xarray.xs11_pmid xarray.xs12_nmid xarray.xs12_out xarray.xs12_pmid xarray.xs13_nmid
-save xarray.xs13_out xarray.xs13_pmid xarray.xs14_nmid xarray.xs14_out xarray.xs14_pmid
-save xarray.xs15_nmid xarray.xs15_out xarray.xs15_pmid xarray.xs16_nmid xarray.xs16_out
-save xarray.xs16_pmid xarray.xs17_nmid xarray.xs17_out xarray.xs17_pmid xarray.xs18_nmid
-save xarray.xs18_out xarray.xs18_pmid xarray.xs19_nmid xarray.xs19_out xarray.xs19_pmid
-save xarray.xs20_nmid xarray.xs20_out xarray.xs20_pmid xarray.xs21_nmid xarray.xs21_out
-save xarray.xs21_pmid xarray.xs22_nmid xarray.xs22_out xarray.xs22_pmid xarray.xs23_nmid
-save xarray.xs23_out xarray.xs23_pmid xarray.xs24_nmid xarray.xs24_out xarray.xs24_pmid
-save xarray.xs25_nmid xarray.xs25_out xarray.xs25_pmid xarray.xs26_nmid xarray.xs26_out
-save xarray.xs26_pmid xarray.xs27_nmid xarray.xs27_out xarray.xs27_pmid xarray.xs28_nmid
-save xarray.xs28_out xarray.xs28_pmid xarray.xs29_nmid xarray.xs29_out xarray.xs29_pmid
-save xarray.xs30_nmid xarray.xs30_out xarray.xs30_pmid xarray.xs31_nmid xarray.xs31_out
-save xarray.xs31_pmid xarray.dnmid xarray.dout xarray.dpmid xdecap.dl xdecap.dh xfe.high
+save xcell30.xls.xbb xcell30.outh xcell30.xls.idleb xcell30.xls.p xcell30.xls.pb xcell30.xlow.n1
+save xcell30.xlow.n2 xcell30.xlow.n3 xcell30.xlow.n4 xcell30.xlow.n5 xcell30.xlow.n6 gn30 gp30
+save xcell31.xsteer.na ena31 xcell31.xsteer.ga1 xcell31.xsteer.ga2 xcell31.xsteer.nb enb31
+save xcell31.xsteer.gb1 xcell31.xsteer.gb2 xcell31.out xcell31.xsteer.go1 xcell31.xsteer.go2
+save xcell31.xsteer.ip xcell31.idle xcell31.xsteer.da xcell31.xsteer.sa1 xcell31.xsteer.sa2
+save xcell31.xsteer.db xcell31.xsteer.sb1 xcell31.xsteer.sb2 xcell31.xsteer.dout xcell31.xsteer.do1
+save xcell31.xsteer.do2 xcell31.xls.ib xcell31.xls.a xcell31.xls.b xcell31.xls.x xcell31.xls.xb
+save xcell31.xls.xbb xcell31.outh xcell31.xls.idleb xcell31.xls.p xcell31.xls.pb xcell31.xlow.n1
+save xcell31.xlow.n2 xcell31.xlow.n3 xcell31.xlow.n4 xcell31.xlow.n5 xcell31.xlow.n6 gn31 gp31
+save xarray.xs1_nmid xarray.xs1_out xarray.xs1_pmid xarray.xs2_nmid xarray.xs2_out xarray.xs2_pmid
+save xarray.xs3_nmid xarray.xs3_out xarray.xs3_pmid xarray.xs4_nmid xarray.xs4_out xarray.xs4_pmid
+save xarray.xs5_nmid xarray.xs5_out xarray.xs5_pmid xarray.xs6_nmid xarray.xs6_out xarray.xs6_pmid
+save xarray.xs7_nmid xarray.xs7_out xarray.xs7_pmid xarray.xs8_nmid xarray.xs8_out xarray.xs8_pmid
+save xarray.xs9_nmid xarray.xs9_out xarray.xs9_pmid xarray.xs10_nmid xarray.xs10_out xarray.xs10_pmid
+save xarray.xs11_nmid xarray.xs11_out xarray.xs11_pmid xarray.xs12_nmid xarray.xs12_out
+save xarray.xs12_pmid xarray.xs13_nmid xarray.xs13_out xarray.xs13_pmid xarray.xs14_nmid
+save xarray.xs14_out xarray.xs14_pmid xarray.xs15_nmid xarray.xs15_out xarray.xs15_pmid
+save xarray.xs16_nmid xarray.xs16_out xarray.xs16_pmid xarray.xs17_nmid xarray.xs17_out
+save xarray.xs17_pmid xarray.xs18_nmid xarray.xs18_out xarray.xs18_pmid xarray.xs19_nmid
+save xarray.xs19_out xarray.xs19_pmid xarray.xs20_nmid xarray.xs20_out xarray.xs20_pmid
+save xarray.xs21_nmid xarray.xs21_out xarray.xs21_pmid xarray.xs22_nmid xarray.xs22_out
+save xarray.xs22_pmid xarray.xs23_nmid xarray.xs23_out xarray.xs23_pmid xarray.xs24_nmid
+save xarray.xs24_out xarray.xs24_pmid xarray.xs25_nmid xarray.xs25_out xarray.xs25_pmid
+save xarray.xs26_nmid xarray.xs26_out xarray.xs26_pmid xarray.xs27_nmid xarray.xs27_out
+save xarray.xs27_pmid xarray.xs28_nmid xarray.xs28_out xarray.xs28_pmid xarray.xs29_nmid
+save xarray.xs29_out xarray.xs29_pmid xarray.xs30_nmid xarray.xs30_out xarray.xs30_pmid
+save xarray.xs31_nmid xarray.xs31_out xarray.xs31_pmid xarray.dnmid xarray.dout xarray.dpmid
+save xdecap.dl xdecap.dh xfe.high

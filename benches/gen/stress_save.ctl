@@ -35,8 +35,7 @@ save xcore.xcell1.xsteer.da xcore.xcell1.xsteer.sa1 xcore.xcell1.xsteer.sa2 xcor
 save xcore.xcell1.xsteer.sb1 xcore.xcell1.xsteer.sb2 xcore.xcell1.xsteer.dout xcore.xcell1.xsteer.do1
 save xcore.xcell1.xsteer.do2 xcore.xcell1.xls.ib xcore.xcell1.xls.a xcore.xcell1.xls.b
 save xcore.xcell1.xls.x xcore.xcell1.xls.xb xcore.xcell1.xls.xbb xcore.xcell1.outh
-save xcore.xcell1.xls.idleb xcore.xcell1.xls.r xcore.xcell1.xls.q xcore.xcell1.xls.p
-save xcore.xcell1.xls.rb xcore.xcell1.xls.qb xcore.xcell1.xls.pb xcore.xcell1.xlow.n1
+save xcore.xcell1.xls.idleb xcore.xcell1.xls.p xcore.xcell1.xls.pb xcore.xcell1.xlow.n1
 save xcore.xcell1.xlow.n2 xcore.xcell1.xlow.n3 xcore.xcell1.xlow.n4 xcore.xcell1.xlow.n5
 save xcore.xcell1.xlow.n6 xcore.gn1 xcore.gp1 xcore.xcell2.xsteer.na ena2 xcore.xcell2.xsteer.ga1
 save xcore.xcell2.xsteer.ga2 xcore.xcell2.xsteer.nb enb2 xcore.xcell2.xsteer.gb1
@@ -45,8 +44,7 @@ save xcore.xcell2.xsteer.ip xcore.xcell2.idle xcore.xcell2.xsteer.da xcore.xcell
 save xcore.xcell2.xsteer.sa2 xcore.xcell2.xsteer.db xcore.xcell2.xsteer.sb1 xcore.xcell2.xsteer.sb2
 save xcore.xcell2.xsteer.dout xcore.xcell2.xsteer.do1 xcore.xcell2.xsteer.do2 xcore.xcell2.xls.ib
 save xcore.xcell2.xls.a xcore.xcell2.xls.b xcore.xcell2.xls.x xcore.xcell2.xls.xb
-save xcore.xcell2.xls.xbb xcore.xcell2.outh xcore.xcell2.xls.idleb xcore.xcell2.xls.r
-save xcore.xcell2.xls.q xcore.xcell2.xls.p xcore.xcell2.xls.rb xcore.xcell2.xls.qb
+save xcore.xcell2.xls.xbb xcore.xcell2.outh xcore.xcell2.xls.idleb xcore.xcell2.xls.p
 save xcore.xcell2.xls.pb xcore.xcell2.xlow.n1 xcore.xcell2.xlow.n2 xcore.xcell2.xlow.n3
 save xcore.xcell2.xlow.n4 xcore.xcell2.xlow.n5 xcore.xcell2.xlow.n6 xcore.gn2 xcore.gp2
 save xcore.xcell3.xsteer.na ena3 xcore.xcell3.xsteer.ga1 xcore.xcell3.xsteer.ga2
@@ -56,8 +54,7 @@ save xcore.xcell3.xsteer.da xcore.xcell3.xsteer.sa1 xcore.xcell3.xsteer.sa2 xcor
 save xcore.xcell3.xsteer.sb1 xcore.xcell3.xsteer.sb2 xcore.xcell3.xsteer.dout xcore.xcell3.xsteer.do1
 save xcore.xcell3.xsteer.do2 xcore.xcell3.xls.ib xcore.xcell3.xls.a xcore.xcell3.xls.b
 save xcore.xcell3.xls.x xcore.xcell3.xls.xb xcore.xcell3.xls.xbb xcore.xcell3.outh
-save xcore.xcell3.xls.idleb xcore.xcell3.xls.r xcore.xcell3.xls.q xcore.xcell3.xls.p
-save xcore.xcell3.xls.rb xcore.xcell3.xls.qb xcore.xcell3.xls.pb xcore.xcell3.xlow.n1
+save xcore.xcell3.xls.idleb xcore.xcell3.xls.p xcore.xcell3.xls.pb xcore.xcell3.xlow.n1
 save xcore.xcell3.xlow.n2 xcore.xcell3.xlow.n3 xcore.xcell3.xlow.n4 xcore.xcell3.xlow.n5
 save xcore.xcell3.xlow.n6 xcore.gn3 xcore.gp3 xcore.xcell4.xsteer.na ena4 xcore.xcell4.xsteer.ga1
 save xcore.xcell4.xsteer.ga2 xcore.xcell4.xsteer.nb enb4 xcore.xcell4.xsteer.gb1
@@ -66,8 +63,7 @@ save xcore.xcell4.xsteer.ip xcore.xcell4.idle xcore.xcell4.xsteer.da xcore.xcell
 save xcore.xcell4.xsteer.sa2 xcore.xcell4.xsteer.db xcore.xcell4.xsteer.sb1 xcore.xcell4.xsteer.sb2
 save xcore.xcell4.xsteer.dout xcore.xcell4.xsteer.do1 xcore.xcell4.xsteer.do2 xcore.xcell4.xls.ib
 save xcore.xcell4.xls.a xcore.xcell4.xls.b xcore.xcell4.xls.x xcore.xcell4.xls.xb
-save xcore.xcell4.xls.xbb xcore.xcell4.outh xcore.xcell4.xls.idleb xcore.xcell4.xls.r
-save xcore.xcell4.xls.q xcore.xcell4.xls.p xcore.xcell4.xls.rb xcore.xcell4.xls.qb
+save xcore.xcell4.xls.xbb xcore.xcell4.outh xcore.xcell4.xls.idleb xcore.xcell4.xls.p
 save xcore.xcell4.xls.pb xcore.xcell4.xlow.n1 xcore.xcell4.xlow.n2 xcore.xcell4.xlow.n3
 save xcore.xcell4.xlow.n4 xcore.xcell4.xlow.n5 xcore.xcell4.xlow.n6 xcore.gn4 xcore.gp4
 save xcore.xcell5.xsteer.na ena5 xcore.xcell5.xsteer.ga1 xcore.xcell5.xsteer.ga2
@@ -77,8 +73,7 @@ save xcore.xcell5.xsteer.da xcore.xcell5.xsteer.sa1 xcore.xcell5.xsteer.sa2 xcor
 save xcore.xcell5.xsteer.sb1 xcore.xcell5.xsteer.sb2 xcore.xcell5.xsteer.dout xcore.xcell5.xsteer.do1
 save xcore.xcell5.xsteer.do2 xcore.xcell5.xls.ib xcore.xcell5.xls.a xcore.xcell5.xls.b
 save xcore.xcell5.xls.x xcore.xcell5.xls.xb xcore.xcell5.xls.xbb xcore.xcell5.outh
-save xcore.xcell5.xls.idleb xcore.xcell5.xls.r xcore.xcell5.xls.q xcore.xcell5.xls.p
-save xcore.xcell5.xls.rb xcore.xcell5.xls.qb xcore.xcell5.xls.pb xcore.xcell5.xlow.n1
+save xcore.xcell5.xls.idleb xcore.xcell5.xls.p xcore.xcell5.xls.pb xcore.xcell5.xlow.n1
 save xcore.xcell5.xlow.n2 xcore.xcell5.xlow.n3 xcore.xcell5.xlow.n4 xcore.xcell5.xlow.n5
 save xcore.xcell5.xlow.n6 xcore.gn5 xcore.gp5 xcore.xcell6.xsteer.na ena6 xcore.xcell6.xsteer.ga1
 save xcore.xcell6.xsteer.ga2 xcore.xcell6.xsteer.nb enb6 xcore.xcell6.xsteer.gb1
@@ -87,8 +82,7 @@ save xcore.xcell6.xsteer.ip xcore.xcell6.idle xcore.xcell6.xsteer.da xcore.xcell
 save xcore.xcell6.xsteer.sa2 xcore.xcell6.xsteer.db xcore.xcell6.xsteer.sb1 xcore.xcell6.xsteer.sb2
 save xcore.xcell6.xsteer.dout xcore.xcell6.xsteer.do1 xcore.xcell6.xsteer.do2 xcore.xcell6.xls.ib
 save xcore.xcell6.xls.a xcore.xcell6.xls.b xcore.xcell6.xls.x xcore.xcell6.xls.xb
-save xcore.xcell6.xls.xbb xcore.xcell6.outh xcore.xcell6.xls.idleb xcore.xcell6.xls.r
-save xcore.xcell6.xls.q xcore.xcell6.xls.p xcore.xcell6.xls.rb xcore.xcell6.xls.qb
+save xcore.xcell6.xls.xbb xcore.xcell6.outh xcore.xcell6.xls.idleb xcore.xcell6.xls.p
 save xcore.xcell6.xls.pb xcore.xcell6.xlow.n1 xcore.xcell6.xlow.n2 xcore.xcell6.xlow.n3
 save xcore.xcell6.xlow.n4 xcore.xcell6.xlow.n5 xcore.xcell6.xlow.n6 xcore.gn6 xcore.gp6
 save xcore.xcell7.xsteer.na ena7 xcore.xcell7.xsteer.ga1 xcore.xcell7.xsteer.ga2
@@ -98,8 +92,7 @@ save xcore.xcell7.xsteer.da xcore.xcell7.xsteer.sa1 xcore.xcell7.xsteer.sa2 xcor
 save xcore.xcell7.xsteer.sb1 xcore.xcell7.xsteer.sb2 xcore.xcell7.xsteer.dout xcore.xcell7.xsteer.do1
 save xcore.xcell7.xsteer.do2 xcore.xcell7.xls.ib xcore.xcell7.xls.a xcore.xcell7.xls.b
 save xcore.xcell7.xls.x xcore.xcell7.xls.xb xcore.xcell7.xls.xbb xcore.xcell7.outh
-save xcore.xcell7.xls.idleb xcore.xcell7.xls.r xcore.xcell7.xls.q xcore.xcell7.xls.p
-save xcore.xcell7.xls.rb xcore.xcell7.xls.qb xcore.xcell7.xls.pb xcore.xcell7.xlow.n1
+save xcore.xcell7.xls.idleb xcore.xcell7.xls.p xcore.xcell7.xls.pb xcore.xcell7.xlow.n1
 save xcore.xcell7.xlow.n2 xcore.xcell7.xlow.n3 xcore.xcell7.xlow.n4 xcore.xcell7.xlow.n5
 save xcore.xcell7.xlow.n6 xcore.gn7 xcore.gp7 xcore.xcell8.xsteer.na ena8 xcore.xcell8.xsteer.ga1
 save xcore.xcell8.xsteer.ga2 xcore.xcell8.xsteer.nb enb8 xcore.xcell8.xsteer.gb1
@@ -108,8 +101,7 @@ save xcore.xcell8.xsteer.ip xcore.xcell8.idle xcore.xcell8.xsteer.da xcore.xcell
 save xcore.xcell8.xsteer.sa2 xcore.xcell8.xsteer.db xcore.xcell8.xsteer.sb1 xcore.xcell8.xsteer.sb2
 save xcore.xcell8.xsteer.dout xcore.xcell8.xsteer.do1 xcore.xcell8.xsteer.do2 xcore.xcell8.xls.ib
 save xcore.xcell8.xls.a xcore.xcell8.xls.b xcore.xcell8.xls.x xcore.xcell8.xls.xb
-save xcore.xcell8.xls.xbb xcore.xcell8.outh xcore.xcell8.xls.idleb xcore.xcell8.xls.r
-save xcore.xcell8.xls.q xcore.xcell8.xls.p xcore.xcell8.xls.rb xcore.xcell8.xls.qb
+save xcore.xcell8.xls.xbb xcore.xcell8.outh xcore.xcell8.xls.idleb xcore.xcell8.xls.p
 save xcore.xcell8.xls.pb xcore.xcell8.xlow.n1 xcore.xcell8.xlow.n2 xcore.xcell8.xlow.n3
 save xcore.xcell8.xlow.n4 xcore.xcell8.xlow.n5 xcore.xcell8.xlow.n6 xcore.gn8 xcore.gp8
 save xcore.xcell9.xsteer.na ena9 xcore.xcell9.xsteer.ga1 xcore.xcell9.xsteer.ga2
@@ -119,8 +111,7 @@ save xcore.xcell9.xsteer.da xcore.xcell9.xsteer.sa1 xcore.xcell9.xsteer.sa2 xcor
 save xcore.xcell9.xsteer.sb1 xcore.xcell9.xsteer.sb2 xcore.xcell9.xsteer.dout xcore.xcell9.xsteer.do1
 save xcore.xcell9.xsteer.do2 xcore.xcell9.xls.ib xcore.xcell9.xls.a xcore.xcell9.xls.b
 save xcore.xcell9.xls.x xcore.xcell9.xls.xb xcore.xcell9.xls.xbb xcore.xcell9.outh
-save xcore.xcell9.xls.idleb xcore.xcell9.xls.r xcore.xcell9.xls.q xcore.xcell9.xls.p
-save xcore.xcell9.xls.rb xcore.xcell9.xls.qb xcore.xcell9.xls.pb xcore.xcell9.xlow.n1
+save xcore.xcell9.xls.idleb xcore.xcell9.xls.p xcore.xcell9.xls.pb xcore.xcell9.xlow.n1
 save xcore.xcell9.xlow.n2 xcore.xcell9.xlow.n3 xcore.xcell9.xlow.n4 xcore.xcell9.xlow.n5
 save xcore.xcell9.xlow.n6 xcore.gn9 xcore.gp9 xcore.xcell10.xsteer.na ena10 xcore.xcell10.xsteer.ga1
 save xcore.xcell10.xsteer.ga2 xcore.xcell10.xsteer.nb enb10 xcore.xcell10.xsteer.gb1
@@ -130,8 +121,7 @@ save xcore.xcell10.xsteer.sa2 xcore.xcell10.xsteer.db xcore.xcell10.xsteer.sb1
 save xcore.xcell10.xsteer.sb2 xcore.xcell10.xsteer.dout xcore.xcell10.xsteer.do1
 save xcore.xcell10.xsteer.do2 xcore.xcell10.xls.ib xcore.xcell10.xls.a xcore.xcell10.xls.b
 save xcore.xcell10.xls.x xcore.xcell10.xls.xb xcore.xcell10.xls.xbb xcore.xcell10.outh
-save xcore.xcell10.xls.idleb xcore.xcell10.xls.r xcore.xcell10.xls.q xcore.xcell10.xls.p
-save xcore.xcell10.xls.rb xcore.xcell10.xls.qb xcore.xcell10.xls.pb xcore.xcell10.xlow.n1
+save xcore.xcell10.xls.idleb xcore.xcell10.xls.p xcore.xcell10.xls.pb xcore.xcell10.xlow.n1
 save xcore.xcell10.xlow.n2 xcore.xcell10.xlow.n3 xcore.xcell10.xlow.n4 xcore.xcell10.xlow.n5
 save xcore.xcell10.xlow.n6 xcore.gn10 xcore.gp10 xcore.xcell11.xsteer.na ena11
 save xcore.xcell11.xsteer.ga1 xcore.xcell11.xsteer.ga2 xcore.xcell11.xsteer.nb enb11
@@ -141,8 +131,7 @@ save xcore.xcell11.xsteer.sa1 xcore.xcell11.xsteer.sa2 xcore.xcell11.xsteer.db
 save xcore.xcell11.xsteer.sb1 xcore.xcell11.xsteer.sb2 xcore.xcell11.xsteer.dout
 save xcore.xcell11.xsteer.do1 xcore.xcell11.xsteer.do2 xcore.xcell11.xls.ib xcore.xcell11.xls.a
 save xcore.xcell11.xls.b xcore.xcell11.xls.x xcore.xcell11.xls.xb xcore.xcell11.xls.xbb
-save xcore.xcell11.outh xcore.xcell11.xls.idleb xcore.xcell11.xls.r xcore.xcell11.xls.q
-save xcore.xcell11.xls.p xcore.xcell11.xls.rb xcore.xcell11.xls.qb xcore.xcell11.xls.pb
+save xcore.xcell11.outh xcore.xcell11.xls.idleb xcore.xcell11.xls.p xcore.xcell11.xls.pb
 save xcore.xcell11.xlow.n1 xcore.xcell11.xlow.n2 xcore.xcell11.xlow.n3 xcore.xcell11.xlow.n4
 save xcore.xcell11.xlow.n5 xcore.xcell11.xlow.n6 xcore.gn11 xcore.gp11 xcore.xcell12.xsteer.na ena12
 save xcore.xcell12.xsteer.ga1 xcore.xcell12.xsteer.ga2 xcore.xcell12.xsteer.nb enb12
@@ -152,8 +141,7 @@ save xcore.xcell12.xsteer.sa1 xcore.xcell12.xsteer.sa2 xcore.xcell12.xsteer.db
 save xcore.xcell12.xsteer.sb1 xcore.xcell12.xsteer.sb2 xcore.xcell12.xsteer.dout
 save xcore.xcell12.xsteer.do1 xcore.xcell12.xsteer.do2 xcore.xcell12.xls.ib xcore.xcell12.xls.a
 save xcore.xcell12.xls.b xcore.xcell12.xls.x xcore.xcell12.xls.xb xcore.xcell12.xls.xbb
-save xcore.xcell12.outh xcore.xcell12.xls.idleb xcore.xcell12.xls.r xcore.xcell12.xls.q
-save xcore.xcell12.xls.p xcore.xcell12.xls.rb xcore.xcell12.xls.qb xcore.xcell12.xls.pb
+save xcore.xcell12.outh xcore.xcell12.xls.idleb xcore.xcell12.xls.p xcore.xcell12.xls.pb
 save xcore.xcell12.xlow.n1 xcore.xcell12.xlow.n2 xcore.xcell12.xlow.n3 xcore.xcell12.xlow.n4
 save xcore.xcell12.xlow.n5 xcore.xcell12.xlow.n6 xcore.gn12 xcore.gp12 xcore.xcell13.xsteer.na ena13
 save xcore.xcell13.xsteer.ga1 xcore.xcell13.xsteer.ga2 xcore.xcell13.xsteer.nb enb13
@@ -163,8 +151,7 @@ save xcore.xcell13.xsteer.sa1 xcore.xcell13.xsteer.sa2 xcore.xcell13.xsteer.db
 save xcore.xcell13.xsteer.sb1 xcore.xcell13.xsteer.sb2 xcore.xcell13.xsteer.dout
 save xcore.xcell13.xsteer.do1 xcore.xcell13.xsteer.do2 xcore.xcell13.xls.ib xcore.xcell13.xls.a
 save xcore.xcell13.xls.b xcore.xcell13.xls.x xcore.xcell13.xls.xb xcore.xcell13.xls.xbb
-save xcore.xcell13.outh xcore.xcell13.xls.idleb xcore.xcell13.xls.r xcore.xcell13.xls.q
-save xcore.xcell13.xls.p xcore.xcell13.xls.rb xcore.xcell13.xls.qb xcore.xcell13.xls.pb
+save xcore.xcell13.outh xcore.xcell13.xls.idleb xcore.xcell13.xls.p xcore.xcell13.xls.pb
 save xcore.xcell13.xlow.n1 xcore.xcell13.xlow.n2 xcore.xcell13.xlow.n3 xcore.xcell13.xlow.n4
 save xcore.xcell13.xlow.n5 xcore.xcell13.xlow.n6 xcore.gn13 xcore.gp13 xcore.xcell14.xsteer.na ena14
 save xcore.xcell14.xsteer.ga1 xcore.xcell14.xsteer.ga2 xcore.xcell14.xsteer.nb enb14
@@ -174,8 +161,7 @@ save xcore.xcell14.xsteer.sa1 xcore.xcell14.xsteer.sa2 xcore.xcell14.xsteer.db
 save xcore.xcell14.xsteer.sb1 xcore.xcell14.xsteer.sb2 xcore.xcell14.xsteer.dout
 save xcore.xcell14.xsteer.do1 xcore.xcell14.xsteer.do2 xcore.xcell14.xls.ib xcore.xcell14.xls.a
 save xcore.xcell14.xls.b xcore.xcell14.xls.x xcore.xcell14.xls.xb xcore.xcell14.xls.xbb
-save xcore.xcell14.outh xcore.xcell14.xls.idleb xcore.xcell14.xls.r xcore.xcell14.xls.q
-save xcore.xcell14.xls.p xcore.xcell14.xls.rb xcore.xcell14.xls.qb xcore.xcell14.xls.pb
+save xcore.xcell14.outh xcore.xcell14.xls.idleb xcore.xcell14.xls.p xcore.xcell14.xls.pb
 save xcore.xcell14.xlow.n1 xcore.xcell14.xlow.n2 xcore.xcell14.xlow.n3 xcore.xcell14.xlow.n4
 save xcore.xcell14.xlow.n5 xcore.xcell14.xlow.n6 xcore.gn14 xcore.gp14 xcore.xcell15.xsteer.na ena15
 save xcore.xcell15.xsteer.ga1 xcore.xcell15.xsteer.ga2 xcore.xcell15.xsteer.nb enb15
@@ -185,8 +171,7 @@ save xcore.xcell15.xsteer.sa1 xcore.xcell15.xsteer.sa2 xcore.xcell15.xsteer.db
 save xcore.xcell15.xsteer.sb1 xcore.xcell15.xsteer.sb2 xcore.xcell15.xsteer.dout
 save xcore.xcell15.xsteer.do1 xcore.xcell15.xsteer.do2 xcore.xcell15.xls.ib xcore.xcell15.xls.a
 save xcore.xcell15.xls.b xcore.xcell15.xls.x xcore.xcell15.xls.xb xcore.xcell15.xls.xbb
-save xcore.xcell15.outh xcore.xcell15.xls.idleb xcore.xcell15.xls.r xcore.xcell15.xls.q
-save xcore.xcell15.xls.p xcore.xcell15.xls.rb xcore.xcell15.xls.qb xcore.xcell15.xls.pb
+save xcore.xcell15.outh xcore.xcell15.xls.idleb xcore.xcell15.xls.p xcore.xcell15.xls.pb
 save xcore.xcell15.xlow.n1 xcore.xcell15.xlow.n2 xcore.xcell15.xlow.n3 xcore.xcell15.xlow.n4
 save xcore.xcell15.xlow.n5 xcore.xcell15.xlow.n6 xcore.gn15 xcore.gp15 xcore.xcell16.xsteer.na ena16
 save xcore.xcell16.xsteer.ga1 xcore.xcell16.xsteer.ga2 xcore.xcell16.xsteer.nb enb16
@@ -196,8 +181,7 @@ save xcore.xcell16.xsteer.sa1 xcore.xcell16.xsteer.sa2 xcore.xcell16.xsteer.db
 save xcore.xcell16.xsteer.sb1 xcore.xcell16.xsteer.sb2 xcore.xcell16.xsteer.dout
 save xcore.xcell16.xsteer.do1 xcore.xcell16.xsteer.do2 xcore.xcell16.xls.ib xcore.xcell16.xls.a
 save xcore.xcell16.xls.b xcore.xcell16.xls.x xcore.xcell16.xls.xb xcore.xcell16.xls.xbb
-save xcore.xcell16.outh xcore.xcell16.xls.idleb xcore.xcell16.xls.r xcore.xcell16.xls.q
-save xcore.xcell16.xls.p xcore.xcell16.xls.rb xcore.xcell16.xls.qb xcore.xcell16.xls.pb
+save xcore.xcell16.outh xcore.xcell16.xls.idleb xcore.xcell16.xls.p xcore.xcell16.xls.pb
 save xcore.xcell16.xlow.n1 xcore.xcell16.xlow.n2 xcore.xcell16.xlow.n3 xcore.xcell16.xlow.n4
 save xcore.xcell16.xlow.n5 xcore.xcell16.xlow.n6 xcore.gn16 xcore.gp16 xcore.xcell17.xsteer.na ena17
 save xcore.xcell17.xsteer.ga1 xcore.xcell17.xsteer.ga2 xcore.xcell17.xsteer.nb enb17
@@ -207,8 +191,7 @@ save xcore.xcell17.xsteer.sa1 xcore.xcell17.xsteer.sa2 xcore.xcell17.xsteer.db
 save xcore.xcell17.xsteer.sb1 xcore.xcell17.xsteer.sb2 xcore.xcell17.xsteer.dout
 save xcore.xcell17.xsteer.do1 xcore.xcell17.xsteer.do2 xcore.xcell17.xls.ib xcore.xcell17.xls.a
 save xcore.xcell17.xls.b xcore.xcell17.xls.x xcore.xcell17.xls.xb xcore.xcell17.xls.xbb
-save xcore.xcell17.outh xcore.xcell17.xls.idleb xcore.xcell17.xls.r xcore.xcell17.xls.q
-save xcore.xcell17.xls.p xcore.xcell17.xls.rb xcore.xcell17.xls.qb xcore.xcell17.xls.pb
+save xcore.xcell17.outh xcore.xcell17.xls.idleb xcore.xcell17.xls.p xcore.xcell17.xls.pb
 save xcore.xcell17.xlow.n1 xcore.xcell17.xlow.n2 xcore.xcell17.xlow.n3 xcore.xcell17.xlow.n4
 save xcore.xcell17.xlow.n5 xcore.xcell17.xlow.n6 xcore.gn17 xcore.gp17 xcore.xcell18.xsteer.na ena18
 save xcore.xcell18.xsteer.ga1 xcore.xcell18.xsteer.ga2 xcore.xcell18.xsteer.nb enb18
@@ -218,8 +201,7 @@ save xcore.xcell18.xsteer.sa1 xcore.xcell18.xsteer.sa2 xcore.xcell18.xsteer.db
 save xcore.xcell18.xsteer.sb1 xcore.xcell18.xsteer.sb2 xcore.xcell18.xsteer.dout
 save xcore.xcell18.xsteer.do1 xcore.xcell18.xsteer.do2 xcore.xcell18.xls.ib xcore.xcell18.xls.a
 save xcore.xcell18.xls.b xcore.xcell18.xls.x xcore.xcell18.xls.xb xcore.xcell18.xls.xbb
-save xcore.xcell18.outh xcore.xcell18.xls.idleb xcore.xcell18.xls.r xcore.xcell18.xls.q
-save xcore.xcell18.xls.p xcore.xcell18.xls.rb xcore.xcell18.xls.qb xcore.xcell18.xls.pb
+save xcore.xcell18.outh xcore.xcell18.xls.idleb xcore.xcell18.xls.p xcore.xcell18.xls.pb
 save xcore.xcell18.xlow.n1 xcore.xcell18.xlow.n2 xcore.xcell18.xlow.n3 xcore.xcell18.xlow.n4
 save xcore.xcell18.xlow.n5 xcore.xcell18.xlow.n6 xcore.gn18 xcore.gp18 xcore.xcell19.xsteer.na ena19
 save xcore.xcell19.xsteer.ga1 xcore.xcell19.xsteer.ga2 xcore.xcell19.xsteer.nb enb19
@@ -229,8 +211,7 @@ save xcore.xcell19.xsteer.sa1 xcore.xcell19.xsteer.sa2 xcore.xcell19.xsteer.db
 save xcore.xcell19.xsteer.sb1 xcore.xcell19.xsteer.sb2 xcore.xcell19.xsteer.dout
 save xcore.xcell19.xsteer.do1 xcore.xcell19.xsteer.do2 xcore.xcell19.xls.ib xcore.xcell19.xls.a
 save xcore.xcell19.xls.b xcore.xcell19.xls.x xcore.xcell19.xls.xb xcore.xcell19.xls.xbb
-save xcore.xcell19.outh xcore.xcell19.xls.idleb xcore.xcell19.xls.r xcore.xcell19.xls.q
-save xcore.xcell19.xls.p xcore.xcell19.xls.rb xcore.xcell19.xls.qb xcore.xcell19.xls.pb
+save xcore.xcell19.outh xcore.xcell19.xls.idleb xcore.xcell19.xls.p xcore.xcell19.xls.pb
 save xcore.xcell19.xlow.n1 xcore.xcell19.xlow.n2 xcore.xcell19.xlow.n3 xcore.xcell19.xlow.n4
 save xcore.xcell19.xlow.n5 xcore.xcell19.xlow.n6 xcore.gn19 xcore.gp19 xcore.xcell20.xsteer.na ena20
 save xcore.xcell20.xsteer.ga1 xcore.xcell20.xsteer.ga2 xcore.xcell20.xsteer.nb enb20
@@ -240,8 +221,7 @@ save xcore.xcell20.xsteer.sa1 xcore.xcell20.xsteer.sa2 xcore.xcell20.xsteer.db
 save xcore.xcell20.xsteer.sb1 xcore.xcell20.xsteer.sb2 xcore.xcell20.xsteer.dout
 save xcore.xcell20.xsteer.do1 xcore.xcell20.xsteer.do2 xcore.xcell20.xls.ib xcore.xcell20.xls.a
 save xcore.xcell20.xls.b xcore.xcell20.xls.x xcore.xcell20.xls.xb xcore.xcell20.xls.xbb
-save xcore.xcell20.outh xcore.xcell20.xls.idleb xcore.xcell20.xls.r xcore.xcell20.xls.q
-save xcore.xcell20.xls.p xcore.xcell20.xls.rb xcore.xcell20.xls.qb xcore.xcell20.xls.pb
+save xcore.xcell20.outh xcore.xcell20.xls.idleb xcore.xcell20.xls.p xcore.xcell20.xls.pb
 save xcore.xcell20.xlow.n1 xcore.xcell20.xlow.n2 xcore.xcell20.xlow.n3 xcore.xcell20.xlow.n4
 save xcore.xcell20.xlow.n5 xcore.xcell20.xlow.n6 xcore.gn20 xcore.gp20 xcore.xcell21.xsteer.na ena21
 save xcore.xcell21.xsteer.ga1 xcore.xcell21.xsteer.ga2 xcore.xcell21.xsteer.nb enb21
@@ -251,8 +231,7 @@ save xcore.xcell21.xsteer.sa1 xcore.xcell21.xsteer.sa2 xcore.xcell21.xsteer.db
 save xcore.xcell21.xsteer.sb1 xcore.xcell21.xsteer.sb2 xcore.xcell21.xsteer.dout
 save xcore.xcell21.xsteer.do1 xcore.xcell21.xsteer.do2 xcore.xcell21.xls.ib xcore.xcell21.xls.a
 save xcore.xcell21.xls.b xcore.xcell21.xls.x xcore.xcell21.xls.xb xcore.xcell21.xls.xbb
-save xcore.xcell21.outh xcore.xcell21.xls.idleb xcore.xcell21.xls.r xcore.xcell21.xls.q
-save xcore.xcell21.xls.p xcore.xcell21.xls.rb xcore.xcell21.xls.qb xcore.xcell21.xls.pb
+save xcore.xcell21.outh xcore.xcell21.xls.idleb xcore.xcell21.xls.p xcore.xcell21.xls.pb
 save xcore.xcell21.xlow.n1 xcore.xcell21.xlow.n2 xcore.xcell21.xlow.n3 xcore.xcell21.xlow.n4
 save xcore.xcell21.xlow.n5 xcore.xcell21.xlow.n6 xcore.gn21 xcore.gp21 xcore.xcell22.xsteer.na ena22
 save xcore.xcell22.xsteer.ga1 xcore.xcell22.xsteer.ga2 xcore.xcell22.xsteer.nb enb22
@@ -262,8 +241,7 @@ save xcore.xcell22.xsteer.sa1 xcore.xcell22.xsteer.sa2 xcore.xcell22.xsteer.db
 save xcore.xcell22.xsteer.sb1 xcore.xcell22.xsteer.sb2 xcore.xcell22.xsteer.dout
 save xcore.xcell22.xsteer.do1 xcore.xcell22.xsteer.do2 xcore.xcell22.xls.ib xcore.xcell22.xls.a
 save xcore.xcell22.xls.b xcore.xcell22.xls.x xcore.xcell22.xls.xb xcore.xcell22.xls.xbb
-save xcore.xcell22.outh xcore.xcell22.xls.idleb xcore.xcell22.xls.r xcore.xcell22.xls.q
-save xcore.xcell22.xls.p xcore.xcell22.xls.rb xcore.xcell22.xls.qb xcore.xcell22.xls.pb
+save xcore.xcell22.outh xcore.xcell22.xls.idleb xcore.xcell22.xls.p xcore.xcell22.xls.pb
 save xcore.xcell22.xlow.n1 xcore.xcell22.xlow.n2 xcore.xcell22.xlow.n3 xcore.xcell22.xlow.n4
 save xcore.xcell22.xlow.n5 xcore.xcell22.xlow.n6 xcore.gn22 xcore.gp22 xcore.xcell23.xsteer.na ena23
 save xcore.xcell23.xsteer.ga1 xcore.xcell23.xsteer.ga2 xcore.xcell23.xsteer.nb enb23
@@ -273,8 +251,7 @@ save xcore.xcell23.xsteer.sa1 xcore.xcell23.xsteer.sa2 xcore.xcell23.xsteer.db
 save xcore.xcell23.xsteer.sb1 xcore.xcell23.xsteer.sb2 xcore.xcell23.xsteer.dout
 save xcore.xcell23.xsteer.do1 xcore.xcell23.xsteer.do2 xcore.xcell23.xls.ib xcore.xcell23.xls.a
 save xcore.xcell23.xls.b xcore.xcell23.xls.x xcore.xcell23.xls.xb xcore.xcell23.xls.xbb
-save xcore.xcell23.outh xcore.xcell23.xls.idleb xcore.xcell23.xls.r xcore.xcell23.xls.q
-save xcore.xcell23.xls.p xcore.xcell23.xls.rb xcore.xcell23.xls.qb xcore.xcell23.xls.pb
+save xcore.xcell23.outh xcore.xcell23.xls.idleb xcore.xcell23.xls.p xcore.xcell23.xls.pb
 save xcore.xcell23.xlow.n1 xcore.xcell23.xlow.n2 xcore.xcell23.xlow.n3 xcore.xcell23.xlow.n4
 save xcore.xcell23.xlow.n5 xcore.xcell23.xlow.n6 xcore.gn23 xcore.gp23 xcore.xcell24.xsteer.na ena24
 save xcore.xcell24.xsteer.ga1 xcore.xcell24.xsteer.ga2 xcore.xcell24.xsteer.nb enb24
@@ -284,8 +261,7 @@ save xcore.xcell24.xsteer.sa1 xcore.xcell24.xsteer.sa2 xcore.xcell24.xsteer.db
 save xcore.xcell24.xsteer.sb1 xcore.xcell24.xsteer.sb2 xcore.xcell24.xsteer.dout
 save xcore.xcell24.xsteer.do1 xcore.xcell24.xsteer.do2 xcore.xcell24.xls.ib xcore.xcell24.xls.a
 save xcore.xcell24.xls.b xcore.xcell24.xls.x xcore.xcell24.xls.xb xcore.xcell24.xls.xbb
-save xcore.xcell24.outh xcore.xcell24.xls.idleb xcore.xcell24.xls.r xcore.xcell24.xls.q
-save xcore.xcell24.xls.p xcore.xcell24.xls.rb xcore.xcell24.xls.qb xcore.xcell24.xls.pb
+save xcore.xcell24.outh xcore.xcell24.xls.idleb xcore.xcell24.xls.p xcore.xcell24.xls.pb
 save xcore.xcell24.xlow.n1 xcore.xcell24.xlow.n2 xcore.xcell24.xlow.n3 xcore.xcell24.xlow.n4
 save xcore.xcell24.xlow.n5 xcore.xcell24.xlow.n6 xcore.gn24 xcore.gp24 xcore.xcell25.xsteer.na ena25
 save xcore.xcell25.xsteer.ga1 xcore.xcell25.xsteer.ga2 xcore.xcell25.xsteer.nb enb25
@@ -295,8 +271,7 @@ save xcore.xcell25.xsteer.sa1 xcore.xcell25.xsteer.sa2 xcore.xcell25.xsteer.db
 save xcore.xcell25.xsteer.sb1 xcore.xcell25.xsteer.sb2 xcore.xcell25.xsteer.dout
 save xcore.xcell25.xsteer.do1 xcore.xcell25.xsteer.do2 xcore.xcell25.xls.ib xcore.xcell25.xls.a
 save xcore.xcell25.xls.b xcore.xcell25.xls.x xcore.xcell25.xls.xb xcore.xcell25.xls.xbb
-save xcore.xcell25.outh xcore.xcell25.xls.idleb xcore.xcell25.xls.r xcore.xcell25.xls.q
-save xcore.xcell25.xls.p xcore.xcell25.xls.rb xcore.xcell25.xls.qb xcore.xcell25.xls.pb
+save xcore.xcell25.outh xcore.xcell25.xls.idleb xcore.xcell25.xls.p xcore.xcell25.xls.pb
 save xcore.xcell25.xlow.n1 xcore.xcell25.xlow.n2 xcore.xcell25.xlow.n3 xcore.xcell25.xlow.n4
 save xcore.xcell25.xlow.n5 xcore.xcell25.xlow.n6 xcore.gn25 xcore.gp25 xcore.xcell26.xsteer.na ena26
 save xcore.xcell26.xsteer.ga1 xcore.xcell26.xsteer.ga2 xcore.xcell26.xsteer.nb enb26
@@ -306,8 +281,7 @@ save xcore.xcell26.xsteer.sa1 xcore.xcell26.xsteer.sa2 xcore.xcell26.xsteer.db
 save xcore.xcell26.xsteer.sb1 xcore.xcell26.xsteer.sb2 xcore.xcell26.xsteer.dout
 save xcore.xcell26.xsteer.do1 xcore.xcell26.xsteer.do2 xcore.xcell26.xls.ib xcore.xcell26.xls.a
 save xcore.xcell26.xls.b xcore.xcell26.xls.x xcore.xcell26.xls.xb xcore.xcell26.xls.xbb
-save xcore.xcell26.outh xcore.xcell26.xls.idleb xcore.xcell26.xls.r xcore.xcell26.xls.q
-save xcore.xcell26.xls.p xcore.xcell26.xls.rb xcore.xcell26.xls.qb xcore.xcell26.xls.pb
+save xcore.xcell26.outh xcore.xcell26.xls.idleb xcore.xcell26.xls.p xcore.xcell26.xls.pb
 save xcore.xcell26.xlow.n1 xcore.xcell26.xlow.n2 xcore.xcell26.xlow.n3 xcore.xcell26.xlow.n4
 save xcore.xcell26.xlow.n5 xcore.xcell26.xlow.n6 xcore.gn26 xcore.gp26 xcore.xcell27.xsteer.na ena27
 save xcore.xcell27.xsteer.ga1 xcore.xcell27.xsteer.ga2 xcore.xcell27.xsteer.nb enb27
@@ -317,8 +291,7 @@ save xcore.xcell27.xsteer.sa1 xcore.xcell27.xsteer.sa2 xcore.xcell27.xsteer.db
 save xcore.xcell27.xsteer.sb1 xcore.xcell27.xsteer.sb2 xcore.xcell27.xsteer.dout
 save xcore.xcell27.xsteer.do1 xcore.xcell27.xsteer.do2 xcore.xcell27.xls.ib xcore.xcell27.xls.a
 save xcore.xcell27.xls.b xcore.xcell27.xls.x xcore.xcell27.xls.xb xcore.xcell27.xls.xbb
-save xcore.xcell27.outh xcore.xcell27.xls.idleb xcore.xcell27.xls.r xcore.xcell27.xls.q
-save xcore.xcell27.xls.p xcore.xcell27.xls.rb xcore.xcell27.xls.qb xcore.xcell27.xls.pb
+save xcore.xcell27.outh xcore.xcell27.xls.idleb xcore.xcell27.xls.p xcore.xcell27.xls.pb
 save xcore.xcell27.xlow.n1 xcore.xcell27.xlow.n2 xcore.xcell27.xlow.n3 xcore.xcell27.xlow.n4
 save xcore.xcell27.xlow.n5 xcore.xcell27.xlow.n6 xcore.gn27 xcore.gp27 xcore.xcell28.xsteer.na ena28
 save xcore.xcell28.xsteer.ga1 xcore.xcell28.xsteer.ga2 xcore.xcell28.xsteer.nb enb28
@@ -328,8 +301,7 @@ save xcore.xcell28.xsteer.sa1 xcore.xcell28.xsteer.sa2 xcore.xcell28.xsteer.db
 save xcore.xcell28.xsteer.sb1 xcore.xcell28.xsteer.sb2 xcore.xcell28.xsteer.dout
 save xcore.xcell28.xsteer.do1 xcore.xcell28.xsteer.do2 xcore.xcell28.xls.ib xcore.xcell28.xls.a
 save xcore.xcell28.xls.b xcore.xcell28.xls.x xcore.xcell28.xls.xb xcore.xcell28.xls.xbb
-save xcore.xcell28.outh xcore.xcell28.xls.idleb xcore.xcell28.xls.r xcore.xcell28.xls.q
-save xcore.xcell28.xls.p xcore.xcell28.xls.rb xcore.xcell28.xls.qb xcore.xcell28.xls.pb
+save xcore.xcell28.outh xcore.xcell28.xls.idleb xcore.xcell28.xls.p xcore.xcell28.xls.pb
 save xcore.xcell28.xlow.n1 xcore.xcell28.xlow.n2 xcore.xcell28.xlow.n3 xcore.xcell28.xlow.n4
 save xcore.xcell28.xlow.n5 xcore.xcell28.xlow.n6 xcore.gn28 xcore.gp28 xcore.xcell29.xsteer.na ena29
 save xcore.xcell29.xsteer.ga1 xcore.xcell29.xsteer.ga2 xcore.xcell29.xsteer.nb enb29
@@ -339,8 +311,7 @@ save xcore.xcell29.xsteer.sa1 xcore.xcell29.xsteer.sa2 xcore.xcell29.xsteer.db
 save xcore.xcell29.xsteer.sb1 xcore.xcell29.xsteer.sb2 xcore.xcell29.xsteer.dout
 save xcore.xcell29.xsteer.do1 xcore.xcell29.xsteer.do2 xcore.xcell29.xls.ib xcore.xcell29.xls.a
 save xcore.xcell29.xls.b xcore.xcell29.xls.x xcore.xcell29.xls.xb xcore.xcell29.xls.xbb
-save xcore.xcell29.outh xcore.xcell29.xls.idleb xcore.xcell29.xls.r xcore.xcell29.xls.q
-save xcore.xcell29.xls.p xcore.xcell29.xls.rb xcore.xcell29.xls.qb xcore.xcell29.xls.pb
+save xcore.xcell29.outh xcore.xcell29.xls.idleb xcore.xcell29.xls.p xcore.xcell29.xls.pb
 save xcore.xcell29.xlow.n1 xcore.xcell29.xlow.n2 xcore.xcell29.xlow.n3 xcore.xcell29.xlow.n4
 save xcore.xcell29.xlow.n5 xcore.xcell29.xlow.n6 xcore.gn29 xcore.gp29 xcore.xcell30.xsteer.na ena30
 save xcore.xcell30.xsteer.ga1 xcore.xcell30.xsteer.ga2 xcore.xcell30.xsteer.nb enb30
@@ -350,8 +321,7 @@ save xcore.xcell30.xsteer.sa1 xcore.xcell30.xsteer.sa2 xcore.xcell30.xsteer.db
 save xcore.xcell30.xsteer.sb1 xcore.xcell30.xsteer.sb2 xcore.xcell30.xsteer.dout
 save xcore.xcell30.xsteer.do1 xcore.xcell30.xsteer.do2 xcore.xcell30.xls.ib xcore.xcell30.xls.a
 save xcore.xcell30.xls.b xcore.xcell30.xls.x xcore.xcell30.xls.xb xcore.xcell30.xls.xbb
-save xcore.xcell30.outh xcore.xcell30.xls.idleb xcore.xcell30.xls.r xcore.xcell30.xls.q
-save xcore.xcell30.xls.p xcore.xcell30.xls.rb xcore.xcell30.xls.qb xcore.xcell30.xls.pb
+save xcore.xcell30.outh xcore.xcell30.xls.idleb xcore.xcell30.xls.p xcore.xcell30.xls.pb
 save xcore.xcell30.xlow.n1 xcore.xcell30.xlow.n2 xcore.xcell30.xlow.n3 xcore.xcell30.xlow.n4
 save xcore.xcell30.xlow.n5 xcore.xcell30.xlow.n6 xcore.gn30 xcore.gp30 xcore.xcell31.xsteer.na ena31
 save xcore.xcell31.xsteer.ga1 xcore.xcell31.xsteer.ga2 xcore.xcell31.xsteer.nb enb31
@@ -361,8 +331,7 @@ save xcore.xcell31.xsteer.sa1 xcore.xcell31.xsteer.sa2 xcore.xcell31.xsteer.db
 save xcore.xcell31.xsteer.sb1 xcore.xcell31.xsteer.sb2 xcore.xcell31.xsteer.dout
 save xcore.xcell31.xsteer.do1 xcore.xcell31.xsteer.do2 xcore.xcell31.xls.ib xcore.xcell31.xls.a
 save xcore.xcell31.xls.b xcore.xcell31.xls.x xcore.xcell31.xls.xb xcore.xcell31.xls.xbb
-save xcore.xcell31.outh xcore.xcell31.xls.idleb xcore.xcell31.xls.r xcore.xcell31.xls.q
-save xcore.xcell31.xls.p xcore.xcell31.xls.rb xcore.xcell31.xls.qb xcore.xcell31.xls.pb
+save xcore.xcell31.outh xcore.xcell31.xls.idleb xcore.xcell31.xls.p xcore.xcell31.xls.pb
 save xcore.xcell31.xlow.n1 xcore.xcell31.xlow.n2 xcore.xcell31.xlow.n3 xcore.xcell31.xlow.n4
 save xcore.xcell31.xlow.n5 xcore.xcell31.xlow.n6 xcore.gn31 xcore.gp31 xcore.xarray.xs1_nmid
 save xcore.xarray.xs1_out xcore.xarray.xs1_pmid xcore.xarray.xs2_nmid xcore.xarray.xs2_out

@@ -113,96 +113,96 @@ xbena31 ena31 en_off vdd 0 sg13g2_buf_1
 xbenb31 enb31 en_on vdd 0 sg13g2_buf_1
 
 * cells, each steering gate loaded with its level shifter and low driver
-xsteer1 linea lineb ena1 enb1 out1 idle1 vddf_load 0 steer
+xsteer1 linea lineb ena1 enb1 out1 idle1 vddf_load vdd 0 steer
 xls1 out1 idle1 outh1 vdd vdd2 0 level_shifter
 xlow1 out1 gn1 vdd 0 driver_low
-xsteer2 linea lineb ena2 enb2 out2 idle2 vddf_load 0 steer
+xsteer2 linea lineb ena2 enb2 out2 idle2 vddf_load vdd 0 steer
 xls2 out2 idle2 outh2 vdd vdd2 0 level_shifter
 xlow2 out2 gn2 vdd 0 driver_low
-xsteer3 linea lineb ena3 enb3 out3 idle3 vddf_load 0 steer
+xsteer3 linea lineb ena3 enb3 out3 idle3 vddf_load vdd 0 steer
 xls3 out3 idle3 outh3 vdd vdd2 0 level_shifter
 xlow3 out3 gn3 vdd 0 driver_low
-xsteer4 linea lineb ena4 enb4 out4 idle4 vddf_load 0 steer
+xsteer4 linea lineb ena4 enb4 out4 idle4 vddf_load vdd 0 steer
 xls4 out4 idle4 outh4 vdd vdd2 0 level_shifter
 xlow4 out4 gn4 vdd 0 driver_low
-xsteer5 linea lineb ena5 enb5 out5 idle5 vddf_load 0 steer
+xsteer5 linea lineb ena5 enb5 out5 idle5 vddf_load vdd 0 steer
 xls5 out5 idle5 outh5 vdd vdd2 0 level_shifter
 xlow5 out5 gn5 vdd 0 driver_low
-xsteer6 linea lineb ena6 enb6 out6 idle6 vddf_load 0 steer
+xsteer6 linea lineb ena6 enb6 out6 idle6 vddf_load vdd 0 steer
 xls6 out6 idle6 outh6 vdd vdd2 0 level_shifter
 xlow6 out6 gn6 vdd 0 driver_low
-xsteer7 linea lineb ena7 enb7 out7 idle7 vddf_load 0 steer
+xsteer7 linea lineb ena7 enb7 out7 idle7 vddf_load vdd 0 steer
 xls7 out7 idle7 outh7 vdd vdd2 0 level_shifter
 xlow7 out7 gn7 vdd 0 driver_low
-xsteer8 linea lineb ena8 enb8 out8 idle8 vddf_load 0 steer
+xsteer8 linea lineb ena8 enb8 out8 idle8 vddf_load vdd 0 steer
 xls8 out8 idle8 outh8 vdd vdd2 0 level_shifter
 xlow8 out8 gn8 vdd 0 driver_low
-xsteer9 linea lineb ena9 enb9 out9 idle9 vddf_load 0 steer
+xsteer9 linea lineb ena9 enb9 out9 idle9 vddf_load vdd 0 steer
 xls9 out9 idle9 outh9 vdd vdd2 0 level_shifter
 xlow9 out9 gn9 vdd 0 driver_low
-xsteer10 linea lineb ena10 enb10 out10 idle10 vddf_load 0 steer
+xsteer10 linea lineb ena10 enb10 out10 idle10 vddf_load vdd 0 steer
 xls10 out10 idle10 outh10 vdd vdd2 0 level_shifter
 xlow10 out10 gn10 vdd 0 driver_low
-xsteer11 linea lineb ena11 enb11 out11 idle11 vddf_load 0 steer
+xsteer11 linea lineb ena11 enb11 out11 idle11 vddf_load vdd 0 steer
 xls11 out11 idle11 outh11 vdd vdd2 0 level_shifter
 xlow11 out11 gn11 vdd 0 driver_low
-xsteer12 linea lineb ena12 enb12 out12 idle12 vddf_load 0 steer
+xsteer12 linea lineb ena12 enb12 out12 idle12 vddf_load vdd 0 steer
 xls12 out12 idle12 outh12 vdd vdd2 0 level_shifter
 xlow12 out12 gn12 vdd 0 driver_low
-xsteer13 linea lineb ena13 enb13 out13 idle13 vddf_load 0 steer
+xsteer13 linea lineb ena13 enb13 out13 idle13 vddf_load vdd 0 steer
 xls13 out13 idle13 outh13 vdd vdd2 0 level_shifter
 xlow13 out13 gn13 vdd 0 driver_low
-xsteer14 linea lineb ena14 enb14 out14 idle14 vddf_load 0 steer
+xsteer14 linea lineb ena14 enb14 out14 idle14 vddf_load vdd 0 steer
 xls14 out14 idle14 outh14 vdd vdd2 0 level_shifter
 xlow14 out14 gn14 vdd 0 driver_low
-xsteer15 linea lineb ena15 enb15 out15 idle15 vddf_load 0 steer
+xsteer15 linea lineb ena15 enb15 out15 idle15 vddf_load vdd 0 steer
 xls15 out15 idle15 outh15 vdd vdd2 0 level_shifter
 xlow15 out15 gn15 vdd 0 driver_low
-xsteer16 linea lineb ena16 enb16 out16 idle16 vddf_load 0 steer
+xsteer16 linea lineb ena16 enb16 out16 idle16 vddf_load vdd 0 steer
 xls16 out16 idle16 outh16 vdd vdd2 0 level_shifter
 xlow16 out16 gn16 vdd 0 driver_low
-xsteer17 linea lineb ena17 enb17 out17 idle17 vddf_load 0 steer
+xsteer17 linea lineb ena17 enb17 out17 idle17 vddf_load vdd 0 steer
 xls17 out17 idle17 outh17 vdd vdd2 0 level_shifter
 xlow17 out17 gn17 vdd 0 driver_low
-xsteer18 linea lineb ena18 enb18 out18 idle18 vddf_load 0 steer
+xsteer18 linea lineb ena18 enb18 out18 idle18 vddf_load vdd 0 steer
 xls18 out18 idle18 outh18 vdd vdd2 0 level_shifter
 xlow18 out18 gn18 vdd 0 driver_low
-xsteer19 linea lineb ena19 enb19 out19 idle19 vddf_load 0 steer
+xsteer19 linea lineb ena19 enb19 out19 idle19 vddf_load vdd 0 steer
 xls19 out19 idle19 outh19 vdd vdd2 0 level_shifter
 xlow19 out19 gn19 vdd 0 driver_low
-xsteer20 linea lineb ena20 enb20 out20 idle20 vddf_load 0 steer
+xsteer20 linea lineb ena20 enb20 out20 idle20 vddf_load vdd 0 steer
 xls20 out20 idle20 outh20 vdd vdd2 0 level_shifter
 xlow20 out20 gn20 vdd 0 driver_low
-xsteer21 linea lineb ena21 enb21 out21 idle21 vddf_load 0 steer
+xsteer21 linea lineb ena21 enb21 out21 idle21 vddf_load vdd 0 steer
 xls21 out21 idle21 outh21 vdd vdd2 0 level_shifter
 xlow21 out21 gn21 vdd 0 driver_low
-xsteer22 linea lineb ena22 enb22 out22 idle22 vddf_load 0 steer
+xsteer22 linea lineb ena22 enb22 out22 idle22 vddf_load vdd 0 steer
 xls22 out22 idle22 outh22 vdd vdd2 0 level_shifter
 xlow22 out22 gn22 vdd 0 driver_low
-xsteer23 linea lineb ena23 enb23 out23 idle23 vddf_load 0 steer
+xsteer23 linea lineb ena23 enb23 out23 idle23 vddf_load vdd 0 steer
 xls23 out23 idle23 outh23 vdd vdd2 0 level_shifter
 xlow23 out23 gn23 vdd 0 driver_low
-xsteer24 linea lineb ena24 enb24 out24 idle24 vddf_load 0 steer
+xsteer24 linea lineb ena24 enb24 out24 idle24 vddf_load vdd 0 steer
 xls24 out24 idle24 outh24 vdd vdd2 0 level_shifter
 xlow24 out24 gn24 vdd 0 driver_low
-xsteer25 linea lineb ena25 enb25 out25 idle25 vddf_load 0 steer
+xsteer25 linea lineb ena25 enb25 out25 idle25 vddf_load vdd 0 steer
 xls25 out25 idle25 outh25 vdd vdd2 0 level_shifter
 xlow25 out25 gn25 vdd 0 driver_low
-xsteer26 linea lineb ena26 enb26 out26 idle26 vddf_load 0 steer
+xsteer26 linea lineb ena26 enb26 out26 idle26 vddf_load vdd 0 steer
 xls26 out26 idle26 outh26 vdd vdd2 0 level_shifter
 xlow26 out26 gn26 vdd 0 driver_low
-xsteer27 linea lineb ena27 enb27 out27 idle27 vddf_load 0 steer
+xsteer27 linea lineb ena27 enb27 out27 idle27 vddf_load vdd 0 steer
 xls27 out27 idle27 outh27 vdd vdd2 0 level_shifter
 xlow27 out27 gn27 vdd 0 driver_low
-xsteer28 linea lineb ena28 enb28 out28 idle28 vddf_load 0 steer
+xsteer28 linea lineb ena28 enb28 out28 idle28 vddf_load vdd 0 steer
 xls28 out28 idle28 outh28 vdd vdd2 0 level_shifter
 xlow28 out28 gn28 vdd 0 driver_low
-xsteer29 linea lineb ena29 enb29 out29 idle29 vddf_load 0 steer
+xsteer29 linea lineb ena29 enb29 out29 idle29 vddf_load vdd 0 steer
 xls29 out29 idle29 outh29 vdd vdd2 0 level_shifter
 xlow29 out29 gn29 vdd 0 driver_low
-xsteer30 linea lineb ena30 enb30 out30 idle30 vddf_load 0 steer
+xsteer30 linea lineb ena30 enb30 out30 idle30 vddf_load vdd 0 steer
 xls30 out30 idle30 outh30 vdd vdd2 0 level_shifter
 xlow30 out30 gn30 vdd 0 driver_low
-xsteer31 linea lineb ena31 enb31 out31 idle31 vddf_load 0 steer
+xsteer31 linea lineb ena31 enb31 out31 idle31 vddf_load vdd 0 steer
 xls31 out31 idle31 outh31 vdd vdd2 0 level_shifter
 xlow31 out31 gn31 vdd 0 driver_low
