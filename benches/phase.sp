@@ -16,38 +16,45 @@ vvdd2 vdd2 0 {vdd2}
 * VDDF start
 * The regulator settles VDDF in about 8 ns after a load step, so a start off the loaded
 * value drifts through the first windows and reads as an error at the sector 7 to 0 step.
-* A pre-run over two windows measures the average load from the third period on, sector
-* change included. An operating point with that load as a DC current gives the settled VDDF,
-* and the real run starts there less the charge the cells miss while the first edges travel
-* through the front end.
-.param vddf0={vdd}
-.ic v(vddf)={vddf0}
+* A pre-run measures the average load over its second sector, which holds exactly one
+* sector change. An operating point with that load as a DC current gives the settled VDDF
+* and follower gate, and the real run starts there, VDDF less the charge the cells miss
+* while the first edges travel through the front end.
+.include ../spice/bench/loaded.spice
+.param vddf0={vddf_loaded} gate0={gate_loaded}
+.ic v(vddf)={vddf0} v(xfe.gate)={gate0}
 
 * sector sequence
-* Each window is three periods and the phase is taken over the last one. SEL changes 0.7
-* period before the window opens. A later change leaves the old path in the measured period
-* at slow (750 ps from PH to OUT), and an earlier one reaches the measured period of the
-* previous window at fast.
-.param t0=0 tsec={3*tper} tlead={0.7*tper} tsel=30p
+* The phase is taken over the last period of each sector. SEL changes 0.7 period before
+* each sector starts, which costs a pulse. At slow the kit buffers take about 250 ps to
+* swing SEL, PH to OUT takes 790 ps, and the two pulses after the change come out narrow
+* (130 and 200 ps against 220), so four periods a sector are needed to open the measured
+* period 1.6 ns after the change. The second pulse still ends inside it at slow, which
+* moves phiB against phiA by up to 1.7 degrees. An earlier change would reach the previous
+* window at fast. The extra eighth of a period moves each SEL change along with its new
+* phase, so every sector meets the same edges.
+.param t0=0 tsec={4*tper+tstep} tlead={0.7*tper} tsel=30p
 .include ../spice/bench/frontend.spice
 
-.csparam fc={fc} t0={t0} tsec={tsec} tstop={t0+8*tsec} tpre={2*tsec} tstart={2*tper}
-* VDDF and the load current are kept for the pre-run only
-.save v(ph0) v(out16) v(out31) v(vddf) i(vload)
+.csparam fc={fc} t0={t0} tsec={tsec} tstop={t0+8*tsec} tpre={2*tsec} tfill={2*tper}
+* VDDF, the follower gate and the load current are kept for the pre-run only
+.save v(ph0) v(out16) v(out31) v(vddf) i(vload) v(xfe.gate)
 
 .control
 * pre-run for the VDDF start
 tran 1p $&tpre 0 10p
-meas tran iavg avg i(vload) from=$&tstart to=$&tpre
-meas tran qload integ i(vload) from=0 to=$&tstart
+meas tran iavg avg i(vload) from=$&tsec to=$&tpre
+meas tran qload integ i(vload) from=0 to=$&tfill
 * the charge is taken from the 2 nF decap in fe_supply
-let vmiss=(iavg*tstart-qload)/2e-9
+let vmiss=(iavg*tfill-qload)/2e-9
 set vmiss=$&vmiss
 alter iload dc=$&iavg
 op
 let vstart=v(vddf)-$vmiss
-print v(vddf) vstart
+let gstart=v(xfe.gate)
+print v(vddf) vstart gstart
 alterparam vddf0=$&vstart
+alterparam gate0=$&gstart
 reset
 alter iload dc=0
 
