@@ -211,65 +211,65 @@ xlow31 out31 gn31 vdd 0 driver_low
 * Each latch starts in the state that a low input leaves, with the idle preset off. Left free,
 * a near-symmetric latch in some mismatch samples stops the operating point. The transient's
 * operating point needs the .ic lines and the plain op of the phase pre-run the .nodeset lines.
-.ic v(xls1.x)={vdd} v(xls1.xb)={vdd2} v(xls1.p)={vdd2} v(xls1.pb)={vdd}
-.nodeset v(xls1.x)={vdd} v(xls1.xb)={vdd2} v(xls1.p)={vdd2} v(xls1.pb)={vdd}
-.ic v(xls2.x)={vdd} v(xls2.xb)={vdd2} v(xls2.p)={vdd2} v(xls2.pb)={vdd}
-.nodeset v(xls2.x)={vdd} v(xls2.xb)={vdd2} v(xls2.p)={vdd2} v(xls2.pb)={vdd}
-.ic v(xls3.x)={vdd} v(xls3.xb)={vdd2} v(xls3.p)={vdd2} v(xls3.pb)={vdd}
-.nodeset v(xls3.x)={vdd} v(xls3.xb)={vdd2} v(xls3.p)={vdd2} v(xls3.pb)={vdd}
-.ic v(xls4.x)={vdd} v(xls4.xb)={vdd2} v(xls4.p)={vdd2} v(xls4.pb)={vdd}
-.nodeset v(xls4.x)={vdd} v(xls4.xb)={vdd2} v(xls4.p)={vdd2} v(xls4.pb)={vdd}
-.ic v(xls5.x)={vdd} v(xls5.xb)={vdd2} v(xls5.p)={vdd2} v(xls5.pb)={vdd}
-.nodeset v(xls5.x)={vdd} v(xls5.xb)={vdd2} v(xls5.p)={vdd2} v(xls5.pb)={vdd}
-.ic v(xls6.x)={vdd} v(xls6.xb)={vdd2} v(xls6.p)={vdd2} v(xls6.pb)={vdd}
-.nodeset v(xls6.x)={vdd} v(xls6.xb)={vdd2} v(xls6.p)={vdd2} v(xls6.pb)={vdd}
-.ic v(xls7.x)={vdd} v(xls7.xb)={vdd2} v(xls7.p)={vdd2} v(xls7.pb)={vdd}
-.nodeset v(xls7.x)={vdd} v(xls7.xb)={vdd2} v(xls7.p)={vdd2} v(xls7.pb)={vdd}
-.ic v(xls8.x)={vdd} v(xls8.xb)={vdd2} v(xls8.p)={vdd2} v(xls8.pb)={vdd}
-.nodeset v(xls8.x)={vdd} v(xls8.xb)={vdd2} v(xls8.p)={vdd2} v(xls8.pb)={vdd}
-.ic v(xls9.x)={vdd} v(xls9.xb)={vdd2} v(xls9.p)={vdd2} v(xls9.pb)={vdd}
-.nodeset v(xls9.x)={vdd} v(xls9.xb)={vdd2} v(xls9.p)={vdd2} v(xls9.pb)={vdd}
-.ic v(xls10.x)={vdd} v(xls10.xb)={vdd2} v(xls10.p)={vdd2} v(xls10.pb)={vdd}
-.nodeset v(xls10.x)={vdd} v(xls10.xb)={vdd2} v(xls10.p)={vdd2} v(xls10.pb)={vdd}
-.ic v(xls11.x)={vdd} v(xls11.xb)={vdd2} v(xls11.p)={vdd2} v(xls11.pb)={vdd}
-.nodeset v(xls11.x)={vdd} v(xls11.xb)={vdd2} v(xls11.p)={vdd2} v(xls11.pb)={vdd}
-.ic v(xls12.x)={vdd} v(xls12.xb)={vdd2} v(xls12.p)={vdd2} v(xls12.pb)={vdd}
-.nodeset v(xls12.x)={vdd} v(xls12.xb)={vdd2} v(xls12.p)={vdd2} v(xls12.pb)={vdd}
-.ic v(xls13.x)={vdd} v(xls13.xb)={vdd2} v(xls13.p)={vdd2} v(xls13.pb)={vdd}
-.nodeset v(xls13.x)={vdd} v(xls13.xb)={vdd2} v(xls13.p)={vdd2} v(xls13.pb)={vdd}
-.ic v(xls14.x)={vdd} v(xls14.xb)={vdd2} v(xls14.p)={vdd2} v(xls14.pb)={vdd}
-.nodeset v(xls14.x)={vdd} v(xls14.xb)={vdd2} v(xls14.p)={vdd2} v(xls14.pb)={vdd}
-.ic v(xls15.x)={vdd} v(xls15.xb)={vdd2} v(xls15.p)={vdd2} v(xls15.pb)={vdd}
-.nodeset v(xls15.x)={vdd} v(xls15.xb)={vdd2} v(xls15.p)={vdd2} v(xls15.pb)={vdd}
-.ic v(xls16.x)={vdd} v(xls16.xb)={vdd2} v(xls16.p)={vdd2} v(xls16.pb)={vdd}
-.nodeset v(xls16.x)={vdd} v(xls16.xb)={vdd2} v(xls16.p)={vdd2} v(xls16.pb)={vdd}
-.ic v(xls17.x)={vdd} v(xls17.xb)={vdd2} v(xls17.p)={vdd2} v(xls17.pb)={vdd}
-.nodeset v(xls17.x)={vdd} v(xls17.xb)={vdd2} v(xls17.p)={vdd2} v(xls17.pb)={vdd}
-.ic v(xls18.x)={vdd} v(xls18.xb)={vdd2} v(xls18.p)={vdd2} v(xls18.pb)={vdd}
-.nodeset v(xls18.x)={vdd} v(xls18.xb)={vdd2} v(xls18.p)={vdd2} v(xls18.pb)={vdd}
-.ic v(xls19.x)={vdd} v(xls19.xb)={vdd2} v(xls19.p)={vdd2} v(xls19.pb)={vdd}
-.nodeset v(xls19.x)={vdd} v(xls19.xb)={vdd2} v(xls19.p)={vdd2} v(xls19.pb)={vdd}
-.ic v(xls20.x)={vdd} v(xls20.xb)={vdd2} v(xls20.p)={vdd2} v(xls20.pb)={vdd}
-.nodeset v(xls20.x)={vdd} v(xls20.xb)={vdd2} v(xls20.p)={vdd2} v(xls20.pb)={vdd}
-.ic v(xls21.x)={vdd} v(xls21.xb)={vdd2} v(xls21.p)={vdd2} v(xls21.pb)={vdd}
-.nodeset v(xls21.x)={vdd} v(xls21.xb)={vdd2} v(xls21.p)={vdd2} v(xls21.pb)={vdd}
-.ic v(xls22.x)={vdd} v(xls22.xb)={vdd2} v(xls22.p)={vdd2} v(xls22.pb)={vdd}
-.nodeset v(xls22.x)={vdd} v(xls22.xb)={vdd2} v(xls22.p)={vdd2} v(xls22.pb)={vdd}
-.ic v(xls23.x)={vdd} v(xls23.xb)={vdd2} v(xls23.p)={vdd2} v(xls23.pb)={vdd}
-.nodeset v(xls23.x)={vdd} v(xls23.xb)={vdd2} v(xls23.p)={vdd2} v(xls23.pb)={vdd}
-.ic v(xls24.x)={vdd} v(xls24.xb)={vdd2} v(xls24.p)={vdd2} v(xls24.pb)={vdd}
-.nodeset v(xls24.x)={vdd} v(xls24.xb)={vdd2} v(xls24.p)={vdd2} v(xls24.pb)={vdd}
-.ic v(xls25.x)={vdd} v(xls25.xb)={vdd2} v(xls25.p)={vdd2} v(xls25.pb)={vdd}
-.nodeset v(xls25.x)={vdd} v(xls25.xb)={vdd2} v(xls25.p)={vdd2} v(xls25.pb)={vdd}
-.ic v(xls26.x)={vdd} v(xls26.xb)={vdd2} v(xls26.p)={vdd2} v(xls26.pb)={vdd}
-.nodeset v(xls26.x)={vdd} v(xls26.xb)={vdd2} v(xls26.p)={vdd2} v(xls26.pb)={vdd}
-.ic v(xls27.x)={vdd} v(xls27.xb)={vdd2} v(xls27.p)={vdd2} v(xls27.pb)={vdd}
-.nodeset v(xls27.x)={vdd} v(xls27.xb)={vdd2} v(xls27.p)={vdd2} v(xls27.pb)={vdd}
-.ic v(xls28.x)={vdd} v(xls28.xb)={vdd2} v(xls28.p)={vdd2} v(xls28.pb)={vdd}
-.nodeset v(xls28.x)={vdd} v(xls28.xb)={vdd2} v(xls28.p)={vdd2} v(xls28.pb)={vdd}
-.ic v(xls29.x)={vdd} v(xls29.xb)={vdd2} v(xls29.p)={vdd2} v(xls29.pb)={vdd}
-.nodeset v(xls29.x)={vdd} v(xls29.xb)={vdd2} v(xls29.p)={vdd2} v(xls29.pb)={vdd}
-.ic v(xls30.x)={vdd} v(xls30.xb)={vdd2} v(xls30.p)={vdd2} v(xls30.pb)={vdd}
-.nodeset v(xls30.x)={vdd} v(xls30.xb)={vdd2} v(xls30.p)={vdd2} v(xls30.pb)={vdd}
-.ic v(xls31.x)={vdd} v(xls31.xb)={vdd2} v(xls31.p)={vdd2} v(xls31.pb)={vdd}
-.nodeset v(xls31.x)={vdd} v(xls31.xb)={vdd2} v(xls31.p)={vdd2} v(xls31.pb)={vdd}
+.ic v(xls1.x)={vdd2} v(xls1.xb)={vdd} v(xls1.p)={vdd2} v(xls1.pb)={vdd}
+.nodeset v(xls1.x)={vdd2} v(xls1.xb)={vdd} v(xls1.p)={vdd2} v(xls1.pb)={vdd}
+.ic v(xls2.x)={vdd2} v(xls2.xb)={vdd} v(xls2.p)={vdd2} v(xls2.pb)={vdd}
+.nodeset v(xls2.x)={vdd2} v(xls2.xb)={vdd} v(xls2.p)={vdd2} v(xls2.pb)={vdd}
+.ic v(xls3.x)={vdd2} v(xls3.xb)={vdd} v(xls3.p)={vdd2} v(xls3.pb)={vdd}
+.nodeset v(xls3.x)={vdd2} v(xls3.xb)={vdd} v(xls3.p)={vdd2} v(xls3.pb)={vdd}
+.ic v(xls4.x)={vdd2} v(xls4.xb)={vdd} v(xls4.p)={vdd2} v(xls4.pb)={vdd}
+.nodeset v(xls4.x)={vdd2} v(xls4.xb)={vdd} v(xls4.p)={vdd2} v(xls4.pb)={vdd}
+.ic v(xls5.x)={vdd2} v(xls5.xb)={vdd} v(xls5.p)={vdd2} v(xls5.pb)={vdd}
+.nodeset v(xls5.x)={vdd2} v(xls5.xb)={vdd} v(xls5.p)={vdd2} v(xls5.pb)={vdd}
+.ic v(xls6.x)={vdd2} v(xls6.xb)={vdd} v(xls6.p)={vdd2} v(xls6.pb)={vdd}
+.nodeset v(xls6.x)={vdd2} v(xls6.xb)={vdd} v(xls6.p)={vdd2} v(xls6.pb)={vdd}
+.ic v(xls7.x)={vdd2} v(xls7.xb)={vdd} v(xls7.p)={vdd2} v(xls7.pb)={vdd}
+.nodeset v(xls7.x)={vdd2} v(xls7.xb)={vdd} v(xls7.p)={vdd2} v(xls7.pb)={vdd}
+.ic v(xls8.x)={vdd2} v(xls8.xb)={vdd} v(xls8.p)={vdd2} v(xls8.pb)={vdd}
+.nodeset v(xls8.x)={vdd2} v(xls8.xb)={vdd} v(xls8.p)={vdd2} v(xls8.pb)={vdd}
+.ic v(xls9.x)={vdd2} v(xls9.xb)={vdd} v(xls9.p)={vdd2} v(xls9.pb)={vdd}
+.nodeset v(xls9.x)={vdd2} v(xls9.xb)={vdd} v(xls9.p)={vdd2} v(xls9.pb)={vdd}
+.ic v(xls10.x)={vdd2} v(xls10.xb)={vdd} v(xls10.p)={vdd2} v(xls10.pb)={vdd}
+.nodeset v(xls10.x)={vdd2} v(xls10.xb)={vdd} v(xls10.p)={vdd2} v(xls10.pb)={vdd}
+.ic v(xls11.x)={vdd2} v(xls11.xb)={vdd} v(xls11.p)={vdd2} v(xls11.pb)={vdd}
+.nodeset v(xls11.x)={vdd2} v(xls11.xb)={vdd} v(xls11.p)={vdd2} v(xls11.pb)={vdd}
+.ic v(xls12.x)={vdd2} v(xls12.xb)={vdd} v(xls12.p)={vdd2} v(xls12.pb)={vdd}
+.nodeset v(xls12.x)={vdd2} v(xls12.xb)={vdd} v(xls12.p)={vdd2} v(xls12.pb)={vdd}
+.ic v(xls13.x)={vdd2} v(xls13.xb)={vdd} v(xls13.p)={vdd2} v(xls13.pb)={vdd}
+.nodeset v(xls13.x)={vdd2} v(xls13.xb)={vdd} v(xls13.p)={vdd2} v(xls13.pb)={vdd}
+.ic v(xls14.x)={vdd2} v(xls14.xb)={vdd} v(xls14.p)={vdd2} v(xls14.pb)={vdd}
+.nodeset v(xls14.x)={vdd2} v(xls14.xb)={vdd} v(xls14.p)={vdd2} v(xls14.pb)={vdd}
+.ic v(xls15.x)={vdd2} v(xls15.xb)={vdd} v(xls15.p)={vdd2} v(xls15.pb)={vdd}
+.nodeset v(xls15.x)={vdd2} v(xls15.xb)={vdd} v(xls15.p)={vdd2} v(xls15.pb)={vdd}
+.ic v(xls16.x)={vdd2} v(xls16.xb)={vdd} v(xls16.p)={vdd2} v(xls16.pb)={vdd}
+.nodeset v(xls16.x)={vdd2} v(xls16.xb)={vdd} v(xls16.p)={vdd2} v(xls16.pb)={vdd}
+.ic v(xls17.x)={vdd2} v(xls17.xb)={vdd} v(xls17.p)={vdd2} v(xls17.pb)={vdd}
+.nodeset v(xls17.x)={vdd2} v(xls17.xb)={vdd} v(xls17.p)={vdd2} v(xls17.pb)={vdd}
+.ic v(xls18.x)={vdd2} v(xls18.xb)={vdd} v(xls18.p)={vdd2} v(xls18.pb)={vdd}
+.nodeset v(xls18.x)={vdd2} v(xls18.xb)={vdd} v(xls18.p)={vdd2} v(xls18.pb)={vdd}
+.ic v(xls19.x)={vdd2} v(xls19.xb)={vdd} v(xls19.p)={vdd2} v(xls19.pb)={vdd}
+.nodeset v(xls19.x)={vdd2} v(xls19.xb)={vdd} v(xls19.p)={vdd2} v(xls19.pb)={vdd}
+.ic v(xls20.x)={vdd2} v(xls20.xb)={vdd} v(xls20.p)={vdd2} v(xls20.pb)={vdd}
+.nodeset v(xls20.x)={vdd2} v(xls20.xb)={vdd} v(xls20.p)={vdd2} v(xls20.pb)={vdd}
+.ic v(xls21.x)={vdd2} v(xls21.xb)={vdd} v(xls21.p)={vdd2} v(xls21.pb)={vdd}
+.nodeset v(xls21.x)={vdd2} v(xls21.xb)={vdd} v(xls21.p)={vdd2} v(xls21.pb)={vdd}
+.ic v(xls22.x)={vdd2} v(xls22.xb)={vdd} v(xls22.p)={vdd2} v(xls22.pb)={vdd}
+.nodeset v(xls22.x)={vdd2} v(xls22.xb)={vdd} v(xls22.p)={vdd2} v(xls22.pb)={vdd}
+.ic v(xls23.x)={vdd2} v(xls23.xb)={vdd} v(xls23.p)={vdd2} v(xls23.pb)={vdd}
+.nodeset v(xls23.x)={vdd2} v(xls23.xb)={vdd} v(xls23.p)={vdd2} v(xls23.pb)={vdd}
+.ic v(xls24.x)={vdd2} v(xls24.xb)={vdd} v(xls24.p)={vdd2} v(xls24.pb)={vdd}
+.nodeset v(xls24.x)={vdd2} v(xls24.xb)={vdd} v(xls24.p)={vdd2} v(xls24.pb)={vdd}
+.ic v(xls25.x)={vdd2} v(xls25.xb)={vdd} v(xls25.p)={vdd2} v(xls25.pb)={vdd}
+.nodeset v(xls25.x)={vdd2} v(xls25.xb)={vdd} v(xls25.p)={vdd2} v(xls25.pb)={vdd}
+.ic v(xls26.x)={vdd2} v(xls26.xb)={vdd} v(xls26.p)={vdd2} v(xls26.pb)={vdd}
+.nodeset v(xls26.x)={vdd2} v(xls26.xb)={vdd} v(xls26.p)={vdd2} v(xls26.pb)={vdd}
+.ic v(xls27.x)={vdd2} v(xls27.xb)={vdd} v(xls27.p)={vdd2} v(xls27.pb)={vdd}
+.nodeset v(xls27.x)={vdd2} v(xls27.xb)={vdd} v(xls27.p)={vdd2} v(xls27.pb)={vdd}
+.ic v(xls28.x)={vdd2} v(xls28.xb)={vdd} v(xls28.p)={vdd2} v(xls28.pb)={vdd}
+.nodeset v(xls28.x)={vdd2} v(xls28.xb)={vdd} v(xls28.p)={vdd2} v(xls28.pb)={vdd}
+.ic v(xls29.x)={vdd2} v(xls29.xb)={vdd} v(xls29.p)={vdd2} v(xls29.pb)={vdd}
+.nodeset v(xls29.x)={vdd2} v(xls29.xb)={vdd} v(xls29.p)={vdd2} v(xls29.pb)={vdd}
+.ic v(xls30.x)={vdd2} v(xls30.xb)={vdd} v(xls30.p)={vdd2} v(xls30.pb)={vdd}
+.nodeset v(xls30.x)={vdd2} v(xls30.xb)={vdd} v(xls30.p)={vdd2} v(xls30.pb)={vdd}
+.ic v(xls31.x)={vdd2} v(xls31.xb)={vdd} v(xls31.p)={vdd2} v(xls31.pb)={vdd}
+.nodeset v(xls31.x)={vdd2} v(xls31.xb)={vdd} v(xls31.p)={vdd2} v(xls31.pb)={vdd}
