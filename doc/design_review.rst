@@ -443,4 +443,59 @@ small runs of its own.
        VDDF-domain signal) cannot preset the level shifters.
      - minor
      - Take the preset from a VDD-domain signal, or give the follower a start-up path.
-     - Start-up bench, peak current during the ramp. Open, listed.
+     - Done: the idle flag of the steering gate runs on VDD, and the preset no longer
+       depends on VDDF (case X1 below). Start-up stress rows at every corner.
+
+Review of the idle preset and the idle flag
+-------------------------------------------
+
+The start-up run at slow showed that the level shifter's preset could not flip at ss,
+-40 C (Design failures, Idle preset stuck at slow). The preset became a latch on
+VDD..VDD2 set by coupling caps on the IDLE edges, and the idle flag of the steering gate
+moved from VDDF to VDD. A reviewer who saw only the specification and the changed plan
+(the preset then still had its two cascoded stacks) worked the change by hand and with
+small runs of the preset alone, with ideal caps and a stand-in for the main latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With the stacks in, each change from active to idle turns a stack on while its node
+       is still at VDD2, so one cascode carries nearly all of VDD2: 1.99 and 2.00 V drain to
+       source at ff, 85 C and 2.01 to 2.23 V at ff, -40 C for every stack width tried. The
+       stacks also leave a latch that is in the wrong state where it is.
+     - serious
+     - Remove both stacks. The caps set the latch, its NMOS hold it.
+     - Done: the stacks are gone. Start-up stress rows (all three corners) and the pa
+       stress rows, whose bench changes the enables mid-pulse.
+   * - X2
+     - IDLE is the NOR of two separately registered enables. When a cell moves from A to B
+       and ENA falls before ENB rises, IDLE pulses high and turns the preset on in a cell
+       that stays active: 280 uA for 140 ps with 100 ps of skew at ff, 85 C, and 1.46 V on
+       the preset's PMOS with 200 to 400 ps of skew.
+     - serious
+     - Register the idle line in the decoder, one flop a cell, and use it in place of the
+       local NOR.
+     - Open, listed. No bench skews the enables yet.
+   * - X3
+     - After IDLE falls, p climbs to VDD2 through the weak latch PMOS alone, so mpre keeps
+       feeding the main latch: 230 uA at 1 ns and 73 uA at 2 ns at ff, 85 C with a 3 um
+       mpre.
+     - minor
+     - A faster release of p, or a main latch that holds against it.
+     - mpre is now 0.6 um (a fifth of the current), which still sets the main latch from
+       the wrong state at slow and fast in the single-cell power-up. The pa bench's
+       mid-pulse enable change covers its effect on the output. Open as a figure, listed.
+   * - X4
+     - With the stacks in, the cascode stress depends on the enable edge rate (1.99 V with
+       50 ps edges, 1.87 V with 2 ns), so a bench with slow enable edges can pass where the
+       decoder's edges fail.
+     - minor
+     - Bench enables with the decoder's edge rate, or remove the stacks.
+     - Done with X1. The benches drive the enables through the kit's buffers.

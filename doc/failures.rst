@@ -84,14 +84,22 @@ one showed up as up to 11 degrees at the sector 7 to 0 step at tt. The phase ben
 measures the average front-end load in a short pre-run, finds the settled VDDF from an
 operating point with that load, and starts there.
 
-Slow corner phase steps still fail
-----------------------------------
+Slow-corner phase steps lost at the SEL change
+----------------------------------------------
 
-At slow the mux outputs stay low for about 1.5 periods after each sector change and the
-surviving pulses are 156 to 180 ps wide, so the phase bench reads 34.7 degrees. The
-likely causes are the slow SEL edges of the kit buffers and the remaining duty loss.
-Longer windows at slow and more duty margin are the next steps. The row is on the
-pending list.
+At slow the mux outputs stayed low for about 1.5 periods after each sector change and the
+surviving pulses were 156 to 180 ps wide. A run with the mux outputs, lines and SEL lines
+saved (phase bench at slow, schematic, on a working copy of commit 4fd39e9) showed that the
+paths were not at fault: PH to the mux output took 337 to 344 ps on all eight inputs of
+both muxes, with A and B within 1 ps. The kit buffers on SEL cross 50% about 200 ps late
+and take about 250 ps to swing, so every sector change loses one pulse on each side, and
+the first full pulse after it is about 36 ps narrow. With sectors of exactly three periods
+and the selected phase moving an eighth of a period a sector, the narrow pulse drifted 48
+ps later each sector and reached the measured period by sectors 6 and 7, which read 19%
+duty and 53.6 degrees. The sectors are now 4 1/8 periods long, so SEL meets its new phase at
+the same point in every sector, and the window opens 1.6 ns after the change. The same
+bench at slow then reads 1.70 degrees and 50.3 to 52.1% duty, with no change to the
+circuit.
 
 Control-line times rounded together
 -----------------------------------
@@ -119,15 +127,17 @@ co-simulation run shows every checked output at its expected level.
 Operating point fails at slow and in mismatch
 ---------------------------------------------
 
-At slow (-40 C) and in 6 of 8 mismatch samples at tt, ngspice stops at the first time
-point with "timestep too small" on an isolbox diode around the fe_supply replica. Every
-run of every bench at slow gave no value. With gear at the default tolerance and KLU
-(see Benches and CPU time), the pa, phase, ripple and function runs at slow now pass
-their operating point, but the start-up run at slow and the same 6 mismatch samples still
-fail it. The regulator replaced the replica. The start-up run at slow now passes its
-operating point with ``.option rshunt=1e12``, but 3 of the 8 mismatch samples of the phase
-bench still stop at the operating point of the pre-run, now on the isolbox around the
-follower (CI run of 4ccf8d7).
+At slow (-40 C) and in 6 of 8 mismatch samples at tt, ngspice stopped at the first time
+point with "timestep too small" on an isolbox diode around the fe_supply replica. With gear
+at the default tolerance and KLU (see Benches and CPU time), the pa, phase, ripple and
+function runs at slow passed their operating point, and the start-up run at slow passed
+with ``.option rshunt=1e12``. Three samples of the phase bench still stopped, and the
+message named the follower's isolbox. That name is only the device that failed last: with
+rshunt or with the follower gate set, every node still went to NaN, while fe_supply alone
+with the same seed converged at once. The cause was the 31 level-shifter latches, which are
+nearly symmetric and so undecided in some samples. The phase bench now sets each latch to
+the state that a low input leaves, with ``.ic`` for the transient and ``.nodeset`` for the
+pre-run's plain operating point (``op`` ignores ``.ic``). Both are needed.
 
 Function bench reading the turn-on transient
 --------------------------------------------
@@ -233,6 +243,28 @@ rows, while tt drops to 17.9 to 20.2% and draws 256 mW instead of 225 mW, becaus
 overlaps Mn1. It is not applied. The high chain needs its turn-off kept early while its
 turn-on is made stronger, and slow needs more than this.
 
+A single-cell deck (one steering gate on VDDF, level shifter, both drivers, one slice and a
+thirty-first of the match) reproduced the whole core: 2.4 dBm at slow, 16.5 at tt. Fed
+from a 500 ohm pulse instead of the steering gate, it gave 12.8 dBm, as the array bench
+did. Four things lost the slow corner. The steering gate's edges take 110 to 140 ps at
+slow, and the level shifter's 3 um first stage drove its 45 fF coupling cap straight off
+them, so xb topped out 0.2 V under VDD2 and OUTH swung only 1.05 to 1.94 V. The 0.3 um
+stages of the low chain left GN at 0.87 V, and the high driver's skewed first stage never
+finished its edge into 44 um of gate. The level shifter now has a small input stage
+(the same gate area on the steering output as before) and wide kick drivers behind it
+(12 um into 84 fF on xb), which makes it non-inverting. The high driver is one inverter
+(29 um PMOS, 11 um NMOS) and the low chain seven short-channel stages ending in 22 um and
+20 um. Tried on the way: an 8 um input stage on the steering output (every pulse lost at
+slow), a 41 fF cap on xb or a heavier xb buffer (the kick fell short), a 0.5 um restore
+latch (it fought the kick), 12 um turn-on stages (130 ps edges, about 1 dB lost), pulse
+shrinkers for dead time (45 ps at tt, the whole pulse gone at slow) and 0.3 um delay
+stages (pulses lost at 53% duty). The pa bench then read 14.6 dBm and 17.3% at slow,
+-40 C, 15.1 dBm and 18.5% at slow, 85 C, 17.3 dBm and 19.9% at tt and 18.3 to 18.5 dBm
+at fast (single runs on the drive block's working copy of commit 4fd39e9, extracted
+array). The switches now overlap by 12 to 47 ps instead of leaving dead time, because every
+skew that opened dead time at tt starved slow, and the faster switch edges add 0.08 to
+0.11 V to the gate stress at tt and fast.
+
 Drawing the array with the kit's Magic generators
 -------------------------------------------------
 
@@ -255,3 +287,56 @@ fixed 3.1 nF. On the same circuit that read 20.4% at tt where an 80 ns settled r
 18.5%, because the MOS capacitance is not fixed and the damped part lags its terminals.
 The pa bench now subtracts the power at the decoupling's own terminals, which agrees with
 the settled run within 0.5% at tt and 1.1% at fast (Benches and CPU time).
+
+Idle preset stuck at slow, -40 C
+--------------------------------
+
+The start-up run at slow read 2.22 V of gate stress on the cross PMOS of a level
+shifter's preset (``xmx``, gate to drain), and 0.95 mA of static current. A single-cell
+power-up (steering gate, level shifter and both drivers, 1 us ramp, IDLE falling at
+1.13 us) showed the cause. The preset's stacks stopped the pulled node at VDD + \|Vtp\|,
+which at ss, -40 C and VDD = 1.08 V is 1.89 V, above the 1.56 V that the cross PMOS needs
+to turn on. So the pair never flipped, ``pb`` floated near VDD, each cell drew 23 uA from
+VDD2 where the cross PMOS fought the stack, and the release kick took ``pb`` to 0.1 V.
+
+The preset is now a weak latch on VDD..VDD2 whose NMOS (to VDD, in the isolated p-well)
+hold the low side at VDD, so no node leaves the high domain. With the cascoded stacks kept
+beside it, the single cell stayed within 1.39 V on every gate, but a review of the change
+(X1) found that a stack turning on while its node still sits at VDD2 puts 2.0 V or more
+across one cascode at ff, so the stacks are gone. The coupling caps set the latch on every
+IDLE edge, and two 6 fF caps (``p`` to VDD, ``pb`` to VDD2) with the same coupling caps
+set it during the ramp. Tried on the way: NMOS-only stacks drew 1.5 to 3.7 uA a cell
+through the latch, and stacks of devices longer than 5 um left floating inner nodes that
+read several volts. The same bench with VDDF arriving 0.6 us late woke the latch in the
+wrong state (1.62 V at slow, 2.0 V at fast on the cross PMOS; the start-up run at fast
+read 1.89 V on the main latch), because IDLE came from the VDDF-powered steering gate and
+stayed low while its inverse rose with VDD. The idle flag of the steering gate now runs on
+VDD, so IDLE rises with the ramp. ``mpre`` is 0.6 um instead of 3 um: with ``p`` now
+at VDD it is strong enough to set the main latch from the wrong state, and at 3 um it held
+the main latch against the first kicks after release (1.92 V across it at fast). In the
+single-cell bench (drive block's level shifter and drivers) every device of the preset and
+the main latch then stays within 1.38 V at fast and 1.12 V at slow, the latch wakes idle
+with 20% mismatch in its PMOS, and the cell draws no static current.
+
+Ripple bench reading its own settling
+-------------------------------------
+
+With the regulator in, the ripple bench read -27.8 dBc at tt, against -38.7 with the
+first-cut follower. The regulator alone (.ac at 20 MHz, full load, each VDD connection on
+its own source) passed 0.044 of the VDD ripple to VDDF: 0.027 through the cascode gates
+of its amplifier, which sat on VDD, and 0.020 through the follower's well. The cascode
+gates now sit on their own VDD2/2 divider (6 uA), and the fe bench prints the rejection,
+now 33 to 38 dB at 20 MHz over the corners (VDDF moves 0.33 to 0.61 mV for 25 mV on VDD,
+against the 3.4 mV allowed). The follower's well stays on VDD, because on a divider or on
+VDDF it gave 2 or 3 false operating points in 135 over corners, supplies and loads.
+
+That did not move the figure (-27.96 dBc at tt), and a copy of the bench with no ripple
+at all read -25.3 dBc. VDD at the core still drifts by about 14 mV between 3 and 8 ns
+while the package and decoupling settle, and the half-period fit (a constant and a slope
+beside the 20 MHz terms) cannot tell a curved drift from the ripple, because over half a
+period the cosine term is 98% correlated with the slope. Subtracting the no-ripple run
+from the ripple run gives -30.3 dBc for the upper sideband before the divider and -30.7
+after it, with 3.6% AM from the output stage now as large as the 2.1 ps of PM. The bench
+needs a full ripple period (about twice its CPU) or a run with the ripple's sign reversed
+to cancel the drift. All runs at tt on the schematic with the array extracted, on the
+supply block's working copy of commit 4fd39e9.
