@@ -9,6 +9,7 @@ vsup2 vdd2_src 0 {vdd2}
 * regulator in its loaded state
 .include ../spice/bench/loaded.spice
 .ic v(xcore.vddf)={vddf_loaded} v(xcore.xfe.gate)={gate_loaded}
+.include ../spice/bench/latches_core.spice
 
 * codes
 * Counts 0 4 9 13 18 22 27 31 on sector 0, six carrier periods each from 0.3 ns. Four

@@ -9,6 +9,7 @@ vsup2 vdd2_src 0 {vdd2}
 * regulator in its loaded state
 .include ../spice/bench/loaded.spice
 .ic v(xcore.vddf)={vddf_loaded} v(xcore.xfe.gate)={gate_loaded}
+.include ../spice/bench/latches_core.spice
 
 * decoder at 80 MHz
 * Rising clock edges at 1.25 and 13.75 ns. Reset falls at 10 ps, so that the decoder drives

@@ -17,6 +17,7 @@ vsup2 vdd2_src 0 {vdd2}
 * regulator in its loaded state
 .include ../spice/bench/loaded.spice
 .ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
+.include ../spice/bench/latches_open.spice
 
 * codes
 * All idle with phases running, s0a31b0 from 0.3 ns (measured 2.5 to 4.17 ns), then the

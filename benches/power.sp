@@ -14,6 +14,7 @@ vsup2 vdd2_src 0 {vdd2}
 .include gen/core_open.spice
 .include ../spice/bench/loaded.spice
 .ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
+.include ../spice/bench/latches_open.spice
 
 * code from the parameters, held from time zero
 .include gen/controls_dc.spice

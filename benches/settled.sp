@@ -15,6 +15,7 @@ vsup2 vdd2_src 0 {vdd2}
 .probe i(xdecap)
 .include ../spice/bench/loaded.spice
 .ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
+.include ../spice/bench/latches_open.spice
 
 * s0a31b0 from 0.3 ns, as in the pa bench
 .include gen/controls_ripple.spice

@@ -9,6 +9,7 @@ vsup2 vdd2_src 0 {vdd2}
 * regulator in its loaded state
 .include ../spice/bench/loaded.spice
 .ic v(xcore.vddf)={vddf_loaded} v(xcore.xfe.gate)={gate_loaded}
+.include ../spice/bench/latches_core.spice
 
 * code from the parameters, held from time zero
 .include gen/controls_dc.spice
