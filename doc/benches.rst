@@ -192,35 +192,50 @@ where the tight run failed it.
 Crossed corners
 ---------------
 
-The locked corners tie process, supply, temperature and passives together. The front end
-was also run once, outside CI, at the crossings that the specification's ranges allow,
-with its shortest bench (``frontend``: sector 0 held, 31 loaded steering gates, duty and
-level-shifter swing over the last two periods). The runs are of the schematic, at the
-commit that added the bench (e6131f0), with the first-cut follower and 16 um mux pull-ups. They have
-not been repeated since the regulator and the 13 um pull-ups came in.
+The locked corners tie process, supply, temperature and passives together. Each block's
+shortest bench was also run once, outside CI, at the crossings that the specification's
+ranges allow, on the circuits of commit 0a773e1 (schematic, the array extracted): the
+front end (``frontend``: sector 0 held, 31 loaded steering gates), the regulator (``fe``,
+which runs at -40 and 85 C whatever the crossing's temperature), the decoupling
+(``supply``) and the array with its level shifters and drivers (``array``, pa_array
+configuration). Each run took a working copy whose slow corner was replaced by the
+crossing, with VDD2 = 2 VDD.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Duty of phiA, phiB at the steering gates (%)
-     - Level-shifter swing (V)
-   * - ss, -40 C, 1.32 V (VDD2 2.64 V)
-     - 53.8, 54.0
-     - 1.45
-   * - ff, 85 C, 1.08 V (VDD2 2.16 V)
-     - 52.4, 52.0
-     - 1.14
-   * - ss, -40 C, 1.08 V with bcs passives
-     - 51.6, 49.4
-     - 1.26
-   * - ff, 85 C, 1.32 V with wcs passives
-     - 50.9, 50.5
-     - 1.39
+     - Duty of phiA, phiB (%)
+     - fe phase margin, -40 / 85 C (deg)
+     - VDD2 ring (mV)
+     - Array power (dBm), efficiency (%)
+   * - ss, -40 C, 1.32 V, wcs passives
+     - 49.2, 50.0
+     - 63.0 / 80.3
+     - 48.8
+     - 17.8, 22.5
+   * - ff, 85 C, 1.08 V, bcs passives
+     - 49.8, 50.5
+     - 66.6 / 76.3
+     - 37.6
+     - 16.4, 22.7
+   * - ss, -40 C, 1.08 V, bcs passives
+     - 49.7, 48.7
+     - 85.4 / 98.0
+     - 38.7
+     - 15.4, 22.3
+   * - ff, 85 C, 1.32 V, wcs passives
+     - 48.8, 48.7
+     - 44.6 / 59.2
+     - 47.6
+     - 17.8, 20.8
 
-Every crossing stays inside 45 to 55% and passes every pulse. At ss, -40 C and 1.32 V the
-level shifter's output node overshoots VDD2 by 80 mV on each edge, which the stress rows
-of the whole-core benches do not see at that crossing.
+Every front end passes every pulse within 45 to 55%, and the VDD2 ring stays under 50 mV.
+Two figures sit at or past their rows. The regulator's full-load loop has 44.6 degrees of
+margin at ff with wcs passives and -40 C (limit 45): its unity gain rises to 65 MHz there.
+That case stays on the pending list. The array at ss with bcs passives gives 15.4 dBm
+with Mp1's gate low for only 39% of the period, so the high side has the least margin at
+that crossing.
 
 Efficiency reading
 ------------------

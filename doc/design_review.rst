@@ -401,7 +401,8 @@ small runs of its own.
        have raised it.
      - serious
      - A second cascode or a clamp on the latch nodes, as its own recorded attempt.
-     - pa and start-up stress rows. Open, listed.
+     - pa and start-up stress rows. The preset's stacks and their cascodes are gone (X1);
+       the worst drain stress is now in the array (Device stress, Since the attempts).
    * - W3
      - By the plan's budget with the measured front-end currents, slow, 85 C comes to
        about 16.4% against 18%.

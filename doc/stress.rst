@@ -68,3 +68,20 @@ figures. Not tried yet: a corner-tracking reference current for the weak drive, 
 kick that takes the gate to its plateau, a break-before-make interlock between the two
 chains, the switch width, and Cu against L. Power and efficiency are not traded below their
 rows for stress.
+
+Since the attempts
+------------------
+
+Two later changes moved the stress figures without being stress attempts. The gate drive
+was made stronger to bring the slow corner up (Design failures, Output stage starved at
+slow), and its faster switch edges raised the excursion of a held cell from about 0.25 to
+0.33 to 0.40 V. The worst gate stress of the pa bench went from 1.45 to 1.56 V at tt and
+from 1.64 to 1.73 V at fast, always on ``xs31_xmn2`` gate to drain, while the drain stress
+stayed near 2.09 V at fast, -40 C (single pa runs on the drive block's working copy of
+commit 4fd39e9 and on commit 1d426c1, extracted array). The level shifter's preset no
+longer has cascoded stacks (Design failures, Idle preset stuck at slow), so the preset
+cascode that review case W2 named is gone, and the array's ``xs31_xmn2`` is now the worst
+device on both rows at tt and fast. At slow the pa bench reads 1.35 and 1.39 V of gate
+stress and 1.65 and 1.67 V of drain stress at -40 and 85 C, both inside their rows (commit
+8bdbadd). The next attempt is still W1's slew control with break-before-make, which the
+present drive does not give: its switches overlap by 12 to 47 ps.

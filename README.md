@@ -27,12 +27,19 @@ on A, the next b on B, and the rest are idle.
 The 8:1 muxes, the two phase drivers and the 31 steering gates run on VDDF, which the
 front-end regulator (fe_supply) holds near VDD2/2: an NMOS follower from VDD2 carries the
 load, an error amplifier compares VDDF with a VDD2/2 divider and sets the follower's gate,
-and a sink path catches VDDF when the phases stop. The follower's isolated p-well and a
-cascode bias sit on VDD. Each cell's level shifter and high gate driver
-run from VDD to VDD2, and its low gate driver from VSS to VDD. In each slice of the output
-array two keepers hold the mid-nodes of the off side at VDD, and 1 pF of MOS decoupling
-holds the cascode gates at VDD. The decoupling block stacks 5.2 nF from VDD2 to VDD and
-5.2 nF from VDD to VSS, most of it damped by 0.15 ohm.
+and a sink path catches VDDF when the phases stop. The follower's isolated p-well sits on
+VDD, and the amplifier's cascode gates on their own VDD2/2 divider. Each steering gate's
+idle flag runs on VDD, so that it is high from the start of the supply ramp.
+
+Each cell's level shifter and high gate driver run from VDD to VDD2, and its low gate
+driver from VSS to VDD. The level shifter is non-inverting: a small input stage on the
+steering output drives two wide stages that kick the high-domain latch through 84 and 30 fF.
+While the cell is idle, a small latch on VDD..VDD2, set by coupling caps on each IDLE edge,
+holds the main latch in the state that keeps Mp1 off. The high driver is one inverter, the
+low driver seven short-channel stages. In each slice of the output array two keepers hold
+the mid-nodes of the off side at VDD, and 1 pF of MOS decoupling holds the cascode gates at
+VDD. The decoupling block stacks 5.2 nF from VDD2 to VDD and 5.2 nF from VDD to VSS, most
+of it damped by 0.15 ohm.
 
 The output array is drawn in Magic from the kit's generators (layout/pa_array.tcl): 31
 slices and a dummy slot at a 14 um pitch, with dummy capacitor units at both ends and the
