@@ -10,10 +10,10 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 65 s of CPU at tt.
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit 4ccf8d7 on this machine (8 cores, gear at the default tolerance with KLU), where
-``make test`` took about 80 minutes (the run stopped at its end with SIGNOFF FAIL, because the
-pending list of that commit missed some rows; it has been matched to the run since). Eight
-runs share the cores, so these are close to wall time under load.
+of commit 8bdbadd on this machine (8 cores, gear at the default tolerance with KLU), where
+``make test`` took 91 minutes and ended SIGNOFF FAIL, because the pending list of that commit
+missed the rows that it now met (the list has been matched to the run since). Eight runs
+share the cores, so these are close to wall time under load.
 
 .. list-table::
    :header-rows: 1
@@ -28,40 +28,41 @@ runs share the cores, so these are close to wall time under load.
      - quiet start, s0a31b0, four stress codes, mid-pulse enable change, sector change
      - 11.5
      - 7
-     - 609 to 691
-     - 75
+     - 1,013 to 1,174
+     - 126
    * - phase
-     - front end and 31 steering gates with their loads, eight sectors, pre-run for VDDF
-     - 10 plus 2.5
+     - front end and 31 steering gates with their loads, eight sectors of 4 1/8 periods,
+       pre-run over one sector for VDDF
+     - 13.75 plus 3.44
      - 3 + 8
-     - 396 to 485 (3 samples stop at the operating point within seconds)
-     - 53
+     - 587 to 694
+     - 115
    * - ripple
      - s0a31b0 with 50 mV at 20 MHz on VDD, half-period fit
      - 28
      - 3
-     - 1,332 to 1,445
-     - 69
+     - 1,267 to 1,438
+     - 68
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 1,027
-     - 17
+     - 975
+     - 16
    * - function
      - decoder in d_cosim, reset then two codes
      - 17.1
      - 3
-     - 943 to 1,369
-     - 57
+     - 968 to 1,318
+     - 58
    * - startup
      - 1 us 2:1 ramp, phases stopped, then 22.5 ns running and stopped again
      - 1,142.5
      - 3
-     - 1,148 to 1,333
-     - 62
+     - 1,266 to 1,651
+     - 73
    * - fe
-     - regulator alone, .ac loop gain at no load and full load
+     - regulator alone, .ac loop gain at no load and full load, VDD and VDD2 rejection
      - (ac)
      - 6
      - seconds
@@ -76,20 +77,22 @@ runs share the cores, so these are close to wall time under load.
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
-     - about 370 (with the other two)
-     - about 6
+     - 450 to 750 of wall time (these logs print no total)
+     - about 30
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
-     - 12.5
+     - 13.75 plus 3.44
      - 3
-     - 450 to 755
-     - 27
+     - 682 to 809
+     - 37
 
-The pa_array configuration (DRC 46 s, LVS 34 s, extraction 31 s, the array bench and the
-layout fault) runs first and took about 9 minutes. The whole core's specification check
-took 59 minutes (3,555 s), over the 60-minute aim for the whole CI. The start-up bench
-grew by 10 minutes a run with its 22.5 ns of switching (review case W5), and the ripple
-and function runs, which start after the pa, start-up and phase runs, set the end.
+The pa_array configuration (DRC, LVS, extraction, the array bench and the layout fault)
+now runs on two cores beside the core's configuration. The whole core's specification
+check took 72 minutes (4,349 s) and the planted fault 18 minutes (1,085 s) after it. The new gate drive (seven-stage low chains and wider
+level-shifter stages, with faster edges) made a pa run about 1.7 times longer, and the
+longer sectors of the phase bench made its runs about 1.4 times longer, so the whole run
+is further over the 60-minute aim than before (review case K5). Each bench's time limit
+in signoff/pawcap.toml is set near three times its run under load (pa 55, phase 40 minutes).
 
 The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
 specification check on the machine of that time, with 445 to 729 s a pa run.
@@ -107,7 +110,7 @@ machine of the first cut's run. A clean-clone run of commit b1df475 with ``relto
 stopped after 41 minutes, when its pa, startup and phase runs were done and the function
 runs had not started, because at that pace the whole CI would have taken about 140
 minutes. The options are now ``method=gear klu`` (the default tolerance and the KLU
-solver), and the phase time limit is 15 minutes. The table compares the two runs, on the
+solver). The table compares the two runs, on the
 same circuits and decks, where both gave figures. Every figure in it is from the schematic.
 
 .. list-table::

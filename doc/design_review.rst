@@ -261,7 +261,10 @@ pa bench was run again at fast, -40 C with the array's inner nodes saved.
      - serious
      - Mend the operating point at its cause. The front end must pass 208 ps pulses at
        slow, -40 C with 45 to 55% duty at the steering gates.
-     - Every bench at every corner and sample. Open, listed.
+     - Every bench gives figures at every corner and in all eight samples in the CI run
+       of commit 8bdbadd (the latches are set at the start, Design failures); the front
+       end holds 48.8 to 52.1% at every corner. The slow figures that still miss are
+       listed under their rows.
    * - K2
      - VDDF floats up when the phases stop (1.44 V in the power-up run at fast, 1.59 V
        in a front-end run), because the follower cannot sink.

@@ -52,50 +52,51 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 4ccf8d7 on 8 cores (gear at
+Every figure below comes from the clean-clone CI run of commit 8bdbadd on 8 cores (gear at
 ngspice's default tolerance with KLU). Rows on the pa bench name their temperatures. The
 output array is simulated from its extraction (capacitance only, fingers merged); every
 other block is schematic with estimated wire loads. That run ended SIGNOFF FAIL, because
-its pending list missed rows that it found open; the list now holds every row that the run
-found open, with its reason. Neither verdict is a sign-off.
+the pending list of that commit still held rows that the run found met; the list now holds
+exactly the rows that it found open, with their figures. Neither verdict is a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
-| peak power (pa.pout_dbm), -40 / 27 / 85 C | at least 15 dBm | 16.7 / 16.5 / 16.3 | 18.2 / - / 17.9 | 3.1 / - / 3.0 | open (slow) |
-| efficiency (pa.efficiency_pct), -40 / 27 / 85 C | at least 18% | 20.7 / 19.9 / 18.8 | 21.1 / - / 18.8 | 2.5 / - / 2.6 | open (slow) |
-| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 225 | | | met |
-| gate stress (pa.vgate_max_v), -40 / 27 / 85 C | at most 1.45 V | 1.447 / 1.449 / 1.468 | 1.615 / - / 1.639 | 1.334 / - / 1.273 | open |
-| drain stress (pa.vds_max_v), -40 / 27 / 85 C | at most 1.9 V | 1.99 / 1.95 / 1.92 | 2.09 / - / 2.04 | 1.88 / - / 1.82 | open |
-| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.459 | 1.619 | 2.219 | open |
-| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.918 | 1.954 | 2.080 | open |
-| static current after power-up (startup.static_ma) | at most 1 mA | 0.46 | 0.82 | 0.95 | met |
+| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.3 / 17.2 | 18.5 / 18.3 | 14.7 / 15.1 | open (slow, -40 C) |
+| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 20.3 / 19.5 | 20.0 / 19.0 | 17.6 / 18.6 | open (slow, -40 C) |
+| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 266 | | | met |
+| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.539 / 1.576 | 1.693 / 1.728 | 1.350 / 1.388 | open |
+| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.85 / 1.77 | 2.09 / 2.00 | 1.65 / 1.67 | open (fast) |
+| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.459 | 1.619 | 1.284 | open |
+| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.682 | 1.891 | 1.496 | met |
+| static current after power-up (startup.static_ma) | at most 1 mA | 0.47 | 0.84 | 0.34 | met |
 | p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | below 0 | met |
-| phase steps (phase.step_error_deg) | at most 4 deg | 0.88 | 1.12 | 53.6 | open (slow) |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.98 to 4.69 in 5 samples, 3 stop at the operating point | | | open |
-| steering-gate duty (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.1 / 51.7 | 49.2 / 50.0 | 18.9 / 45.2 | open (slow) |
-| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -27.8 | -37.3 | -4.9 | open |
-| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.17 | | | met |
-| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.43 | 0.52 | 20.6 | open (slow) |
+| phase steps (phase.step_error_deg) | at most 4 deg | 1.23 | 1.19 | 1.51 | met |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.68 to 6.85, two samples above 4 | | | open |
+| steering-gate duty (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 50.2 / 52.0 | 48.8 / 50.3 | 50.9 / 52.1 | met |
+| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -28.3 | -33.8 | -25.8 | open |
+| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.08 | | | met |
+| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.64 | 0.59 | 8.99 | open (slow) |
 | front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 64.2 | 52.2 | 80.8 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
-| array alone (array.pout_dbm, pa_array configuration, extracted) | at least 15 dBm | 16.7 | 18.0 | 13.0 | open (slow) |
+| array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.3 | 18.4 | 15.2 | met |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
 
-The open rows come from a few causes. At slow the high gate driver leaves Mp1's gate low
-for only 115 ps and only down to 1.47 V, so the output stage barely pulls up (peak power,
-efficiency, ripple, function and the array row at slow). The phase bench at slow reads a
-steering duty between 19 and 45% over the eight sectors and loses its pulses, where the
-frontend bench (sector 0 held for 3 ns) reads 50.6%. Starting the follower gate loaded
-did not change that in a single run, so the cause is still open. The stress rows
-are not met after three recorded attempts (doc/stress.rst), and a review of this round
-shows they are not yet out of reach. The ripple at tt got worse with the regulator; its
-follower well and amplifier bias on VDD are the likely path, which has not been checked
-yet. The design failures (doc/failures.rst) give each cause that was found.
+The stronger gate drive brought the slow corner from 3 dBm to 14.7 to 15.1 dBm, and slow,
+-40 C still lacks 0.3 dB and 0.4 points of efficiency. Its faster switch edges push held
+cells further past their rails, which raised the gate stress at tt and fast, and the
+switches now overlap by 12 to 47 ps instead of leaving dead time (doc/stress.rst). The
+level shifter's preset and the idle flag were redesigned after the start-up run at slow
+read 2.22 V, and every start-up row at slow is now met. The ripple bench's half-period fit
+reads the package settling as a sideband (-25 dBc at tt with no ripple at all), so its
+figures are pessimistic until the bench is mended. Two of the eight mismatch samples show
+a constant offset between phiA and phiB. The design failures (doc/failures.rst) give each
+cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
-ring in the window does not count. An 80 ns settled run agrees with that reading within
-0.5% at tt and 1.1% at fast (Benches and CPU time, Efficiency reading). The VDD pin returns
-power at peak code, and a pin that returns power counts as zero.
+ring in the window does not count. An 80 ns settled run agreed with that reading within
+0.5% at tt and 1.1% at fast on an earlier circuit (Benches and CPU time, Efficiency
+reading). With the present drive the VDD pin draws 4.6 to 7.7 mW at peak code instead of
+returning power.
 
 ## Using it
 
@@ -129,23 +130,25 @@ reason.
 
 | pin | range | note |
 |---|---|---|
-| VDD | 1.08 to 1.32 V | cascode gates, low gate drivers, level-shifter inputs |
+| VDD | 1.08 to 1.32 V | cascode gates, low gate drivers, level-shifter inputs, idle flags of the steering gates |
 | VDD2 | 2 VDD | output stack, high gate drivers, front-end supply |
 | VSS | 0 V | |
 
 VDD2 must track twice VDD while the supplies ramp, so that VDD <= VDD2 <= VDD + 1.45 V at
 every instant, with ramps of 1 us or longer. Powering VDD first with VDD2 at 0 V would
 forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. The gate
-charge of the high-side drivers returns current into VDD, and at peak code the VDD pin
-returns more than the VDD-fed blocks draw: 14.8 mA at tt and 18.4 mA at fast in the
-settled runs (schematic, commit 8108efb). The VDD supply must therefore sink at least
-20 mA. The efficiency row counts that returned power as zero.
+charge of the high-side drivers returns current into VDD. With the first-cut drive the VDD
+pin returned 14.8 mA at tt and 18.4 mA at fast at peak code (settled runs, schematic,
+commit 8108efb); with the present drive it draws 4.6 to 7.7 mW at peak code in the pa
+bench (single runs on the drive block's working copy of commit 4fd39e9). Codes in between
+have not been checked, so the VDD supply should still be able to sink 20 mA. The efficiency
+row counts returned power as zero.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, and spice/bench/ with the match, package, phase sources, control buffers, the regulator's loaded state and the shared front end of the phase benches |
+| spice/ | one block a file, and spice/bench/ with the match, package, phase sources, control buffers, the regulator's loaded state, the level-shifter latches' start state and the shared front end of the phase benches |
 | layout/ | the Magic script that draws the output array |
 | benches/ | ngspice decks, one a bench; benches/gen/ holds files written by scripts/controls.tcl and scripts/stress.tcl |
 | scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, opencore.tcl, which opens the core for `make power` and the pa bench, and mergefingers.tcl, which merges the extracted array's fingers |
