@@ -3,8 +3,7 @@
 
 * input drivers, VDD domain
 * A small first stage keeps the steering gate's load as it was, so its edges and the idle
-* dummy's trim hold. The kick drivers behind it are free to be wide, because the VDD pin
-* returns more power at peak code than these stages draw.
+* dummy's trim hold. The kick drivers behind it are sized for the 84 fF cap at slow.
 xmpi ib IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ with the low driver's first stage, the same gate area as before
 xmni ib IN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 xmpa a ib VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 $ 84 fF coupling cap; at 6.5 um the kick lost its pulses at slow, -40 C
