@@ -97,9 +97,10 @@ in signoff/pawcap.toml is set near three times its run under load (pa 55, phase 
 The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
 specification check on the machine of that time, with 445 to 729 s a pa run.
 
-Four benches serve design work and no row: ``sim`` (one code, 4.2 ns), ``power`` (the same
+Five benches serve design work and no row: ``sim`` (one code, 4.2 ns), ``power`` (the same
 code with each block's power probed), ``frontend`` (the front end at sector 0 for 3 ns,
-about 4 minutes) and ``settled`` (80 ns, about 90 CPU minutes). ``signoff run`` runs none
+about 4 minutes), ``preset`` (one cell's level-shifter preset through power-up, release and
+re-arm, under a minute) and ``settled`` (80 ns, about 90 CPU minutes). ``signoff run`` runs none
 of them.
 
 Simulator options

@@ -313,10 +313,16 @@ read 1.89 V on the main latch), because IDLE came from the VDDF-powered steering
 stayed low while its inverse rose with VDD. The idle flag of the steering gate now runs on
 VDD, so IDLE rises with the ramp. ``mpre`` is 0.6 um instead of 3 um: with ``p`` now
 at VDD it is strong enough to set the main latch from the wrong state, and at 3 um it held
-the main latch against the first kicks after release (1.92 V across it at fast). In the
-single-cell bench (drive block's level shifter and drivers) every device of the preset and
-the main latch then stays within 1.38 V at fast and 1.12 V at slow, the latch wakes idle
-with 20% mismatch in its PMOS, and the cell draws no static current.
+the main latch against the first kicks after release (1.92 V across it at fast). The
+single-cell bench is now ``benches/preset.sp`` (``signoff sim ... preset``; no row uses
+it). Run at slow, tt and fast on the present circuit, the latch wakes idle with VDDF 0.6 us
+late, releases, re-arms and releases again, the widest swing across the preset's devices
+and the main latch is 1.13, 1.24 and 1.38 V, and the cell draws under 0.2 uA once settled.
+A working copy with a 20% stronger cross PMOS on the wrong side also woke idle. In that
+bench at slow, GP falls only to 1.96 V: the single steering gate, fed from a 100 ohm
+source, gives 46.6% duty there, under the roughly 47% that the new drive needs at slow,
+where the whole core's front end gives 50.9 to 52.1% (phase bench). That thin duty margin is
+listed.
 
 Ripple bench reading its own settling
 -------------------------------------
