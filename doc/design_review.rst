@@ -493,8 +493,8 @@ small runs of the preset alone, with ideal caps and a stand-in for the main latc
        mpre.
      - minor
      - A faster release of p, or a main latch that holds against it.
-     - mpre is now 0.6 um (a fifth of the current), which still sets the main latch from
-       the wrong state at slow and fast in the single-cell power-up. The pa bench's
+     - mpre is now 0.6 um (a fifth of the width), which still sets the main latch from
+       the wrong state at slow and fast in the single-cell power-up (preset bench). The pa bench's
        mid-pulse enable change covers its effect on the output. Open as a figure, listed.
    * - X4
      - With the stacks in, the cascode stress depends on the enable edge rate (1.99 V with

@@ -292,9 +292,11 @@ Idle preset stuck at slow, -40 C
 --------------------------------
 
 The start-up run at slow read 2.22 V of gate stress on the cross PMOS of a level
-shifter's preset (``xmx``, gate to drain), and 0.95 mA of static current. A single-cell
+shifter's preset (``xmx``, gate to drain), and 0.95 mA of static current (schematic,
+with the array extracted, single run on commit 44743f5). A single-cell
 power-up (steering gate, level shifter and both drivers, 1 us ramp, IDLE falling at
-1.13 us) showed the cause. The preset's stacks stopped the pulled node at VDD + \|Vtp\|,
+1.13 us; schematic decks with the kit's corner libraries in a working folder) showed the
+cause. The preset's stacks stopped the pulled node at VDD + \|Vtp\|,
 which at ss, -40 C and VDD = 1.08 V is 1.89 V, above the 1.56 V that the cross PMOS needs
 to turn on. So the pair never flipped, ``pb`` floated near VDD, each cell drew 23 uA from
 VDD2 where the cross PMOS fought the stack, and the release kick took ``pb`` to 0.1 V.
@@ -309,13 +311,13 @@ set it during the ramp. Tried on the way: NMOS-only stacks drew 1.5 to 3.7 uA a 
 through the latch, and stacks of devices longer than 5 um left floating inner nodes that
 read several volts. The same bench with VDDF arriving 0.6 us late woke the latch in the
 wrong state (1.62 V at slow, 2.0 V at fast on the cross PMOS; the start-up run at fast
-read 1.89 V on the main latch), because IDLE came from the VDDF-powered steering gate and
+on a working copy read 1.89 V on the main latch), because IDLE came from the VDDF-powered steering gate and
 stayed low while its inverse rose with VDD. The idle flag of the steering gate now runs on
 VDD, so IDLE rises with the ramp. ``mpre`` is 0.6 um instead of 3 um: with ``p`` now
 at VDD it is strong enough to set the main latch from the wrong state, and at 3 um it held
 the main latch against the first kicks after release (1.92 V across it at fast). The
 single-cell bench is now ``benches/preset.sp`` (``signoff sim ... preset``; no row uses
-it). Run at slow, tt and fast on the present circuit, the latch wakes idle with VDDF 0.6 us
+it). Run at slow, tt and fast on commit d041ec5 (schematic), the latch wakes idle with VDDF 0.6 us
 late, releases, re-arms and releases again, the widest swing across the preset's devices
 and the main latch is 1.13, 1.24 and 1.38 V, and the cell draws under 0.2 uA once settled.
 A working copy with a 20% stronger cross PMOS on the wrong side also woke idle. In that
@@ -323,6 +325,20 @@ bench at slow, GP falls only to 1.96 V: the single steering gate, fed from a 100
 source, gives 46.6% duty there, under the roughly 47% that the new drive needs at slow,
 where the whole core's front end gives 50.9 to 52.1% (phase bench). That thin duty margin is
 listed.
+
+Preset latch left undecided by the operating point
+--------------------------------------------------
+
+Without its stacks the preset latch has no DC drive, so the pa bench's operating point
+(every cell idle at s0a0b0) left some latches in the released state. At the first release
+the kicks then pushed an already released latch past both rails, and the pa bench at slow,
+-40 C read 1.80 V on ``xcell12.xls.xmx`` (single run on commit 1d426c1, schematic with the
+array extracted). Power-up sets these latches to the idle state, as the start-up bench
+shows, so the whole-core benches now start every level-shifter latch in that state
+(spice/bench/latches_core.spice and latches_open.spice). The same run then read 1.35 V
+(commit 8bdbadd). One start-up run at slow on a working copy with an intermediate circuit (the
+latch preset with its stacks and the idle flag on VDD) stopped at 408 ns with "timestep too small" on the
+follower's isolbox; the start-up runs of the final circuit pass at every corner.
 
 Ripple bench reading its own settling
 -------------------------------------
