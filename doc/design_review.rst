@@ -503,3 +503,86 @@ small runs of the preset alone, with ideal caps and a stand-in for the main latc
      - minor
      - Bench enables with the decoder's edge rate, or remove the stacks.
      - Done with X1. The benches drive the enables through the kit's buffers.
+
+Review of the corners work
+--------------------------
+
+The landed circuit of the corners work was read as a designer would read it (netlists,
+decks, measurement script, pending list and failure notes), one reviewer read it with only
+the specification and the plan, and the clean-clone sign-off run was repeated. The
+findings concern what the benches read rather than the circuit, except Y8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The phase bench read phiA at one steering gate (out16) and phiB at another
+       (out31), so a single gate's offset entered the step in full, where the output
+       averages it over the cells. The two failing mismatch samples read 6.85 and
+       5.39 degrees that way, and 5.25 and 3.24 degrees from the sums of the A and B
+       outputs.
+     - serious
+     - Read phiA and phiB from the sums of the A and of the B steering outputs, give
+       both readings for the failing samples, and size the mux and driver path for
+       mismatch.
+     - PHASE_Y1
+   * - Y2
+     - With no ripple at all the ripple bench read -25 dBc at tt, because the half-period
+       fit took the package's settling for a sideband.
+     - serious
+     - Separate the settling from the ripple, and record a null run at every corner at
+       least 20 dB under the row.
+     - RIPPLE_Y2
+   * - Y3
+     - The default tolerance read stress up to 26 mV low and phase steps 0.35 degrees
+       low against reltol=1e-4, yet stress_drain_startup counted as met at 1.891 V at
+       fast, 9 mV under its limit. The start-up deck let the time step grow to 2 ns.
+     - serious
+     - Measure each stress and phase bench's difference from reltol=1e-4 at every
+       corner. A row within that difference of its limit is not met, and a bench whose
+       verdict hangs on it runs at options that agree within 5 mV and 1%.
+     - ACCURACY_Y3
+   * - Y4
+     - Both codes of the function bench switched all 31 cells (s0a31b0, then s3a10b25
+       clipped to b = 21), so the only main-function row at slow and fast saw neither the
+       count nor an idle cell.
+     - serious
+     - A second code with idle cells. The clipping is checked in the decoder's own bench.
+     - FUNCTION_Y4
+   * - Y5
+     - The pa bench's sector change at 10.5 ns reached the array at about 11.7 ns at slow,
+       after the run ended at 11.5 ns, and flipped one SEL bit only.
+     - serious
+     - Every code step reaches the array at least 3 ns before the end, and one step
+       changes several SEL bits (sector 3 to 4).
+     - PA_Y5
+   * - Y6
+     - The start-up gate stress on a mux select NMOS (1.459 V at tt, 1.619 V at fast) was
+       not placed in time, and no bench ramped the supplies down.
+     - serious
+     - Place the peak and mend it at its cause, and ramp down at 2:1 in the start-up
+       bench.
+     - STARTUP_Y6
+   * - Y7
+     - The landed CI took 86 minutes at the default tolerance, with six locked rows and
+       two faults still unbuilt.
+     - serious
+     - Each bench simulates only what its rows need, faults rerun the shortest bench that
+       moves their row, and runs are as short as their windows.
+     - CI_Y7
+   * - Y8
+     - The decoder decodes after its registers, so sector 3 to 4 (011 to 100) can pass
+       111 and pulse sel_a[7], putting PH7 into every A cell, and count 15 to 16 can
+       idle cells 1 to 15 for a moment (X2). No bench sees it, because d_cosim applies
+       every output at once and the PWL benches switch lines together.
+     - serious
+     - One flop on every SEL and EN line, no IDLE pulse long enough to set a preset when a
+       cell moves between A and B, and a decoder bench that checks it.
+     - Open, listed. The registered outputs and the decoder's bench come with the model
+       and the logic flow.
