@@ -14,7 +14,7 @@ vsup2 vdd2_src 0 {vdd2}
 * decoder at 80 MHz
 * Rising clock edges at 1.25 and 13.75 ns. Reset falls at 10 ps, so that the decoder drives
 * its selects, and the front end draws its load, almost from the start. The inputs hold
-* s0a31b0, then from 7.5 ns s3a10b25, whose b the decoder clips to 21.
+* s0a31b0, then from 7.5 ns s3a10b9, which leaves cells 20 to 31 idle.
 .include ../spice/bench/decoder_cosim.spice
 vdec_clk dec_clk 0 pulse(0 {vdd} 1.225n 50p 50p 6.2n 12.5n)
 vdec_rst dec_rst_n 0 pwl(0 {vdd} 5p {vdd} 15p 0 1.0n 0 1.05n {vdd})
@@ -30,28 +30,30 @@ vdec_countb0 dec_countb0 0 pwl(0 0 7.5n 0 7.55n {vdd})
 vdec_countb1 dec_countb1 0 pwl(0 0)
 vdec_countb2 dec_countb2 0 pwl(0 0)
 vdec_countb3 dec_countb3 0 pwl(0 0 7.5n 0 7.55n {vdd})
-vdec_countb4 dec_countb4 0 pwl(0 0 7.5n 0 7.55n {vdd})
+vdec_countb4 dec_countb4 0 pwl(0 0)
 
 * Windows
 * The idle window lies between reset and the first edge. Code 1 is read in the last two
 * periods before the second edge, 11 ns after the array starts, when the ring of the package
-* and decap from that start has died down. Code 2 is read 2.3 ns after its edge.
+* and decap from that start has died down. Code 2 is read 5.8 ns after its edge. At slow the
+* output only reaches the new code 2.5 ns after the edge (SEL and EN buffers, the sector
+* change through the front end, the match), so the earlier window read the step itself.
 .control
 save v(out)
-tran 1p 17.1n 0 5p
+tran 1p 20.45n 0 5p
 let fc = 2.4e9
 let tidle0 = 0.41666667e-9
 let tidle1 = 1.25e-9
 let tcode1a = 12.5e-9
 let tcode1b = 13.333333e-9
-let tcode2a = 16.25e-9
-let tcode2b = 17.083333e-9
+let tcode2a = 19.583333e-9
+let tcode2b = 20.416667e-9
 let sector1 = 0
 let counta1 = 31
 let countb1 = 0
 let sector2 = 3
 let counta2 = 10
-let countb2 = 25
+let countb2 = 9
 print fc tidle0 tidle1 tcode1a tcode1b tcode2a tcode2b sector1 counta1 countb1 sector2 counta2 countb2 > meta.txt
 set wr_singlescale
 set wr_vecnames

@@ -748,9 +748,14 @@ proc measure::function_bench {wave meta} {
         set measured($name) [phasor $times $out $fc \
             [meta_number $meta $first] [meta_number $meta $last]]
     }
+    variable cells
     foreach code {1 2} {
         set ideal($code) [code_law [meta_integer $meta sector$code] \
             [meta_integer $meta counta$code] [meta_integer $meta countb$code]]
+    }
+    # the second code must leave cells idle, or no idle cell is seen to hold
+    if {[meta_integer $meta counta2] + [meta_integer $meta countb2] >= $cells} {
+        error "the second code leaves no cell idle"
     }
     if {[cabs $ideal(1)] == 0.0} {
         error "the first code switches no cell, so it sets no gain"

@@ -610,7 +610,7 @@ test function-3 {code 2 error is the worst} -body {
 } -match near -result {0.6 2e-3 0.3 2e-3 0.6 2e-3}
 
 test function-4 {idle error is the worst} -body {
-    set figures [function_figures $gain {6 31 0} {1 3 28} [measure::cpolar 0.8 170] [measure::cpolar 0.5 15]]
+    set figures [function_figures $gain {6 31 0} {1 3 20} [measure::cpolar 0.8 170] [measure::cpolar 0.5 15]]
     pick $figures code_error_lsb error_idle_lsb error_code2_lsb
 } -match near -result {0.8 2e-3 0.8 2e-3 0.5 2e-3}
 
@@ -622,6 +622,19 @@ test function-6 {sector outside 0..7 fails} -body {
     lassign [function_wave $gain {2 20 5} {5 10 15} {0 0} {0 0}] wave meta
     measure::function_bench $wave [dict set meta values sector2 8]
 } -returnCodes error -match glob -result {code s8a10b15 is outside the array}
+
+test function-7 {the bench's codes, s0a31b0 then s3a10b9, read a known error} -body {
+    set figures [function_figures $gain {0 31 0} {3 10 9} {0 0} [measure::cpolar 0.7 60]]
+    concat [measure::code_law 3 10 9] [pick $figures code_error_lsb error_idle_lsb error_code2_lsb]
+} -match near -result [list \
+    [expr {-10/sqrt(2) - 9}] 1e-9 [expr {-10/sqrt(2)}] 1e-9 0.7 2e-3 0 1e-3 0.7 2e-3]
+
+test function-8 {a second code without idle cells fails, clipped or not} -body {
+    lmap code {{3 10 25} {3 10 21}} {
+        catch {function_figures $gain {0 31 0} $code {0 0} {0 0}} message
+        set message
+    }
+} -result {{the second code leaves no cell idle} {the second code leaves no cell idle}}
 
 test figures-1 {a figure that is not finite fails} -body {
     measure::check_figures {inl_lsb 0.2 lsb_v Inf}
