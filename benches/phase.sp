@@ -84,9 +84,10 @@ xnext30 out30 vdd 0 next_stages
 xnext31 out31 vdd 0 next_stages
 
 .csparam fc={fc} t0={t0} tsec={tsec} tstop={t0+8*tsec} tpre={2*tsec} tfill={2*tper}
+* ngspice's default tolerance, tightened for agreement runs (--at reltol=1e-4)
 .csparam reltol={reltol}
 
-* VDDF, the follower gate and the load current are kept for the pre-run only
+* the follower gate and the load current are kept for the pre-run only
 .save v(ph0) v(vddf) i(vload) v(xfe.gate) v(muxa) v(muxb) v(linea) v(lineb)
 .save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(out16) v(out17) v(out18) v(out19) v(out20) v(out21) v(out22) v(out23) v(out24) v(out25) v(out26) v(out27) v(out28) v(out29) v(out30) v(out31)
 

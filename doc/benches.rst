@@ -278,3 +278,222 @@ Both agree within the 2% asked of the reading. The window reads the output 0.1 d
 because VDD2 at the core is still 10 to 30 mV down, and the supply power 3% low. The
 correction used before (the stacks' charge change as C dV) read 20.4% at tt on the same
 circuit, so it was about 10% optimistic. The VDD pin returns 15 to 24 mW in every run.
+
+Phase bench
+-----------
+
+The phase bench holds the front end alone: the regulator, both muxes and drivers, the SEL
+sequence through kit buffers and all 31 steering gates at the code s?a16b15 (cells 1 to 16
+on phiA, 17 to 31 on phiB). The PH sources step through sectors 0 to 7, four and an eighth
+carrier periods each, and the phase is read over the last period of each sector against
+PH0. The output sums the cells, so phiA is read as the mean of steering outputs 1 to 16 and
+phiB as the mean of 17 to 31. The bench used to read one gate on each path (out16 and
+out31), which let a single steering gate's offset reach the step error undivided. The
+steps aa, bb and ab and their worst error against 45 degrees follow from those two lags as
+before (scripts/measure.tcl). The duty rows are read at every one of the 31 outputs in
+every sector, from the rising and falling crossings of VDDF/2, and the smallest and largest
+go to duty_min_pct and duty_max_pct.
+
+Each steering output is loaded with what it drives in the cell: the level shifter's input
+stage and the low driver's first stage, each with the gates of the stage behind it as MOS
+capacitors, and 3 fF of wire (about 20 um of metal 2, an estimate). The rest of the level
+shifter and low driver no longer runs. The pre-run that sets the VDDF start is kept,
+because the load on VDDF is unchanged and the regulator still needs about 8 ns to settle.
+The wave file also carries out16, out31 and the mux and driver outputs, so a run can be
+read at each point of the path.
+
+Before the lighter load was adopted, both loads were run at tt without the wire (working
+copy on commit a9ceb04, schematic, default tolerance with KLU, one run of each while the
+machine was fully loaded):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - step_error_deg
+     - lag of phiA, phiB in sector 0 (deg)
+     - duty of out16, out31 (%)
+     - CPU s
+   * - 31 level shifters and low drivers
+     - 1.229
+     - 60.28, 104.80
+     - 50.48 to 50.70, 50.25 to 50.44
+     - 729
+   * - next stages only
+     - 1.204
+     - 60.87, 105.18
+     - 50.47 to 50.65, 50.15 to 50.36
+     - 457
+
+The aa and bb steps agree within 0.03 degrees and the ab steps within 0.22, the lags move
+by 0.4 to 0.6 degrees together, and the duty agrees within 0.1 points. That run also showed
+why the duty is now read from crossings. The old reading took the mean of a thresholded
+wave, which is only as fine as the time step, and it gave 51.97% in sector 1 on the full
+load against 50.29% on the light one, where the crossings of the two runs agree. The 3 fF of wire moves the lags
+by about 3.6 degrees and the step error from 1.204 to 1.270 degrees at tt. The slow
+comparison was not run.
+
+The table gives the mended bench at the circuit of commit a9ceb04 (working copy with the
+bench changes, schematic, default tolerance with KLU). The samples are the CI draw
+(``--samples 8``, no seed) at tt, 27 C. The single-gate reading is taken from out16 and
+out31 of the same run, so the two columns differ only in how the outputs are read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - step_error_deg, summed
+     - single gates
+     - duty min / max (%)
+     - CPU s
+   * - tt, 27 C
+     - 1.270
+     - 1.270
+     - 49.91 / 50.39
+     - 433
+   * - slow, -40 C
+     - 1.750
+     - 1.750
+     - 49.83 / 51.71
+     - 463
+   * - fast, 85 C
+     - 1.116
+     - 1.116
+     - 49.31 / 49.58
+     - 583
+   * - samples 1 to 8
+     - 2.22, 4.65, 1.90, 2.08, 3.92, 3.27, 3.61, 1.88
+     - 2.44, 4.51, 3.17, 2.84, 3.00, 2.39, 4.37, 2.54
+     - 47.99 to 49.67 / 50.95 to 52.26
+     - 456 to 541
+
+Sample 2 misses the row on both readings, and samples 5 and 7 come within 0.4 degrees of
+it. These samples are not the draws of the old bench: the kit draws mismatch per device in
+netlist order, so the lighter loads give every steering gate another draw, while the muxes
+and drivers, which come first, keep theirs. The old bench read 6.85 degrees (sample 2) and
+5.39 (sample 7) from single gates. The same gates now read 4.51 and 4.37, and the sums 4.65
+and 3.61.
+
+The wave file locates the offset. Over the eight samples the drivers add a constant A-B
+offset of -0.7 to +3.7 degrees (2.1 degrees rms, about 2.4 ps) beside their nominal 0.4.
+The muxes add a sector-dependent part that spreads the ab steps over 2.5 to 4.1 degrees
+(1.7 nominal), and the summed steering gates move them by 0.5 degrees at most. In sample
+2 the drivers give 3.7 degrees of the ab offset in every sector, and the muxes the growth
+of about 1.9 degrees from sector 0 to 7.
+
+The deck sets its own tolerance from the parameter ``reltol`` (default 1e-3, ngspice's own),
+so ``signoff sim ... phase --at reltol=1e-4`` runs the same deck tighter. At tt the tight
+run (478 s of CPU) read a step error of 1.2706 degrees against 1.2703, lags within 0.02
+degrees and duty within 0.001 points, with the same 4,093 time points: the phase edges'
+breakpoints, not the tolerance, set the time step. The slow and fast corners were not run
+tight. No verdict hangs on the difference at tt, but sample 5 (3.92 degrees) was not run
+tight either.
+
+Function bench
+--------------
+
+The function bench runs the whole circuit with its decoder in d_cosim, the package, the
+decoupling and the match. It holds s0a31b0 from the first clock edge (1.25 ns) and
+s3a10b9 from the second (13.75 ns), so the second code has cells on both phases and 12
+idle cells (20 to 31), where the old second code (s3a10b25, clipped to b = 21) switched
+every cell. The gain is set by the first code, and the figure is the larger of the idle
+window's output and the second code's phasor error, in LSB. The measurement fails if the
+second code leaves no cell idle.
+
+At slow the old bench read 8.99 LSB (CI) and the new code 5.19 LSB on the old window,
+which opened 2.5 ns after the edge. Period by period, the output at slow starts to move
+0.5 ns after the edge, passes within 4 LSB of zero at 15.6 to 16.0 ns on its way from
+31 LSB at 0 degrees to 17.6 LSB at -156 degrees, and reaches the new amplitude only at
+about 16.8 ns. The window read the step, so the bench was at fault, and code 2 is now read
+5.8 ns after its edge (19.58 to 20.42 ns, run to 20.45 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (working copy on commit a9ceb04, array extracted, rest schematic)
+     - code_error_lsb
+     - error_idle_lsb
+     - CPU s
+   * - slow, -40 C
+     - 3.70
+     - 0.000
+     - 1,713
+   * - tt, 27 C
+     - 1.20
+     - 0.000
+     - 1,864
+   * - fast, 85 C
+     - not run
+     -
+     -
+
+In both runs the second code's amplitude is within 1.5% of the code law, and the error is
+in its angle, 4.2 degrees past the law at tt (-160.5 against -156.3) and 14 degrees at slow
+(-170.5), still moving by 0.3 and 1.7 degrees a nanosecond in the window. The phase bench
+puts sector 3 within 1.8 degrees of its place at every corner, so the angle is most likely
+lost after the steering gates, in the level shifters and drivers on VDD. The first code is
+read 11 ns after the array starts, once the ring of the package and decoupling has died
+down, but the second code is read only 5.8 ns after its edge. So the figures still hold
+some settling, and how much of the angle is the circuit's own phase shift with the supply
+current (AM to PM through VDD) is open. Reading code 2 as late after its edge as code 1
+means running to about 25.4 ns, some 25% more CPU, and was not run. The row is missed at
+tt and slow on this reading. The fast run was stopped unfinished for lack of time.
+
+Phase-step mismatch attempts
+----------------------------
+
+The step row in the mismatch run is missed by sample 2 (Phase bench), and the offset sits
+mostly in the phase drivers. The plan allows 2.5 ps (2.2 degrees) at three sigma for the
+mux path. Every attempt below is run on the phase bench as described above (working copy
+on commit a9ceb04, schematic, default tolerance with KLU, the CI draw of eight samples at
+tt). The kit draws mismatch per device in netlist order, so a change in device count gives
+every later device another draw, and the samples of one attempt are not those of another.
+The VDDF current is the pre-run's average load at tt.
+
+Attempt 1 split every device of both phase drivers into eight parallel devices of the same
+total width (0.75 and 0.375 um in the first stage) and put each mux NAND2 in four stacks of
+2.25 um, two with each input order, in place of two of 4.5 um. Width, and so power, is
+unchanged, and the two muxes and drivers grow from 472 to 704 devices. The first stages'
+narrow devices made the drivers 27 degrees (31 ps) slower at tt, and at slow, -40 C they
+closed the pulses: the steering gates saw 18.6 to 37.0% duty and the step error was 15.2
+degrees. The attempt was dropped after these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - step_error_deg
+     - duty min / max (%)
+     - VDDF current (mA)
+     - CPU s
+   * - tt
+     - 1.144
+     - 50.34 / 51.19
+     - 19.45 (18.92 before)
+     - 587
+   * - slow
+     - 15.219
+     - 18.61 / 37.02
+     - 13.27 (15.59 before)
+     - 505
+   * - sample 2, sample 5
+     - 3.41, 2.18
+     - 49.13 / 51.68, 49.12 / 52.25
+     - 19.48, 19.44
+     - 645, 678
+
+Attempt 2 keeps the mux of attempt 1 and splits the drivers only as far as fingers of
+1.5 um or wider allow: two devices in the first stage, four in the second and eight in the
+last two. The muxes and drivers then have 664 devices. At slow, -40 C it failed the same way, with the line 26.5 degrees later than before and
+the steering gates at 50.15 to 63.78% duty, a step error of 8.71 degrees and 14.71 mA of
+VDDF current (15.59 before, CPU 471 s). At tt it read a step error of 1.184 degrees, duty
+51.19 / 52.17% and 19.47 mA (CPU 620 s), with the drivers 24 degrees slower than before.
+Samples 2 and 5 read 2.82 and 2.03 degrees (duty up to 53.40 and 53.55%, CPU 589 and 612
+s), and the other samples and fast were not run.
+
+Both splits keep every width and make the drivers 24 to 28 degrees slower, so a device
+split into few-finger devices is not free in this kit's models, and where that delay comes
+from was not found. No third attempt was made, the circuit is unchanged, and the step row
+stays open in the mismatch run. A next attempt would size the split drivers back to their
+old delay at slow before it reads the samples, and its cost in VDDF current would then
+have to be counted.

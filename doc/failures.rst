@@ -362,3 +362,17 @@ after it, with 3.6% AM from the output stage now as large as the 2.1 ps of PM. T
 needs a full ripple period (about twice its CPU) or a run with the ripple's sign reversed
 to cancel the drift. All runs at tt on the schematic with the array extracted, on the
 supply block's working copy of commit 4fd39e9.
+
+Phase drivers as single devices
+-------------------------------
+
+Read from the summed steering outputs, sample 2 of the phase bench's mismatch run still
+missed the step row with 4.65 degrees (working copy on commit a9ceb04, schematic, tt). The
+mux and driver outputs of the same run put most of it in the phase drivers, which added 3.7
+degrees of A-B offset in every sector, and 2.1 degrees rms over the eight samples. Each
+driver stage was one device with several fingers, and the kit draws one length mismatch
+per device whatever its width, so nothing averaged. The muxes were already split four
+ways for the same reason. Two splits of the driver devices at the same total width both
+made the drivers about 27 degrees slower and pushed the steering-gate duty at slow, -40 C
+out of 45 to 55% (Phase-step mismatch attempts in Benches and CPU time), so the drivers
+are unchanged and the row is open.
