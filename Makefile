@@ -91,8 +91,8 @@ benches/gen/array_stress_save.ctl benches/gen/array_stress_eval.ctl &: $(ARRAY_S
 	    -save benches/gen/array_stress_save.ctl -check benches/gen/array_stress_eval.ctl $(ARRAY_SPICE)
 
 benches/gen/controls_pa.spice: scripts/controls.tcl
-	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0 4.4667n=s0a30b0 5.7167n=s0a16b0 \
-	    6.9667n=s0a16b15 8.2167n=s0a1b30 9.6666n=s0a31b0 10.5n=s1a31b0
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0 4.4667n=s3a30b0 5.7167n=s3a16b0 \
+	    6.9667n=s3a16b15 8.2167n=s3a1b30 9.8229n=s3a31b0 10.2396n=s4a31b0
 
 benches/gen/controls_count.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 2.8n=s0a4b0 5.3n=s0a9b0 7.8n=s0a13b0 \
@@ -102,7 +102,7 @@ benches/gen/controls_ripple.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0
 
 benches/gen/controls_startup.spice: scripts/controls.tcl
-	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 1.13u=s0a31b0
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 1.13u=s0a31b0 1.14u=s0a0b0
 
 benches/gen/controls_dc.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl dc $@

@@ -21,13 +21,17 @@ vsup2 vdd2_src 0 {vdd2}
 
 * codes
 * All idle with phases running, s0a31b0 from 0.3 ns (measured 2.5 to 4.17 ns), then the
-* four stress codes, an enable change in the middle of a phiA pulse and a sector change.
+* four stress codes in sector 3, an enable change in the middle of a phiA pulse and the
+* sector change 3 to 4, which turns over three bits of the binary sector.
+* A sector change reaches the array about 1.2 ns after its control step at slow (buffers,
+* the next pulse of the new phase, 790 ps of front end), so the last step comes 4.25 ns
+* before the end and every step is seen at the array for 3 ns at least.
 .include gen/controls_pa.spice
 
 .control
 .include gen/stress_open_save.ctl
 save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) i(xdecap:vdd) i(xdecap:vdd2)
-tran 1p 11.5n 0 5p
+tran 1p 14.5n 0 5p
 
 * output at s0a31b0
 meas tran vout_rms rms v(out) from=2.5n to=4.1667n
@@ -72,31 +76,39 @@ let ivdd2_ma = 1000*iblock_vdd2
 print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
+* Each window runs from the code's arrival at the array at slow (control step plus 1.1 ns)
+* to the next code's earliest arrival, at fast.
 let over1 = v(xarray.xs1_out) - v(vdd2_core)
 let over31 = v(xarray.xs31_out) - v(vdd2_core)
 let under1 = -v(xarray.xs1_out)
 let under31 = -v(xarray.xs31_out)
-meas tran o1_30 max over1 from=4.4667n to=5.7167n
-meas tran o31_30 max over31 from=4.4667n to=5.7167n
-meas tran u1_30 max under1 from=4.4667n to=5.7167n
-meas tran u31_30 max under31 from=4.4667n to=5.7167n
-meas tran o1_16 max over1 from=5.7167n to=6.9667n
-meas tran o31_16 max over31 from=5.7167n to=6.9667n
-meas tran u1_16 max under1 from=5.7167n to=6.9667n
-meas tran u31_16 max under31 from=5.7167n to=6.9667n
-meas tran o1_1615 max over1 from=6.9667n to=8.2167n
-meas tran o31_1615 max over31 from=6.9667n to=8.2167n
-meas tran u1_1615 max under1 from=6.9667n to=8.2167n
-meas tran u31_1615 max under31 from=6.9667n to=8.2167n
-meas tran o1_130 max over1 from=8.2167n to=9.6666n
-meas tran o31_130 max over31 from=8.2167n to=9.6666n
-meas tran u1_130 max under1 from=8.2167n to=9.6666n
-meas tran u31_130 max under31 from=8.2167n to=9.6666n
-let excursion_s0a30b0_v = max(max(o1_30, o31_30), max(u1_30, u31_30))
-let excursion_s0a16b0_v = max(max(o1_16, o31_16), max(u1_16, u31_16))
-let excursion_s0a16b15_v = max(max(o1_1615, o31_1615), max(u1_1615, u31_1615))
-let excursion_s0a1b30_v = max(max(o1_130, o31_130), max(u1_130, u31_130))
-print excursion_s0a30b0_v excursion_s0a16b0_v excursion_s0a16b15_v excursion_s0a1b30_v
+meas tran o1_30 max over1 from=5.5667n to=6.2167n
+meas tran o31_30 max over31 from=5.5667n to=6.2167n
+meas tran u1_30 max under1 from=5.5667n to=6.2167n
+meas tran u31_30 max under31 from=5.5667n to=6.2167n
+meas tran o1_16 max over1 from=6.8167n to=7.4667n
+meas tran o31_16 max over31 from=6.8167n to=7.4667n
+meas tran u1_16 max under1 from=6.8167n to=7.4667n
+meas tran u31_16 max under31 from=6.8167n to=7.4667n
+meas tran o1_1615 max over1 from=8.0667n to=8.7167n
+meas tran o31_1615 max over31 from=8.0667n to=8.7167n
+meas tran u1_1615 max under1 from=8.0667n to=8.7167n
+meas tran u31_1615 max under31 from=8.0667n to=8.7167n
+meas tran o1_130 max over1 from=9.3167n to=10.3229n
+meas tran o31_130 max over31 from=9.3167n to=10.3229n
+meas tran u1_130 max under1 from=9.3167n to=10.3229n
+meas tran u31_130 max under31 from=9.3167n to=10.3229n
+let excursion_s3a30b0_v = max(max(o1_30, o31_30), max(u1_30, u31_30))
+let excursion_s3a16b0_v = max(max(o1_16, o31_16), max(u1_16, u31_16))
+let excursion_s3a16b15_v = max(max(o1_1615, o31_1615), max(u1_1615, u31_1615))
+let excursion_s3a1b30_v = max(max(o1_130, o31_130), max(u1_130, u31_130))
+print excursion_s3a30b0_v excursion_s3a16b0_v excursion_s3a16b15_v excursion_s3a1b30_v
+
+* enable arrival, cell 31 idle to phiB at the s3a16b15 step
+let rise31 = v(xarray.xs31_out) - v(vdd_core)
+meas tran cell31_on when rise31=0 rise=1 td=6.9667n
+let enable_arrival_ns = 1e9*(cell31_on - 6.9667n)
+print enable_arrival_ns
 
 * stress over the whole run
 .include gen/stress_open_eval.ctl

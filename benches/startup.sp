@@ -1,4 +1,4 @@
-Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, then phases on and off
+Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, phases on and off, 1 us power-down
 .param vdd=1.2 vdd2=2.4 fc=2.4g
 
 * bench and core
@@ -10,8 +10,8 @@ Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, the
 .include ../spice/bench/core.spice
 .include ../spice/pawcap.spice
 .include ../spice/pa_cell.spice
-vsup1 vdd_src 0 pwl(0 0 1u {vdd})
-vsup2 vdd2_src 0 pwl(0 0 1u {vdd2})
+vsup1 vdd_src 0 pwl(0 0 1u {vdd} 1.15u {vdd} 2.15u 0)
+vsup2 vdd2_src 0 pwl(0 0 1u {vdd2} 1.15u {vdd2} 2.15u 0)
 
 * phases
 * The bench phases of the other benches (50 ps edges, 100 ohm, 20 fF) with a pulse count,
@@ -50,8 +50,9 @@ cph7 ph7 0 20f
 .option rshunt=1e12
 
 * codes
-* Sector 0 with every cell idle until s0a31b0 at 1.13 us. The front end draws its full
-* load from the first phase edge, because idle steering gates toggle their dummies.
+* Sector 0 with every cell idle until s0a31b0 at 1.13 us, and idle again from 1.14 us, before
+* the power-down. The front end draws its full load from the first phase edge, because idle
+* steering gates toggle their dummies.
 .include gen/controls_startup.spice
 
 * level shifter latches start in the state worst for Mp1 (on), with the idle preset released
@@ -90,7 +91,12 @@ cph7 ph7 0 20f
 .control
 .include gen/stress_save.ctl
 save v(out) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) v(xcore.vddf)
-tran 1n 1.1425u 0 2n
+save v(selb1) v(xcore.xmuxb.sel1_s1) v(xcore.xmuxb.gated1)
+
+* The default tolerance read stress up to 24 mV low here, and two rows lie closer than that
+* to their limits, so the bench runs at reltol=1e-4.
+option reltol=1e-4
+tran 1n 2.2u 0 2n
 
 * static current after power-up, phases stopped, every cell idle
 meas tran ivdd_static avg i(vivdd) from=1.05u to=1.1u
@@ -103,7 +109,7 @@ print static_ma ivdd_static_ma ivdd2_static_ma
 
 * p-well to n-well forward bias over the whole run
 let well_bias = v(vdd_core) - v(vdd2_core)
-meas tran well_forward_v max well_bias from=0 to=1.1425u
+meas tran well_forward_v max well_bias from=0 to=2.2u
 
 * VDDF when the phases start
 * Settling is taken to 10 mV of the loaded level, above the 3 to 4 mV of 2.4 GHz ripple
@@ -144,6 +150,25 @@ print vddf_stop_peak_v
 meas tran vout_rms rms v(out) from=1.1367u to=1.1375u
 let pout_dbm = 10*log10(1000*vout_rms^2/50 + 1e-9)
 print pout_dbm
+
+* VDDF through the power-down
+let vddf_over_vdd2 = v(xcore.vddf) - v(vdd2_core)
+let vdd_over_vddf = v(vdd_core) - v(xcore.vddf)
+meas tran vddf_over_vdd2_v max vddf_over_vdd2 from=1.15u to=2.2u
+meas tran vdd_over_vddf_v max vdd_over_vddf from=0 to=2.2u
+meas tran vddf_end_v find v(xcore.vddf) at=2.2u
+meas tran vdd2_end_v find v(vdd2_core) at=2.2u
+print vddf_over_vdd2_v vdd_over_vddf_v vddf_end_v vdd2_end_v
+
+* select line of mux B at phase 1, first pulse and the rest, against the gated node's edge
+meas tran selb1_first_v max v(selb1) from=1.115u to=1.1155u
+meas tran selb1_later_v max v(selb1) from=1.1155u to=1.14u
+meas tran selb1_ramp_v max v(selb1) from=0 to=1.1u
+meas tran selb1_down_v max v(selb1) from=1.15u to=2.2u
+meas tran sel1_s1_min_v min v(xcore.xmuxb.sel1_s1) from=0 to=2.2u
+let gated1_half = v(xcore.xmuxb.gated1) - v(xcore.vddf)/2
+meas tran gated1_rise when gated1_half=0 rise=1 td=1.115u
+print selb1_first_v selb1_later_v gated1_rise
 
 .include gen/stress_eval.ctl
 rusage time
