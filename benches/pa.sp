@@ -77,27 +77,27 @@ print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
 * Each window runs from the code's arrival at the array at slow (control step plus 1.1 ns)
-* to the next code's earliest arrival, at fast.
+* to 0.4 ns after the next step, before that code reaches the array at fast (0.49 ns).
 let over1 = v(xarray.xs1_out) - v(vdd2_core)
 let over31 = v(xarray.xs31_out) - v(vdd2_core)
 let under1 = -v(xarray.xs1_out)
 let under31 = -v(xarray.xs31_out)
-meas tran o1_30 max over1 from=5.5667n to=6.2167n
-meas tran o31_30 max over31 from=5.5667n to=6.2167n
-meas tran u1_30 max under1 from=5.5667n to=6.2167n
-meas tran u31_30 max under31 from=5.5667n to=6.2167n
-meas tran o1_16 max over1 from=6.8167n to=7.4667n
-meas tran o31_16 max over31 from=6.8167n to=7.4667n
-meas tran u1_16 max under1 from=6.8167n to=7.4667n
-meas tran u31_16 max under31 from=6.8167n to=7.4667n
-meas tran o1_1615 max over1 from=8.0667n to=8.7167n
-meas tran o31_1615 max over31 from=8.0667n to=8.7167n
-meas tran u1_1615 max under1 from=8.0667n to=8.7167n
-meas tran u31_1615 max under31 from=8.0667n to=8.7167n
-meas tran o1_130 max over1 from=9.3167n to=10.3229n
-meas tran o31_130 max over31 from=9.3167n to=10.3229n
-meas tran u1_130 max under1 from=9.3167n to=10.3229n
-meas tran u31_130 max under31 from=9.3167n to=10.3229n
+meas tran o1_30 max over1 from=5.5667n to=6.1167n
+meas tran o31_30 max over31 from=5.5667n to=6.1167n
+meas tran u1_30 max under1 from=5.5667n to=6.1167n
+meas tran u31_30 max under31 from=5.5667n to=6.1167n
+meas tran o1_16 max over1 from=6.8167n to=7.3667n
+meas tran o31_16 max over31 from=6.8167n to=7.3667n
+meas tran u1_16 max under1 from=6.8167n to=7.3667n
+meas tran u31_16 max under31 from=6.8167n to=7.3667n
+meas tran o1_1615 max over1 from=8.0667n to=8.6167n
+meas tran o31_1615 max over31 from=8.0667n to=8.6167n
+meas tran u1_1615 max under1 from=8.0667n to=8.6167n
+meas tran u31_1615 max under31 from=8.0667n to=8.6167n
+meas tran o1_130 max over1 from=9.3167n to=10.2229n
+meas tran o31_130 max over31 from=9.3167n to=10.2229n
+meas tran u1_130 max under1 from=9.3167n to=10.2229n
+meas tran u31_130 max under31 from=9.3167n to=10.2229n
 let excursion_s3a30b0_v = max(max(o1_30, o31_30), max(u1_30, u31_30))
 let excursion_s3a16b0_v = max(max(o1_16, o31_16), max(u1_16, u31_16))
 let excursion_s3a16b15_v = max(max(o1_1615, o31_1615), max(u1_1615, u31_1615))
