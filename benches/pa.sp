@@ -77,7 +77,7 @@ print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
 * Each window runs from the code's arrival at the array at slow (control step plus 1.1 ns)
-* to 0.4 ns after the next step, before that code reaches the array at fast (0.49 ns).
+* to 0.4 ns after the next step, before that code reaches the array at fast (0.45 ns).
 let over1 = v(xarray.xs1_out) - v(vdd2_core)
 let over31 = v(xarray.xs31_out) - v(vdd2_core)
 let under1 = -v(xarray.xs1_out)

@@ -278,3 +278,97 @@ Both agree within the 2% asked of the reading. The window reads the output 0.1 d
 because VDD2 at the core is still 10 to 30 mV down, and the supply power 3% low. The
 correction used before (the stacks' charge change as C dV) read 20.4% at tt on the same
 circuit, so it was about 10% optimistic. The VDD pin returns 15 to 24 mW in every run.
+
+Pa bench timeline
+-----------------
+
+The pa bench starts every cell idle with the phases running, turns on s0a31b0 at 0.3 ns and
+reads power and efficiency over 2.5 to 4.17 ns. The four stress codes then run in sector 3,
+so that the last step is the sector change from 3 to 4, which turns over all three bits of
+the binary sector (011 to 100). On the core's one-hot lines it moves SELA3 to SELA4 and
+SELB4 to SELB5 at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control step (ns)
+     - Code
+     - What it exercises
+     - Excursion window (ns)
+   * - 0.3
+     - s0a31b0
+     - peak power and efficiency, read over 2.5 to 4.17 ns
+     -
+   * - 4.4667
+     - s3a30b0
+     - sector 0 to 3 with cell 31 going idle
+     - 5.5667 to 6.1167
+   * - 5.7167
+     - s3a16b0
+     - 15 idle cells
+     - 6.8167 to 7.3667
+   * - 6.9667
+     - s3a16b15
+     - cells 17 to 31 on phiB
+     - 8.0667 to 8.6167
+   * - 8.2167
+     - s3a1b30
+     - 30 cells on phiB
+     - 9.3167 to 10.2229
+   * - 9.8229
+     - s3a31b0
+     - enables in the middle of a phiA pulse
+     -
+   * - 10.2396
+     - s4a31b0
+     - sector 3 to 4
+     -
+
+A sector change takes effect at the next pulse of the new phase, so it reaches the array
+about 1.2 ns after its control step at slow (kit buffer, the wait for that pulse and 790 ps
+of front end). The step at 10.24 ns is therefore seen for more than 3 ns before the run
+ends at 14.5 ns. An enable step is faster: cell 31 switches 0.45 ns after its step at fast,
+-40 C, and 0.49 ns at fast, 85 C. Each excursion window starts 1.1 ns after its code's step and ends 0.4 ns after the
+next step, so it never holds the next code at any corner. The stress rows take the whole
+run, every step included.
+
+The mid-pulse step keeps the timing of the sector 0 version (9.6666 ns) moved by three
+phase steps (156 ps), because phiA now comes from PH3.
+
+Start-up and power-down
+-----------------------
+
+The start-up bench ramps VDD and VDD2 together from 0 over 1 us at 2:1 with the phases
+stopped and every cell idle, runs the phases from 1.115 to 1.1375 us with s0a31b0 from 1.13
+to 1.14 us, and sets every cell idle again. Both supplies then ramp down over 1 us from
+1.15 us, still at 2:1, and the run ends at 2.2 us. The stress rows, the well row and the
+static current are read over the whole run, so power-down is judged by the same rows as
+power-up.
+
+The gate stress on the mux select NMOS (``xmuxb.xmsel1nb1``) comes from the select line
+itself, not from the ramp. SELB1 is high in sector 0, and its kit buffer holds it at VDD
+through both ramps (1.2003 V at most at tt). Once the phases run, SELB1 jumps 0.26 V above
+VDD at tt and 0.30 V at fast on every falling edge of PH1, when the NAND's gated node rises
+to VDDF. The four select PMOS and the select NMOS on the gated node couple that edge into
+the line faster than a kit buffer can hold it, and the gate of ``xmsel1nb1`` (source and
+bulk at VSS) carries the line's full swing. The first pulse and the later ones read the same
+(1.4599 and 1.4602 V at tt), and the source side (``sel1_s1``) stays within 25 mV of
+ground. The same happens on SELA0 in mux A, which is the worst gate at fast. The cure lies
+in the mux or in its select drivers (a stiffer driver or some local capacitance on each
+select input), not in the front-end supply.
+
+VDDF lags VDD2 on the way down, because the follower turns off and only the sink and the
+stopped load discharge the 2 nF. It ends 0.47 V above VDD2 at tt (0.43 V at fast) and at
+most 0.53 V above it (0.50 V at fast). That does not bias the follower's well forward,
+because its p-well sits on VDD, which is lower still. The forward bias comes on the way up
+instead. VDD
+leads VDDF by up to 0.42 V at tt (0.38 us) and 0.32 V at fast, which biases the follower's
+p-well into its source. The well row reads VDD against VDD2 only, so the deck prints this
+one as ``vdd_over_vddf_v``.
+
+The bench runs at ``reltol=1e-4``, set in its own .control, because both stress rows lie
+closer to their limits than the default tolerance's error (table below). The time step may
+still grow to 2 ns while the phases are stopped, where the only change is the 1 us ramp,
+and the phase edges hold it short while they run. A run at reltol=1e-4 took 2,689 s at tt
+and 2,880 s at fast with the machine fully loaded, against 1,463 and 1,696 s at the
+default tolerance.

@@ -362,3 +362,27 @@ after it, with 3.6% AM from the output stage now as large as the 2.1 ps of PM. T
 needs a full ripple period (about twice its CPU) or a run with the ripple's sign reversed
 to cancel the drift. All runs at tt on the schematic with the array extracted, on the
 supply block's working copy of commit 4fd39e9.
+
+Select lines kicked above VDD by the mux
+----------------------------------------
+
+The start-up bench's gate stress (1.460 V at tt, 1.622 V at fast, limit 1.45 V) sits on the
+select NMOS of the 8:1 muxes (``xmuxb.xmsel1nb1`` at tt, ``xmuxa.xmsel0nb1`` at fast). It
+is not a power-up effect: the selected line (SELB1, SELA0) holds VDD through both ramps
+and rises 0.26 V (tt) to 0.30 V (fast) above it on every falling edge of its phase, when
+the NAND's gated node rises to VDDF and couples through the select PMOS and the select
+NMOS on that node into a line that a kit buffer drives. The pa bench sees the same kick
+under its larger array stress. The fix belongs in the mux or its select drivers (a stiffer
+driver, or local capacitance on each select input). Runs: start-up bench at tt and fast,
+commit 0028035 at reltol=1e-4, schematic with the array extracted.
+
+The same runs read 1.921 V of drain stress at fast (``xarray.xs31_xmn2``, limit 1.9 V), where
+the default tolerance had read 1.891 V. The row is open on the tighter reading.
+
+Follower well forward biased during power-up
+--------------------------------------------
+
+Early in the 1 us ramp VDDF trails VDD, and the cause has not been traced. VDD leads VDDF by up to 0.42 V at tt (0.38 us into
+the ramp) and 0.32 V at fast, which biases the follower's p-well (on VDD) into its n+
+source (on VDDF). The project's well row reads VDD against VDD2 only and stays under
+0.5 mV. No fix has been tried. Runs: as above.
