@@ -358,17 +358,60 @@ in the mux or in its select drivers (a stiffer driver or some local capacitance 
 select input), not in the front-end supply.
 
 VDDF lags VDD2 on the way down, because the follower turns off and only the sink and the
-stopped load discharge the 2 nF. It ends 0.47 V above VDD2 at tt (0.43 V at fast) and at
-most 0.53 V above it (0.50 V at fast). That does not bias the follower's well forward,
-because its p-well sits on VDD, which is lower still. The forward bias comes on the way up
-instead. VDD
-leads VDDF by up to 0.42 V at tt (0.38 us) and 0.32 V at fast, which biases the follower's
-p-well into its source. The well row reads VDD against VDD2 only, so the deck prints this
-one as ``vdd_over_vddf_v``.
+stopped load discharge the 2 nF. It ends 0.56, 0.47 and 0.43 V above VDD2 at slow, tt and
+fast, and at most 0.60, 0.53 and 0.50 V above it. That does not bias the follower's well
+forward, because its p-well sits on VDD, which is lower still. The forward bias comes on
+the way up instead. VDD leads VDDF by up to 0.51 V at slow, 0.42 V at tt (0.38 us into the
+ramp) and 0.32 V at fast, which biases the follower's p-well into its source. The well row
+reads VDD against VDD2 only, so the deck prints this one as ``vdd_over_vddf_v``.
 
 The bench runs at ``reltol=1e-4``, set in its own .control, because both stress rows lie
 closer to their limits than the default tolerance's error (table below). The time step may
-still grow to 2 ns while the phases are stopped, where the only change is the 1 us ramp,
-and the phase edges hold it short while they run. A run at reltol=1e-4 took 2,689 s at tt
-and 2,880 s at fast with the machine fully loaded, against 1,463 and 1,696 s at the
-default tolerance.
+still grow to 2 ns while the phases are stopped, where the only change is the 1 us ramp, and
+the phase edges hold it short while they run. A run at reltol=1e-4 took 2,476, 2,689 and
+2,880 s at slow, tt and fast with the machine fully loaded, against 1,463 and 1,696 s at tt
+and fast at the default tolerance.
+
+Agreement of the pa and start-up benches with reltol=1e-4
+----------------------------------------------------------
+
+Each pair below ran the same circuit and deck at the default tolerance and at
+``reltol=1e-4`` (gear with KLU, schematic with the array extracted). The start-up pairs are
+the working copy of commit a9ceb04 with the power-down ramp against commit 0028035, whose
+decks differ in probes only. The pa pairs are commit 95270b6 with the tolerance set in a
+copy of the configuration. A row whose figure lies within the difference of its limit is
+not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Default
+     - reltol=1e-4
+     - Difference
+   * - startup, tt
+     - vgate_max_v, vds_max_v
+     - 1.4593, 1.6820
+     - 1.4603, 1.7041
+     - +1.0, +22.1 mV
+   * - startup, tt
+     - static_ma, pout_dbm
+     - 0.4651, 17.407
+     - 0.4588, 17.439
+     - -1.4%, +0.03 dB
+   * - startup, fast
+     - vgate_max_v, vds_max_v
+     - 1.6192, 1.8908
+     - 1.6216, 1.9212
+     - +2.4, +30.4 mV
+   * - startup, fast
+     - static_ma, pout_dbm
+     - 0.8361, 18.546
+     - 0.8381, 18.540
+     - +0.2%, -0.01 dB
+   * - startup, tt and fast
+     - well_forward_v (mV)
+     - 0.430, 0.488
+     - 0.429, 0.484
+     - under 0.01 mV

@@ -382,7 +382,9 @@ the default tolerance had read 1.891 V. The row is open on the tighter reading.
 Follower well forward biased during power-up
 --------------------------------------------
 
-Early in the 1 us ramp VDDF trails VDD, and the cause has not been traced. VDD leads VDDF by up to 0.42 V at tt (0.38 us into
-the ramp) and 0.32 V at fast, which biases the follower's p-well (on VDD) into its n+
-source (on VDDF). The project's well row reads VDD against VDD2 only and stays under
-0.5 mV. No fix has been tried. Runs: as above.
+Early in the 1 us ramp VDDF trails VDD, and the cause has not been traced. VDD leads VDDF
+by up to 0.51 V at slow, 0.42 V at tt (0.38 us into the ramp) and 0.32 V at fast, which
+biases the follower's p-well (on VDD) into its n+ source (on VDDF). The project's well row
+reads VDD against VDD2 only and stays under 0.5 mV. No fix has been tried. Runs: start-up
+bench at slow, tt and fast, commit 0028035 at reltol=1e-4, schematic with the array
+extracted.
