@@ -76,8 +76,8 @@ let ivdd2_ma = 1000*iblock_vdd2
 print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
-* Each window runs from the code's arrival at the array at slow (control step plus 1.1 ns)
-* to 0.4 ns after the next step, before that code reaches the array at fast (0.45 ns).
+* Each window runs from 1.1 ns after its step, about when the code reaches the array at slow
+* (1.15 ns at -40 C), to 0.4 ns after the next step, before that code reaches it at fast (0.45 ns).
 let over1 = v(xarray.xs1_out) - v(vdd2_core)
 let over31 = v(xarray.xs31_out) - v(vdd2_core)
 let under1 = -v(xarray.xs1_out)

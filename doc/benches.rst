@@ -324,12 +324,14 @@ SELB4 to SELB5 at once.
      - sector 3 to 4
      -
 
-A sector change takes effect at the next pulse of the new phase, so it reaches the array
-about 1.2 ns after its control step at slow (kit buffer, the wait for that pulse and 790 ps
-of front end). The step at 10.24 ns is therefore seen for more than 3 ns before the run
-ends at 14.5 ns. An enable step is faster: cell 31 switches 0.45 ns after its step at fast,
--40 C, and 0.49 ns at fast, 85 C. Each excursion window starts 1.1 ns after its code's step and ends 0.4 ns after the
-next step, so it never holds the next code at any corner. The stress rows take the whole
+A step takes effect at the next pulse of the phase it concerns, and a pulse takes about
+0.8 ns from the PH pins to the switch nodes at slow (790 ps of front end). The sector step
+at 10.24 ns meets a PH4 pulse already under way and may pass a runt, and the first whole
+PH4 pulse after it (10.625 ns at the pins) reaches the array by about 11.45 ns, 3.05 ns
+before the run ends at 14.5 ns. An enable step reaches cell 31 after 0.45 ns at fast, -40 C,
+0.69 to 0.72 ns at tt and 1.15 ns at slow, -40 C. Each excursion window starts 1.1 ns after
+its code's step and ends 0.4 ns after the next step, so it never holds the next code, but at
+slow, -40 C it opens about 50 ps before its own code arrives. The stress rows take the whole
 run, every step included.
 
 The mid-pulse step keeps the timing of the sector 0 version (9.6666 ns) moved by three
