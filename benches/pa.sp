@@ -31,6 +31,9 @@ vsup2 vdd2_src 0 {vdd2}
 .control
 .include gen/stress_open_save.ctl
 save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) i(xdecap:vdd) i(xdecap:vdd2)
+* The default tolerance read drain stress 18 mV low at tt, -40 C, where the row's margin is
+* smaller, so the bench runs at reltol=1e-4.
+option reltol=1e-4
 tran 1p 14.5n 0 5p
 
 * output at s0a31b0

@@ -417,3 +417,33 @@ not met.
      - 0.430, 0.488
      - 0.429, 0.484
      - under 0.01 mV
+   * - pa, tt, -40 C
+     - pout_dbm, efficiency_pct, ptotal_mw
+     - 17.312, 20.340, 264.75
+     - 17.325, 20.401, 264.73
+     - +0.01 dB, +0.3%, 0.0%
+   * - pa, tt, -40 C
+     - vgate_max_v, vds_max_v
+     - 1.5393, 1.8955
+     - 1.5435, 1.9135
+     - +4.2, +18.0 mV
+   * - pa, fast, -40 C
+     - pout_dbm, efficiency_pct, ptotal_mw
+     - 18.459, 19.978, 351.06
+     - 18.462, 20.014, 350.64
+     - 0.00 dB, +0.2%, -0.1%
+   * - pa, fast, -40 C
+     - vgate_max_v, vds_max_v
+     - 1.6920, 2.0629
+     - 1.7010, 2.0870
+     - +9.0, +24.1 mV
+
+The pa pairs ran at the temperature with the larger drain stress at each corner (-40 C at
+tt and fast), where the gate stress is larger at 85 C by 37 mV at tt and 35 mV at fast. The pair at slow, 85 C and the start-up pair at slow were not run. Stress
+reads 1 to 30 mV higher at reltol=1e-4, while power and efficiency agree within 0.3%. The
+drain row of the start-up bench at fast (1.891 against 1.921 V) and the drain row of the pa
+bench at tt, -40 C (1.896 against 1.914 V) change verdict, so both benches now set
+``option reltol=1e-4`` in their .control. A pa run then takes 1,691 s at tt and 1,918 s at
+fast, -40 C on the fully loaded machine, against 1,013 to 1,062 s at the default
+tolerance, and a start-up run 2,476 to 2,880 s. The time limits in signoff/pawcap.toml are
+100 minutes for pa and 150 for startup.
