@@ -388,3 +388,12 @@ biases the follower's p-well (on VDD) into its n+ source (on VDDF). The project'
 reads VDD against VDD2 only and stays under 0.5 mV. No fix has been tried. Runs: start-up
 bench at slow, tt and fast, commit 0028035 at reltol=1e-4, schematic with the array
 extracted.
+
+Drain stress at tt on the sector 3 codes
+----------------------------------------
+
+With the stress codes moved to sector 3 and the sector change from 3 to 4, the pa bench
+reads 1.914 V of drain stress at tt, -40 C on ``xarray.xs29_xmp2`` at reltol=1e-4 (1.896 V
+at the default tolerance, 1.886 V at 85 C), where the sector 0 timeline read 1.85 V. The
+row (1.9 V) is now open at tt as well as at fast. The step that sets the peak has not been
+placed in time. Runs: pa bench at tt, commit 95270b6, schematic with the array extracted.
