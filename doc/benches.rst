@@ -497,3 +497,172 @@ from was not found. No third attempt was made, the circuit is unchanged, and the
 stays open in the mismatch run. A next attempt would size the split drivers back to their
 old delay at slow before it reads the samples, and its cost in VDDF current would then
 have to be counted.
+
+Pa bench timeline
+-----------------
+
+The pa bench starts every cell idle with the phases running, turns on s0a31b0 at 0.3 ns and
+reads power and efficiency over 2.5 to 4.17 ns. The four stress codes then run in sector 3,
+so that the last step is the sector change from 3 to 4, which turns over all three bits of
+the binary sector (011 to 100). On the core's one-hot lines it moves SELA3 to SELA4 and
+SELB4 to SELB5 at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control step (ns)
+     - Code
+     - What it exercises
+     - Excursion window (ns)
+   * - 0.3
+     - s0a31b0
+     - peak power and efficiency, read over 2.5 to 4.17 ns
+     -
+   * - 4.4667
+     - s3a30b0
+     - sector 0 to 3 with cell 31 going idle
+     - 5.5667 to 6.1167
+   * - 5.7167
+     - s3a16b0
+     - 15 idle cells
+     - 6.8167 to 7.3667
+   * - 6.9667
+     - s3a16b15
+     - cells 17 to 31 on phiB
+     - 8.0667 to 8.6167
+   * - 8.2167
+     - s3a1b30
+     - 30 cells on phiB
+     - 9.3167 to 10.2229
+   * - 9.8229
+     - s3a31b0
+     - enables in the middle of a phiA pulse
+     -
+   * - 10.2396
+     - s4a31b0
+     - sector 3 to 4
+     -
+
+A step takes effect at the next pulse of the phase it concerns, and a pulse takes about
+0.8 ns from the PH pins to the switch nodes at slow (790 ps of front end). The sector step
+at 10.24 ns meets a PH4 pulse already under way and may pass a runt, and the first whole
+PH4 pulse after it (10.625 ns at the pins) reaches the array by about 11.45 ns, 3.05 ns
+before the run ends at 14.5 ns. An enable step reaches cell 31 after 0.45 ns at fast, -40 C,
+0.69 to 0.72 ns at tt and 1.15 ns at slow, -40 C. Each excursion window starts 1.1 ns after
+its code's step and ends 0.4 ns after the next step, so it never holds the next code, but at
+slow, -40 C it opens about 50 ps before its own code arrives. The stress rows take the whole
+run, every step included.
+
+The mid-pulse step keeps the timing of the sector 0 version (9.6666 ns) moved by three
+phase steps (156 ps), because phiA now comes from PH3.
+
+Start-up and power-down
+-----------------------
+
+The start-up bench ramps VDD and VDD2 together from 0 over 1 us at 2:1 with the phases
+stopped and every cell idle, runs the phases from 1.115 to 1.1375 us with s0a31b0 from 1.13
+to 1.14 us, and sets every cell idle again. Both supplies then ramp down over 1 us from
+1.15 us, still at 2:1, and the run ends at 2.2 us. The stress rows, the well row and the
+static current are read over the whole run, so power-down is judged by the same rows as
+power-up.
+
+The gate stress on the mux select NMOS (``xmuxb.xmsel1nb1``) comes from the select line
+itself, not from the ramp. SELB1 is high in sector 0, and its kit buffer holds it at VDD
+through both ramps (1.2003 V at most at tt). Once the phases run, SELB1 jumps 0.26 V above
+VDD at tt and 0.30 V at fast on every falling edge of PH1, when the NAND's gated node rises
+to VDDF. The four select PMOS and the select NMOS on the gated node couple that edge into
+the line faster than a kit buffer can hold it, and the gate of ``xmsel1nb1`` (source and
+bulk at VSS) carries the line's full swing. The first pulse and the later ones read the same
+(1.4599 and 1.4602 V at tt), and the source side (``sel1_s1``) stays within 25 mV of
+ground. The same happens on SELA0 in mux A, which is the worst gate at fast. The cure lies
+in the mux or in its select drivers (a stiffer driver or some local capacitance on each
+select input), not in the front-end supply.
+
+VDDF lags VDD2 on the way down, because the follower turns off and only the sink and the
+stopped load discharge the 2 nF. It ends 0.56, 0.47 and 0.43 V above VDD2 at slow, tt and
+fast, and at most 0.60, 0.53 and 0.50 V above it. That does not bias the follower's well
+forward, because its p-well sits on VDD, which is lower still. The forward bias comes on
+the way up instead. VDD leads VDDF by up to 0.51 V at slow, 0.42 V at tt (0.38 us into the
+ramp) and 0.32 V at fast, which biases the follower's p-well into its source. The well row
+reads VDD against VDD2 only, so the deck prints this one as ``vdd_over_vddf_v``.
+
+The bench runs at ``reltol=1e-4``, set in its own .control, because both stress rows lie
+closer to their limits than the default tolerance's error (table below). The time step may
+still grow to 2 ns while the phases are stopped, where the only change is the 1 us ramp, and
+the phase edges hold it short while they run. A run at reltol=1e-4 took 2,476, 2,689 and
+2,880 s at slow, tt and fast with the machine fully loaded, against 1,463 and 1,696 s at tt
+and fast at the default tolerance.
+
+Agreement of the pa and start-up benches with reltol=1e-4
+----------------------------------------------------------
+
+Each pair below ran the same circuit and deck at the default tolerance and at
+``reltol=1e-4`` (gear with KLU, schematic with the array extracted). The start-up pairs are
+the working copy of commit a9ceb04 with the power-down ramp against commit 0028035, whose
+decks differ in probes only. The pa pairs are commit 95270b6 with the tolerance set in a
+copy of the configuration. A row whose figure lies within the difference of its limit is
+not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Default
+     - reltol=1e-4
+     - Difference
+   * - startup, tt
+     - vgate_max_v, vds_max_v
+     - 1.4593, 1.6820
+     - 1.4603, 1.7041
+     - +1.0, +22.1 mV
+   * - startup, tt
+     - static_ma, pout_dbm
+     - 0.4651, 17.407
+     - 0.4588, 17.439
+     - -1.4%, +0.03 dB
+   * - startup, fast
+     - vgate_max_v, vds_max_v
+     - 1.6192, 1.8908
+     - 1.6216, 1.9212
+     - +2.4, +30.4 mV
+   * - startup, fast
+     - static_ma, pout_dbm
+     - 0.8361, 18.546
+     - 0.8381, 18.540
+     - +0.2%, -0.01 dB
+   * - startup, tt and fast
+     - well_forward_v (mV)
+     - 0.430, 0.488
+     - 0.429, 0.484
+     - under 0.01 mV
+   * - pa, tt, -40 C
+     - pout_dbm, efficiency_pct, ptotal_mw
+     - 17.312, 20.340, 264.75
+     - 17.325, 20.401, 264.73
+     - +0.01 dB, +0.3%, 0.0%
+   * - pa, tt, -40 C
+     - vgate_max_v, vds_max_v
+     - 1.5393, 1.8955
+     - 1.5435, 1.9135
+     - +4.2, +18.0 mV
+   * - pa, fast, -40 C
+     - pout_dbm, efficiency_pct, ptotal_mw
+     - 18.459, 19.978, 351.06
+     - 18.462, 20.014, 350.64
+     - 0.00 dB, +0.2%, -0.1%
+   * - pa, fast, -40 C
+     - vgate_max_v, vds_max_v
+     - 1.6920, 2.0629
+     - 1.7010, 2.0870
+     - +9.0, +24.1 mV
+
+The pa pairs ran at the temperature with the larger drain stress at each corner (-40 C at
+tt and fast), where the gate stress is larger at 85 C by 37 mV at tt and 35 mV at fast. The pair at slow, 85 C and the start-up pair at slow were not run. Stress
+reads 1 to 30 mV higher at reltol=1e-4, while power and efficiency agree within 0.3%. The
+drain row of the start-up bench at fast (1.891 against 1.921 V) and the drain row of the pa
+bench at tt, -40 C (1.896 against 1.914 V) change verdict, so both benches now set
+``option reltol=1e-4`` in their .control. A pa run then takes 1,691 s at tt and 1,918 s at
+fast, -40 C on the fully loaded machine, against 1,013 to 1,062 s at the default
+tolerance, and a start-up run 2,476 to 2,880 s. The time limits in signoff/pawcap.toml are
+100 minutes for pa and 150 for startup.
