@@ -164,8 +164,10 @@ sweep-phase: rtl pex
 mc: rtl pex
 	signoff sim $(CONFIG) phase --corner tt --samples 8 --seed $(SEED)
 
-ripple: rtl pex
-	signoff sim $(CONFIG) ripple --corner $(CORNER)
+# NULL=1 runs the pair without ripple and with the second run's steps capped at 4 ps,
+# which shows the floor of the measurement
+ripple: generated pex
+	signoff sim $(CONFIG) ripple --corner $(CORNER) $(if $(NULL),--at ripple=0 --at maxstep_minus=4p)
 
 clean:
 	rm -rf build

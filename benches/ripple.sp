@@ -1,9 +1,14 @@
 Pawcap ripple bench: output sidebands for 50 mV peak-to-peak at 20 MHz on the VDD pin
 .param vdd=1.2 vdd2=2.4 fc=2.4g fm=20meg
+.param ripple=25m sign=1 tstop=28n maxstep=5p maxstep_minus={maxstep}
+.csparam ripple={ripple}
+.csparam tstop={tstop}
+.csparam maxstep={maxstep}
+.csparam maxstep_minus={maxstep_minus}
 
 * bench and core
 .include ../spice/bench/whole.spice
-vsup1 vdd_src 0 sin({vdd} 25m {fm})
+vsup1 vdd_src 0 sin({vdd} {sign*ripple} {fm})
 vsup2 vdd2_src 0 {vdd2}
 
 * regulator in its loaded state
@@ -12,21 +17,39 @@ vsup2 vdd2_src 0 {vdd2}
 .include ../spice/bench/latches_core.spice
 
 * code
-* s0a31b0 from 0.3 ns. The fit takes half a ripple period (25 ns, 60 carrier periods)
-* after 3 ns of settling.
+* s0a31b0 from 0.3 ns
 .include gen/controls_ripple.spice
 
+* The package and decoupling settle over tens of ns, far longer than the window. The
+* same run with the ripple's sign reversed settles alike, and the measurement keeps only
+* what changes sign with the ripple.
 .control
-save v(out)
-tran 1p 28n 0 5p
+save v(out) v(vdd_src)
+
+* ripple as given
+tran 1p $&tstop 0 $&maxstep
+rusage time
+linearize v(out) v(vdd_src)
+set plus_plot = $curplot
+
+* ripple reversed
+alterparam sign=-1
+reset
+tran 1p $&tstop 0 $&maxstep_minus
+rusage time
+linearize v(out) v(vdd_src)
+let out_minus = v(out)
+let out_plus = {$plus_plot}.v(out)
+let vdd_minus = v(vdd_src)
+let vdd_plus = {$plus_plot}.v(vdd_src)
+
 let fc = 2.4e9
 let fm = 20e6
 let t0 = 3e-9
-let t1 = 28e-9
-print fc fm t0 t1 > meta.txt
+let t1 = tstop
+print fc fm t0 t1 ripple > meta.txt
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(out)
-rusage time
+wrdata wave.txt out_plus out_minus vdd_plus vdd_minus
 .endc
 .end

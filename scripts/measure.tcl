@@ -553,22 +553,6 @@ proc measure::phase_bench {wave meta} {
 
 # Supply ripple sidebands
 
-# Phasor of each carrier period in the window, as {centre re im}
-proc measure::envelope {times values fc t0 t1} {
-    set period [expr {1.0 / $fc}]
-    set count [expr {round(($t1 - $t0) * $fc)}]
-    if {abs(($t1 - $t0) * $fc - $count) > 1e-3} {
-        error "window \[$t0, $t1\] is not a whole number of carrier periods"
-    }
-    set points {}
-    for {set i 0} {$i < $count} {incr i} {
-        set start [expr {$t0 + $i * $period}]
-        set x [phasor $times $values $fc $start [expr {$start + $period}]]
-        lappend points [list [expr {$start + 0.5 * $period}] {*}$x]
-    }
-    return $points
-}
-
 # Real least squares through the complex solver
 proc measure::real_least_squares {columns target} {
     set complex_columns {}
@@ -590,52 +574,80 @@ proc measure::real_least_squares {columns target} {
     return $solution
 }
 
-# Amplitude and phase of the period phasors are fitted apart, each to
-# x0 + x1*u + xc*cos(wm t) + xs*sin(wm t) with u the time from the window centre
-# in modulation periods. Ripple moves both amplitude and delay, and one complex fit
-# of the envelope over half a modulation period turns their product into a
-# sideband error of several tenths of a dB. Returns the carrier phasor and both
-# sidebands relative to it.
-proc measure::polar_fit {points fm} {
+# Phasor X of the fm term in values = c + Re{X exp(j wm t)}, fitted at the given times
+proc measure::modulation_fit {times values fm} {
     variable pi
-    set sum {0.0 0.0}
-    foreach point $points {
-        set sum [cadd $sum [lrange $point 1 2]]
-    }
-    set mean [cscale $sum [expr {1.0 / [llength $points]}]]
-    if {[cabs $mean] == 0.0} {
-        error "no carrier in the ripple window"
-    }
-
-    set centre [expr {([lindex $points 0 0] + [lindex $points end 0]) / 2.0}]
     set wm [expr {2.0 * $pi * $fm}]
-    set columns [lrepeat 4 {}]
-    set amplitude {}
-    set phase {}
-    foreach point $points {
-        set t [lindex $point 0]
-        set ratio [cdiv [lrange $point 1 2] $mean]
-        if {abs([cdeg $ratio]) > 90.0} {
-            error "carrier phase moves by more than 90 degrees in the ripple window"
-        }
-        lappend amplitude [expr {[cabs $ratio] - 1.0}]
-        lappend phase [expr {[cdeg $ratio] * $pi / 180.0}]
+    set columns [lrepeat 3 {}]
+    foreach t $times {
         lset columns 0 end+1 1.0
-        lset columns 1 end+1 [expr {($t - $centre) * $fm}]
-        lset columns 2 end+1 [expr {cos($wm * $t)}]
-        lset columns 3 end+1 [expr {sin($wm * $t)}]
+        lset columns 1 end+1 [expr {cos($wm * $t)}]
+        lset columns 2 end+1 [expr {sin($wm * $t)}]
     }
-    lassign [real_least_squares $columns $amplitude] a0 a1 ac as
-    lassign [real_least_squares $columns $phase] p0 p1 pc ps
+    lassign [real_least_squares $columns $values] offset cosine sine
+    list $cosine [expr {-$sine}]
+}
 
-    set level [expr {1.0 + $a0}]
-    set am [list [expr {$ac / $level}] [expr {-$as / $level}]]
-    set pm [list $pc [expr {-$ps}]]
-    set j {0.0 1.0}
-    dict create \
-        carrier [cmul $mean [cpolar $level [expr {$p0 * 180.0 / $pi}]]] \
-        upper [cscale [cadd $am [cmul $j $pm]] 0.5] \
-        lower [cscale [cadd [cconj $am] [cmul $j [cconj $pm]]] 0.5]
+# The plus run must carry ripple * sin(wm t) on the VDD pin and the minus run its
+# negative. Both are checked, because a pair with equal signs cancels the ripple
+# as well and would read as a clean supply.
+proc measure::check_ripple {times values centres fm ripple what} {
+    set samples {}
+    foreach t $centres {
+        set index [lsearch -sorted -real -bisect $times $t]
+        lappend samples [interpolate $times $values [expr {max($index, 0)}] $t]
+    }
+    set measured [modulation_fit $centres $samples $fm]
+    set expected [list 0.0 [expr {-$ripple}]]
+    if {[cabs [csub $measured $expected]] > 0.02 * abs($ripple) + 1e-4} {
+        error [format "%s: the VDD pin carries %.4g V at %.1f degrees, not %.4g V at -90 degrees" \
+            $what [cabs $measured] [cdeg $measured] $ripple]
+    }
+}
+
+# Phasor of each carrier period in the window, as {centre re im}
+proc measure::envelope {times values fc t0 t1} {
+    set period [expr {1.0 / $fc}]
+    set count [expr {round(($t1 - $t0) * $fc)}]
+    if {abs(($t1 - $t0) * $fc - $count) > 1e-3} {
+        error "window \[$t0, $t1\] is not a whole number of carrier periods"
+    }
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        set start [expr {$t0 + $i * $period}]
+        set x [phasor $times $values $fc $start [expr {$start + $period}]]
+        lappend points [list [expr {$start + 0.5 * $period}] {*}$x]
+    }
+    return $points
+}
+
+# Half the log of the ratio of the two runs' period phasors, as {centre amplitude
+# phase}, with the phase in radians. Whatever scales or turns both runs alike (the
+# package and decoupling settling) drops out, and so does every even-order term of
+# the ripple. What is left is the relative AM and the PM that the ripple causes.
+proc measure::pair_response {plus minus} {
+    if {[llength $plus] != [llength $minus]} {
+        error "the two runs give [llength $plus] and [llength $minus] carrier periods"
+    }
+    set points {}
+    foreach p $plus m $minus {
+        set t [lindex $p 0]
+        if {$t != [lindex $m 0]} {
+            error "the two runs' carrier periods do not line up"
+        }
+        set a [lrange $p 1 2]
+        set b [lrange $m 1 2]
+        if {[cabs $a] == 0.0 || [cabs $b] == 0.0} {
+            error [format "no carrier in the period at %.4g s" $t]
+        }
+        set ratio [cdiv $a $b]
+        if {abs([cdeg $ratio]) > 90.0} {
+            error [format "the two runs' carriers differ by more than 90 degrees at %.4g s" $t]
+        }
+        lappend points [list $t [expr {0.5 * log([cabs $ratio])}] \
+            [expr {0.5 * atan2([lindex $ratio 1], [lindex $ratio 0])}]]
+    }
+    return $points
 }
 
 # Each period phasor also carries conj(E) exp(-2j w t), which puts fm/2fc of each
@@ -649,9 +661,21 @@ proc measure::sideband_fit {points fc fm} {
     if {!($fm > 0.0 && $fm < $fc / 4.0)} {
         error "modulation frequency $fm must lie between 0 and fc/4"
     }
-    set fit [polar_fit $points $fm]
-    dict create carrier [dict get $fit carrier] \
-        upper [cabs [dict get $fit upper]] lower [cabs [dict get $fit lower]]
+    set times {}
+    set amplitude {}
+    set phase {}
+    foreach point $points {
+        lassign $point t a p
+        lappend times $t
+        lappend amplitude $a
+        lappend phase $p
+    }
+    set am [modulation_fit $times $amplitude $fm]
+    set pm [modulation_fit $times $phase $fm]
+    set j {0.0 1.0}
+    dict create \
+        upper [cabs [cscale [cadd $am [cmul $j $pm]] 0.5]] \
+        lower [cabs [cscale [cadd [cconj $am] [cmul $j [cconj $pm]]] 0.5]]
 }
 
 proc measure::dbc {ratio} {
@@ -666,14 +690,25 @@ proc measure::ripple_bench {wave meta} {
     set fm [meta_positive $meta fm]
     set t0 [meta_number $meta t0]
     set t1 [meta_number $meta t1]
+    set ripple [meta_number $meta ripple]
 
-    set points [envelope [column $wave time] [column $wave out] $fc $t0 $t1]
-    set fit [sideband_fit $points $fc $fm]
+    set times [column $wave time]
+    set plus [envelope $times [column $wave out_plus] $fc $t0 $t1]
+    set minus [envelope $times [column $wave out_minus] $fc $t0 $t1]
+    set centres [lmap point $plus {lindex $point 0}]
+    check_ripple $times [column $wave vdd_plus] $centres $fm $ripple "plus run"
+    check_ripple $times [column $wave vdd_minus] $centres $fm [expr {-$ripple}] "minus run"
+
+    set fit [sideband_fit [pair_response $plus $minus] $fc $fm]
+    set sum {0.0 0.0}
+    foreach p $plus m $minus {
+        set sum [cadd $sum [cadd [lrange $p 1 2] [lrange $m 1 2]]]
+    }
+    set carrier [expr {[cabs $sum] / (2.0 * [llength $plus])}]
     set upper [dbc [dict get $fit upper]]
     set lower [dbc [dict get $fit lower]]
     list sideband_upper_dbc $upper sideband_lower_dbc $lower \
-        sideband_dbc [expr {max($upper, $lower)}] \
-        carrier_v [cabs [dict get $fit carrier]]
+        sideband_dbc [expr {max($upper, $lower)}] carrier_v $carrier
 }
 
 # Amplitude against unary count

@@ -120,23 +120,39 @@ proc expected_sidebands {m alpha beta gamma} {
     list [expr {20.0 * log10($upper)}] [expr {20.0 * log10($lower)}]
 }
 
-# Ripple bench: 0.9 V carrier with AM index m and PM beta at 20 MHz, a linear
-# amplitude drift over the window, and a second harmonic of the carrier
-proc ripple_wave {m alpha beta gamma {drift 0.0} {modulation_periods 0.5} {amplitude 0.9}} {
+# Ripple bench: a pair of runs sharing one time grid, with a 0.9 V carrier under
+# AM index m and PM beta at 20 MHz, the minus run with both reversed. Options add
+# settling common to both runs (a decaying 100 MHz ring in amplitude and a phase
+# drift), an even-order term of the ripple, and the ripple on the VDD pin of each run.
+proc ripple_wave {m alpha beta gamma args} {
     global pi w period
+    set options [dict merge {settle 0.0 even 0.0 periods 0.5 amplitude 0.9
+        ripple 0.025 ripple_plus 0.025 ripple_minus -0.025} $args]
+    dict with options {}
     set fm 20e6
     set wm [expr {2.0 * $pi * $fm}]
     set t0 [expr {2.0e-9}]
-    set t1 [expr {$t0 + round($modulation_periods / $fm / $period) * $period}]
+    set t1 [expr {$t0 + round($periods / $fm / $period) * $period}]
     set times [grid 0.0 [expr {$t1 + 0.2e-9}] 23]
-    set out {}
+    set columns [lrepeat 4 {}]
     foreach t $times {
-        set envelope [expr {$amplitude * (1.0 + $m*cos($wm*$t + $alpha)) * (1.0 + $drift*($t - $t0)/($t1 - $t0))}]
-        set phase [expr {0.4 + $beta * sin($wm*$t + $gamma)}]
-        lappend out [expr {$envelope * cos($w*$t + $phase) + 0.05*$amplitude*cos(2.0*$w*$t)}]
+        set ring [expr {$settle * exp(-$t / 8e-9) * cos(2.0 * $pi * 100e6 * $t)}]
+        set drift [expr {0.4 + 2.0 * $settle * $t / $t1}]
+        set am [expr {$m * cos($wm*$t + $alpha)}]
+        set pm [expr {$beta * sin($wm*$t + $gamma)}]
+        set square [expr {$even * cos($wm*$t + $alpha)**2}]
+        set k 0
+        foreach sign {1 -1} {
+            set envelope [expr {$amplitude * (1.0 + $ring) * (1.0 + $sign*$am + $square)}]
+            lset columns $k end+1 [expr {$envelope * cos($w*$t + $drift + $sign*$pm)
+                + 0.05*$amplitude*cos(2.0*$w*$t)}]
+            incr k
+        }
+        lset columns 2 end+1 [expr {1.2 + $ripple_plus * sin($wm*$t)}]
+        lset columns 3 end+1 [expr {1.2 + $ripple_minus * sin($wm*$t)}]
     }
-    list [wave_dict {time out} [list $times $out]] \
-        [meta_dict [list fc $::fc fm $fm t0 $t0 t1 $t1]]
+    list [wave_dict {time out_plus out_minus vdd_plus vdd_minus} [list $times {*}$columns]] \
+        [meta_dict [list fc $::fc fm $fm t0 $t0 t1 $t1 ripple $ripple]]
 }
 
 proc ripple_figures {args} {
@@ -530,27 +546,52 @@ test ripple-2 {PM in antiphase puts the larger sideband below the carrier} -body
 } -match near -result [list {*}[join [lmap value [expected_sidebands 0.02 0.0 0.01 $pi] {list $value 0.2}]] \
     [lindex [expected_sidebands 0.02 0.0 0.01 $pi] 1] 0.2]
 
-test ripple-3 {sidebands at other phases with amplitude drift} -body {
-    set figures [ripple_figures 0.02 0.7 0.01 2.0 0.02]
+test ripple-3 {settling and even-order terms common to both runs cancel} -body {
+    set figures [ripple_figures 0.02 0.7 0.01 2.0 settle 0.1 even 0.01]
     pick $figures sideband_upper_dbc sideband_lower_dbc
 } -match near -result [join [lmap value [expected_sidebands 0.02 0.7 0.01 2.0] {list $value 0.2}]]
 
 test ripple-4 {half and whole modulation periods agree} -body {
-    set half [ripple_figures 0.03 1.2 0.02 -0.5 0.0 0.5]
-    set whole [ripple_figures 0.03 1.2 0.02 -0.5 0.0 1.0]
+    set half [ripple_figures 0.03 1.2 0.02 -0.5 settle 0.05]
+    set whole [ripple_figures 0.03 1.2 0.02 -0.5 settle 0.05 periods 1.0]
     list [expr {[dict get $half sideband_upper_dbc] - [dict get $whole sideband_upper_dbc]}] \
         [expr {[dict get $half sideband_lower_dbc] - [dict get $whole sideband_lower_dbc]}]
 } -match near -result {0 0.1 0 0.1}
 
-test ripple-5 {no carrier fails} -body {
-    lassign [ripple_wave 0.02 0.0 0.01 0.0 0.0 0.5 0.0] wave meta
-    measure::ripple_bench $wave $meta
+test ripple-5 {half the modulation reads 6 dB lower} -body {
+    set full [ripple_figures 0.02 0.3 0.01 0.9 settle 0.1]
+    set half [ripple_figures 0.01 0.3 0.005 0.9 settle 0.1]
+    expr {[dict get $half sideband_dbc] - [dict get $full sideband_dbc]}
+} -match near -result {-6.02 0.05}
+
+test ripple-6 {no carrier fails} -body {
+    ripple_figures 0.02 0.0 0.01 0.0 amplitude 0.0
 } -returnCodes error -match glob -result {no carrier*}
 
-test ripple-6 {window of a fraction of a period fails} -body {
+test ripple-7 {window of a fraction of a period fails} -body {
     lassign [ripple_wave 0.02 0.0 0.01 0.0] wave meta
     measure::ripple_bench $wave [dict set meta values t1 [expr {[dict get $meta values t1] - $period/2}]]
 } -returnCodes error -match glob -result {*not a whole number*}
+
+test ripple-8 {a minus run with the ripple's own sign fails} -body {
+    ripple_figures 0.02 0.0 0.01 0.0 ripple_minus 0.025
+} -returnCodes error -match glob -result {minus run: the VDD pin carries 0.025 V at -90.0 degrees*}
+
+test ripple-9 {a pair written in swapped order fails} -body {
+    ripple_figures 0.02 0.0 0.01 0.0 ripple_plus -0.025 ripple_minus 0.025
+} -returnCodes error -match glob -result {plus run: the VDD pin carries 0.025 V at 90.0 degrees*}
+
+test ripple-10 {half the stated ripple on the pin fails} -body {
+    ripple_figures 0.02 0.0 0.01 0.0 ripple_plus 0.0125 ripple_minus -0.0125
+} -returnCodes error -match glob -result {plus run: the VDD pin carries 0.0125 V*}
+
+test ripple-11 {two runs without ripple that match exactly give no figure} -body {
+    ripple_figures 0.0 0.0 0.0 0.0 settle 0.1 ripple 0.0 ripple_plus 0.0 ripple_minus 0.0
+} -returnCodes error -match glob -result {sideband ratio 0.0 has no value in dB}
+
+test ripple-12 {runs whose periods do not line up fail} -body {
+    measure::pair_response {{1e-9 0.9 0.0} {2e-9 0.9 0.0}} {{1e-9 0.9 0.0} {2.1e-9 0.9 0.0}}
+} -returnCodes error -match glob -result {*do not line up}
 
 # Count tracking
 
@@ -695,9 +736,9 @@ test post-fail-2 {missing meta.txt} -body {
 
 test post-fail-3 {missing column} -body {
     set directory [broken_case nocolumn $ripple_case]
-    edit_file [file join $directory wave.txt] {^time out$} {time v(top)}
+    edit_file [file join $directory wave.txt] {^(time out_plus out_minus vdd_plus) vdd_minus$} {\1 vdd_src}
     post_failure ripple $directory
-} -match glob -result {1 1 {*missing column out*}}
+} -match glob -result {1 1 {*missing column vdd_minus*}}
 
 test post-fail-4 {missing meta key} -body {
     set directory [broken_case nokey $phase_case]
@@ -724,7 +765,7 @@ test post-fail-7 {garbled meta value} -body {
 } -match glob -result {1 1 {*fm: "20MEG" is not a finite number}}
 
 test post-fail-8 {result that is not finite} -body {
-    set directory [write_case silent {*}[ripple_wave 0.02 0.0 0.01 0.0 0.0 0.5 0.0]]
+    set directory [write_case silent {*}[ripple_wave 0.02 0.0 0.01 0.0 amplitude 0.0]]
     post_failure ripple $directory
 } -match glob -result {1 1 {*no carrier*}}
 
