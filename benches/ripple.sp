@@ -1,14 +1,16 @@
 Pawcap ripple bench: output sidebands for 50 mV peak-to-peak at 20 MHz on the VDD pin
 .param vdd=1.2 vdd2=2.4 fc=2.4g fm=20meg
 .param ripple=25m sign=1 tstop=28n maxstep=5p maxstep_minus={maxstep}
-.csparam ripple={ripple}
+.csparam ripple_peak={ripple}
 .csparam tstop={tstop}
 .csparam maxstep={maxstep}
 .csparam maxstep_minus={maxstep_minus}
 
 * bench and core
 .include ../spice/bench/whole.spice
-vsup1 vdd_src 0 sin({vdd} {sign*ripple} {fm})
+* The ripple starts at its peak. The operating point then leaves the decoupling and the
+* package in the ripple's own steady state, so they do not ring at its onset.
+vsup1 vdd_src 0 sin({vdd} {sign*ripple} {fm} 0 0 90)
 vsup2 vdd2_src 0 {vdd2}
 
 * regulator in its loaded state
@@ -47,6 +49,7 @@ let fc = 2.4e9
 let fm = 20e6
 let t0 = 3e-9
 let t1 = tstop
+let ripple = ripple_peak
 print fc fm t0 t1 ripple > meta.txt
 set wr_singlescale
 set wr_vecnames

@@ -588,7 +588,7 @@ proc measure::modulation_fit {times values fm} {
     list $cosine [expr {-$sine}]
 }
 
-# The plus run must carry ripple * sin(wm t) on the VDD pin and the minus run its
+# The plus run must carry ripple * cos(wm t) on the VDD pin and the minus run its
 # negative. Both are checked, because a pair with equal signs cancels the ripple
 # as well and would read as a clean supply.
 proc measure::check_ripple {times values centres fm ripple what} {
@@ -598,10 +598,12 @@ proc measure::check_ripple {times values centres fm ripple what} {
         lappend samples [interpolate $times $values [expr {max($index, 0)}] $t]
     }
     set measured [modulation_fit $centres $samples $fm]
-    set expected [list 0.0 [expr {-$ripple}]]
+    set expected [list $ripple 0.0]
     if {[cabs [csub $measured $expected]] > 0.02 * abs($ripple) + 1e-4} {
-        error [format "%s: the VDD pin carries %.4g V at %.1f degrees, not %.4g V at -90 degrees" \
-            $what [cabs $measured] [cdeg $measured] $ripple]
+        lassign $measured cosine sine
+        set millivolts [lmap value [list $cosine [expr {-$sine}] $ripple] {expr {round($value * 1e5) / 100.0 + 0.0}}]
+        error [format "%s: the VDD pin carries %.2f mV in phase and %.2f mV in quadrature, not %.2f mV in phase" \
+            $what {*}$millivolts]
     }
 }
 

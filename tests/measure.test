@@ -148,8 +148,8 @@ proc ripple_wave {m alpha beta gamma args} {
                 + 0.05*$amplitude*cos(2.0*$w*$t)}]
             incr k
         }
-        lset columns 2 end+1 [expr {1.2 + $ripple_plus * sin($wm*$t)}]
-        lset columns 3 end+1 [expr {1.2 + $ripple_minus * sin($wm*$t)}]
+        lset columns 2 end+1 [expr {1.2 + $ripple_plus * cos($wm*$t)}]
+        lset columns 3 end+1 [expr {1.2 + $ripple_minus * cos($wm*$t)}]
     }
     list [wave_dict {time out_plus out_minus vdd_plus vdd_minus} [list $times {*}$columns]] \
         [meta_dict [list fc $::fc fm $fm t0 $t0 t1 $t1 ripple $ripple]]
@@ -575,15 +575,15 @@ test ripple-7 {window of a fraction of a period fails} -body {
 
 test ripple-8 {a minus run with the ripple's own sign fails} -body {
     ripple_figures 0.02 0.0 0.01 0.0 ripple_minus 0.025
-} -returnCodes error -match glob -result {minus run: the VDD pin carries 0.025 V at -90.0 degrees*}
+} -returnCodes error -result {minus run: the VDD pin carries 25.00 mV in phase and 0.00 mV in quadrature, not -25.00 mV in phase}
 
 test ripple-9 {a pair written in swapped order fails} -body {
     ripple_figures 0.02 0.0 0.01 0.0 ripple_plus -0.025 ripple_minus 0.025
-} -returnCodes error -match glob -result {plus run: the VDD pin carries 0.025 V at 90.0 degrees*}
+} -returnCodes error -result {plus run: the VDD pin carries -25.00 mV in phase and 0.00 mV in quadrature, not 25.00 mV in phase}
 
 test ripple-10 {half the stated ripple on the pin fails} -body {
     ripple_figures 0.02 0.0 0.01 0.0 ripple_plus 0.0125 ripple_minus -0.0125
-} -returnCodes error -match glob -result {plus run: the VDD pin carries 0.0125 V*}
+} -returnCodes error -match glob -result {plus run: the VDD pin carries 12.50 mV in phase*}
 
 test ripple-11 {two runs without ripple that match exactly give no figure} -body {
     ripple_figures 0.0 0.0 0.0 0.0 settle 0.1 ripple 0.0 ripple_plus 0.0 ripple_minus 0.0
