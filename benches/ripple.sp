@@ -1,6 +1,6 @@
 Pawcap ripple bench: output sidebands for 50 mV peak-to-peak at 20 MHz on the VDD pin
 .param vdd=1.2 vdd2=2.4 fc=2.4g fm=20meg
-.param ripple=25m sign=1 tstop=28n maxstep=5p maxstep_minus={maxstep}
+.param ripple=25m sign=1 tstop=10.5n maxstep=5p maxstep_minus={maxstep}
 .csparam ripple_peak={ripple}
 .csparam tstop={tstop}
 .csparam maxstep={maxstep}

@@ -278,3 +278,132 @@ Both agree within the 2% asked of the reading. The window reads the output 0.1 d
 because VDD2 at the core is still 10 to 30 mV down, and the supply power 3% low. The
 correction used before (the stacks' charge change as C dV) read 20.4% at tt on the same
 circuit, so it was about 10% optimistic. The VDD pin returns 15 to 24 mW in every run.
+
+Ripple reading
+--------------
+
+The ripple bench runs s0a31b0 on the whole core with 25 mV peak of 20 MHz on the VDD pin,
+at the source ahead of the package. The package and the decoupling settle for tens of ns
+after the array starts, longer than any window we can afford, and one run cannot tell
+that settling from the ripple. The deck therefore runs twice, once with the ripple as
+given and once, after ``alterparam`` and ``reset``, with its sign reversed. Both runs
+settle alike. For each carrier period of the window the measurement takes the output
+phasor of both runs and forms half the log of their ratio. Its real part is the relative
+AM and its imaginary part the PM in radians, and whatever scales or turns both runs alike
+drops out, as does every even-order term of the ripple. A constant and the 20 MHz cosine
+and sine are fitted to each part. The constant takes up a fixed gain or phase difference
+between the two runs' time steps (0.005 rad in the tt null run below). The sidebands are
+(AM + j PM)/2 above the carrier and (AM* + j PM*)/2 below it, with AM and PM as phasors.
+
+The measurement also fits the 20 MHz part of the VDD pin in both runs, and it fails
+unless the first run carries the deck's ripple and the second its negative within 2%.
+A pair whose sign did not reverse would cancel the ripple as well and read as a clean
+supply.
+
+The ripple starts at its peak (a cosine), so that the operating point leaves the
+decoupling charged as the ripple's steady state would. A first version started it at
+zero (a sine), and the package's ring at that onset reversed with the ripple. Its figure
+at tt then moved from -26.6 to -23.4, -24.6 and -28.1 dBc as the window's end moved from
+10.5 to 15.5, 20.5 and 28 ns.
+
+Null runs
+~~~~~~~~~
+
+Without ripple the two runs of the pair are the same simulation and cancel exactly, so
+the fit reads zero and gives no dB figure at all. That null shows nothing. The null runs
+below run the pair without ripple and cap the second run's steps at 4 ps instead of
+5 ps (``make ripple NULL=1 CORNER=...``), so that the two runs take different time points
+and the pair reads the solver's own noise. Beside it stands what the single-run fit of
+commit a9ceb04 (a constant, a slope, cosine and sine on the first run alone) reads from
+the same run. Every run is ``signoff sim`` on the working copy of commit d2125d4 with the
+deck's options (gear, default tolerance, KLU), the array extracted and every other block
+schematic, at the corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run length
+     - Window (ns)
+     - Pair: upper, lower (dBc)
+     - Single run (dBc)
+     - CPU s, first and second run
+   * - tt, 15.5 ns
+     - 3 to 10.5
+     - -56.4, -56.6
+     - +5.6
+     - 988, 1,058
+   * - tt, 15.5 ns
+     - 3 to 15.5
+     - -73.4, -74.1
+     - -17.4
+     -
+   * - slow, 10.5 ns
+     - 3 to 10.5
+     - -50.1, -59.2
+     - +8.8
+     - 684, 796
+   * - fast, 10.5 ns
+     - 3 to 10.5
+     - FAST_NULL
+     - FAST_SINGLE
+     - FAST_NULL_CPU
+
+At slow the two runs' amplitudes differ by a drift that falls from 0.14% to 0.08% over
+the window while the carrier still rises, so the floor there (-50.1 dBc) sits exactly at
+20 dB under the row and no lower. The single-run fit cannot separate the drift from the
+ripple at all over these windows. Over the old window (3 to 28 ns) it read -25.3 dBc at
+tt without ripple on an earlier circuit (Design failures, Ripple bench reading its own
+settling).
+
+Sidebands
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run length
+     - Window (ns)
+     - Upper, lower (dBc)
+     - Carrier (V)
+     - ripple_sideband (limit -30 dBc)
+     - CPU s, first and second run
+   * - tt, 15.5 ns
+     - 3 to 10.5
+     - -26.4, -27.8
+     - 2.315
+     - -26.4, missed
+     - 1,027, 1,031
+   * - tt, 15.5 ns
+     - 3 to 15.5
+     - -27.2, -27.0
+     - 2.315
+     - -27.0, missed
+     -
+   * - slow, 10.5 ns
+     - 3 to 10.5
+     - SLOW_SB
+     - SLOW_CARRIER
+     - SLOW_FIG
+     - SLOW_CPU
+   * - fast, 10.5 ns
+     - 3 to 10.5
+     - FAST_SB
+     - FAST_CARRIER
+     - FAST_FIG
+     - FAST_CPU
+
+At tt the PM is about 0.067 rad peak (4.4 ps) and the AM about 0.8% early in the window.
+The PM follows the ripple's cosine closely, but the AM still grows over the first 3 ns
+and then decays, so it is not yet in its steady state. HALF_TEXT
+
+Window and CPU time
+~~~~~~~~~~~~~~~~~~~
+
+The bench runs 10.5 ns (window 3 to 10.5 ns), about 1,400 to 1,500 CPU s a corner for the
+pair, close to the single 28 ns run it replaces. No window up to 15.5 ns settles the
+figure to 0.1 dB. From the tt run above, the windows ending at 8, 10.5, 13 and 15.5 ns
+read -27.3, -26.4, -26.2 and -27.0 dBc, and a fit without the constant reads -30.0,
+-29.9, -29.3 and -28.9 dBc. The spread comes from the AM's own onset inside the core,
+which the pair keeps, because it reverses with the ripple. The figure is therefore good
+to about 1 dB, and the row is missed at tt by more than that. A full ripple period
+(about 53 ns a run) would take the onset out of the fit, at about five times the CPU.

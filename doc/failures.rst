@@ -362,3 +362,16 @@ after it, with 3.6% AM from the output stage now as large as the 2.1 ps of PM. T
 needs a full ripple period (about twice its CPU) or a run with the ripple's sign reversed
 to cancel the drift. All runs at tt on the schematic with the array extracted, on the
 supply block's working copy of commit 4fd39e9.
+
+Ripple sidebands above the row at tt
+------------------------------------
+
+With the settling cancelled by the reversed-ripple pair (Benches and CPU time, Ripple
+reading), the ripple bench reads -26.4 dBc at tt over 3 to 10.5 ns and -27.0 dBc over 3 to
+15.5 ns, against -30 dBc. The no-ripple floor lies 30 dB under that, so the sidebands are
+the ripple's own. The output phase moves by about 0.067 rad (4.4 ps) peak for 25 mV on
+VDD, which alone gives about -29.4 dBc, and the amplitude by up to 0.8%. The plan's
+budget was 4.2 ps in all with the cells' residual under 1.5 ps. Which block carries the
+PM has not been probed yet (the bench saves only the output). The candidates on VDD are
+the level shifters' input stages, the low drivers and the cascode gates of the output
+stack. Runs on the working copy of commit d2125d4, array extracted, the rest schematic.
