@@ -315,9 +315,11 @@ below run the pair without ripple and cap the second run's steps at 4 ps instead
 5 ps (``make ripple NULL=1 CORNER=...``), so that the two runs take different time points
 and the pair reads the solver's own noise. Beside it stands what the single-run fit of
 commit a9ceb04 (a constant, a slope, cosine and sine on the first run alone) reads from
-the same run. Every run is ``signoff sim`` on the working copy of commit d2125d4 with the
-deck's options (gear, default tolerance, KLU), the array extracted and every other block
-schematic, at the corner's own supply and temperature.
+the same run. Every run is ``signoff sim`` with the deck's options (gear, default
+tolerance, KLU), the array extracted and every other block schematic, at the corner's own
+supply and temperature, on the working copy of commit d2125d4. The tt null run and the
+sine-start run used commit 1fa4add, whose deck differs only in the ripple's phase and in
+the plot names that its meta file carried (taken out by hand before the reading).
 
 .. list-table::
    :header-rows: 1
@@ -381,20 +383,21 @@ Sidebands
      -
    * - slow, 10.5 ns
      - 3 to 10.5
-     - SLOW_SB
-     - SLOW_CARRIER
-     - SLOW_FIG
-     - SLOW_CPU
+     - -20.6, -22.5
+     - 1.779
+     - -20.6, missed
+     - 665, 664
    * - fast, 10.5 ns
      - 3 to 10.5
-     - FAST_SB
-     - FAST_CARRIER
-     - FAST_FIG
-     - FAST_CPU
+     - -32.7, -33.8
+     - 2.622
+     - -32.7, met
+     - 723, 694
 
-At tt the PM is about 0.067 rad peak (4.4 ps) and the AM about 0.8% early in the window.
-The PM follows the ripple's cosine closely, but the AM still grows over the first 3 ns
-and then decays, so it is not yet in its steady state. HALF_TEXT
+At tt the PM is about 0.067 rad peak (4.4 ps) and the AM about 0.8% early in the window,
+at slow 0.12 rad (7.8 ps) and 4%, and at fast 0.034 rad and 0.3%. The PM follows the
+ripple's cosine closely, but the AM still grows over the first 2 ns of the window and then
+decays, so it is not yet in its steady state. HALF_TEXT
 
 Window and CPU time
 ~~~~~~~~~~~~~~~~~~~

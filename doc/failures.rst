@@ -363,15 +363,17 @@ needs a full ripple period (about twice its CPU) or a run with the ripple's sign
 to cancel the drift. All runs at tt on the schematic with the array extracted, on the
 supply block's working copy of commit 4fd39e9.
 
-Ripple sidebands above the row at tt
-------------------------------------
+Ripple sidebands above the row at tt and slow
+---------------------------------------------
 
 With the settling cancelled by the reversed-ripple pair (Benches and CPU time, Ripple
-reading), the ripple bench reads -26.4 dBc at tt over 3 to 10.5 ns and -27.0 dBc over 3 to
-15.5 ns, against -30 dBc. The no-ripple floor lies 30 dB under that, so the sidebands are
-the ripple's own. The output phase moves by about 0.067 rad (4.4 ps) peak for 25 mV on
-VDD, which alone gives about -29.4 dBc, and the amplitude by up to 0.8%. The plan's
-budget was 4.2 ps in all with the cells' residual under 1.5 ps. Which block carries the
-PM has not been probed yet (the bench saves only the output). The candidates on VDD are
-the level shifters' input stages, the low drivers and the cascode gates of the output
-stack. Runs on the working copy of commit d2125d4, array extracted, the rest schematic.
+reading), the ripple bench reads -26.4 dBc at tt over 3 to 10.5 ns (-27.0 dBc over 3 to
+15.5 ns) and -20.6 dBc at slow, against -30 dBc. Fast reads -32.7 dBc. The no-ripple floor
+lies about 30 dB under these figures, so the sidebands are the ripple's own. The output
+phase moves by about 0.067 rad (4.4 ps) peak for 25 mV on VDD at tt, which alone gives
+about -29.4 dBc, and the amplitude by up to 0.8%. At slow the phase moves by 0.12 rad (7.8
+ps) and the amplitude by 4%. The budget was 4.2 ps in all, with the cells' residual under
+1.5 ps (Pawcap architecture, Ripple and phase). Which block carries the PM has not been
+probed yet, because the bench saves only the output. The candidates on VDD are the level
+shifters' input stages, the low drivers and the cascode gates of the output stack. Runs on
+the working copy of commit d2125d4, array extracted, the rest schematic.
