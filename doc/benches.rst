@@ -346,9 +346,9 @@ the plot names that its meta file carried (taken out by hand before the reading)
      - 684, 796
    * - fast, 10.5 ns
      - 3 to 10.5
-     - FAST_NULL
-     - FAST_SINGLE
-     - FAST_NULL_CPU
+     - -60.7, -61.1
+     - +2.4
+     - 775, 737
 
 At slow the two runs' amplitudes differ by a drift that falls from 0.14% to 0.08% over
 the window while the carrier still rises, so the floor there (-50.1 dBc) sits exactly at
@@ -397,13 +397,19 @@ Sidebands
 At tt the PM is about 0.067 rad peak (4.4 ps) and the AM about 0.8% early in the window,
 at slow 0.12 rad (7.8 ps) and 4%, and at fast 0.034 rad and 0.3%. The PM follows the
 ripple's cosine closely, but the AM still grows over the first 2 ns of the window and then
-decays, so it is not yet in its steady state. HALF_TEXT
+decays, so it is not yet in its steady state.
+
+With half the ripple (12.5 mV peak, tt, an 8 ns pair, window 3 to 8 ns, 550 and 568 CPU s)
+the sidebands read -33.1 and -40.8 dBc, against -27.3 and -35.8 dBc from the full ripple
+over the same window. The larger sideband falls by 5.8 dB and the smaller by 5.0 dB,
+against 6.0 dB for a linear response, so what is read is the ripple's response. The short
+window leaves the smaller sideband less certain.
 
 Window and CPU time
 ~~~~~~~~~~~~~~~~~~~
 
-The bench runs 10.5 ns (window 3 to 10.5 ns), about 1,400 to 1,500 CPU s a corner for the
-pair, close to the single 28 ns run it replaces. No window up to 15.5 ns settles the
+The bench runs 10.5 ns (window 3 to 10.5 ns). The pair took 1,329 CPU s at slow and
+1,417 at fast, close to the single 28 ns run it replaces (1,267 to 1,438 s). No window up to 15.5 ns settles the
 figure to 0.1 dB. From the tt run above, the windows ending at 8, 10.5, 13 and 15.5 ns
 read -27.3, -26.4, -26.2 and -27.0 dBc, and a fit without the constant reads -30.0,
 -29.9, -29.3 and -28.9 dBc. The spread comes from the AM's own onset inside the core,
