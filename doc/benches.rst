@@ -666,3 +666,141 @@ bench at tt, -40 C (1.896 against 1.914 V) change verdict, so both benches now s
 fast, -40 C on the fully loaded machine, against 1,013 to 1,062 s at the default
 tolerance, and a start-up run 2,476 to 2,880 s. The time limits in signoff/pawcap.toml are
 100 minutes for pa and 150 for startup.
+
+Ripple reading
+--------------
+
+The ripple bench runs s0a31b0 on the whole core with 25 mV peak of 20 MHz on the VDD pin,
+at the source ahead of the package. The package and the decoupling settle for tens of ns
+after the array starts, longer than any window we can afford, and one run cannot tell
+that settling from the ripple. The deck therefore runs twice, once with the ripple as
+given and once, after ``alterparam`` and ``reset``, with its sign reversed. Both runs
+settle alike. For each carrier period of the window the measurement takes the output
+phasor of both runs and forms half the log of their ratio. Its real part is the relative
+AM and its imaginary part the PM in radians, and whatever scales or turns both runs alike
+drops out, as does every even-order term of the ripple. A constant and the 20 MHz cosine
+and sine are fitted to each part. The constant takes up a fixed gain or phase difference
+between the two runs' time steps (0.005 rad in the tt null run below). The sidebands are
+(AM + j PM)/2 above the carrier and (AM* + j PM*)/2 below it, with AM and PM as phasors.
+
+The measurement also fits the 20 MHz part of the VDD pin in both runs, and it fails
+unless the first run carries the deck's ripple and the second its negative within 2%.
+A pair whose sign did not reverse would cancel the ripple as well and read as a clean
+supply.
+
+The ripple starts at its peak (a cosine), so that the operating point leaves the
+decoupling charged as the ripple's steady state would. A first version started it at
+zero (a sine), and the package's ring at that onset reversed with the ripple. Its figure
+at tt then moved from -26.6 to -23.4, -24.6 and -28.1 dBc as the window's end moved from
+10.5 to 15.5, 20.5 and 28 ns.
+
+Null runs
+~~~~~~~~~
+
+Without ripple the two runs of the pair are the same simulation and cancel exactly, so
+the fit reads zero and gives no dB figure at all. That null shows nothing. The null runs
+below run the pair without ripple and cap the second run's steps at 4 ps instead of
+5 ps (``make ripple NULL=1 CORNER=...``), so that the two runs take different time points
+and the pair reads the solver's own noise. Beside it stands what the single-run fit of
+commit a9ceb04 (a constant, a slope, cosine and sine on the first run alone) reads from
+the same run. Every run is ``signoff sim`` with the deck's options (gear, default
+tolerance, KLU), the array extracted and every other block schematic, at the corner's own
+supply and temperature, on the working copy of commit d2125d4. The tt null run and the
+sine-start run used commit 1fa4add, whose deck differs only in the ripple's phase and in
+the plot names that its meta file carried (taken out by hand before the reading).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run length
+     - Window (ns)
+     - Pair: upper, lower (dBc)
+     - Single run (dBc)
+     - CPU s, first and second run
+   * - tt, 15.5 ns
+     - 3 to 10.5
+     - -56.4, -56.6
+     - +5.6
+     - 988, 1,058
+   * - tt, 15.5 ns
+     - 3 to 15.5
+     - -73.4, -74.1
+     - -17.4
+     -
+   * - slow, 10.5 ns
+     - 3 to 10.5
+     - -50.1, -59.2
+     - +8.8
+     - 684, 796
+   * - fast, 10.5 ns
+     - 3 to 10.5
+     - -60.7, -61.1
+     - +2.4
+     - 775, 737
+
+At slow the two runs' amplitudes differ by a drift that falls from 0.14% to 0.08% over
+the window while the carrier still rises, so the floor there (-50.1 dBc) sits exactly at
+20 dB under the row and no lower. The single-run fit cannot separate the drift from the
+ripple at all over these windows. Over the old window (3 to 28 ns) it read -25.3 dBc at
+tt without ripple on an earlier circuit (Design failures, Ripple bench reading its own
+settling).
+
+Sidebands
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run length
+     - Window (ns)
+     - Upper, lower (dBc)
+     - Carrier (V)
+     - ripple_sideband (limit -30 dBc)
+     - CPU s, first and second run
+   * - tt, 15.5 ns
+     - 3 to 10.5
+     - -26.4, -27.8
+     - 2.315
+     - -26.4, missed
+     - 1,027, 1,031
+   * - tt, 15.5 ns
+     - 3 to 15.5
+     - -27.2, -27.0
+     - 2.315
+     - -27.0, missed
+     -
+   * - slow, 10.5 ns
+     - 3 to 10.5
+     - -20.6, -22.5
+     - 1.779
+     - -20.6, missed
+     - 665, 664
+   * - fast, 10.5 ns
+     - 3 to 10.5
+     - -32.7, -33.8
+     - 2.622
+     - -32.7, met
+     - 723, 694
+
+At tt the PM is about 0.067 rad peak (4.4 ps) and the AM about 0.8% early in the window,
+at slow 0.12 rad (7.8 ps) and 4%, and at fast 0.034 rad and 0.3%. The PM follows the
+ripple's cosine closely, but the AM still grows over the first 2 ns of the window and then
+decays, so it is not yet in its steady state.
+
+With half the ripple (12.5 mV peak, tt, an 8 ns pair, window 3 to 8 ns, 550 and 568 CPU s)
+the sidebands read -33.1 and -40.8 dBc, against -27.3 and -35.8 dBc from the full ripple
+over the same window. The larger sideband falls by 5.8 dB and the smaller by 5.0 dB,
+against 6.0 dB for a linear response, so what is read is the ripple's response. The short
+window leaves the smaller sideband less certain.
+
+Window and CPU time
+~~~~~~~~~~~~~~~~~~~
+
+The bench runs 10.5 ns (window 3 to 10.5 ns). The pair took 1,329 CPU s at slow and
+1,417 at fast, close to the single 28 ns run it replaces (1,267 to 1,438 s). No window up to 15.5 ns settles the
+figure to 0.1 dB. From the tt run above, the windows ending at 8, 10.5, 13 and 15.5 ns
+read -27.3, -26.4, -26.2 and -27.0 dBc, and a fit without the constant reads -30.0,
+-29.9, -29.3 and -28.9 dBc. The spread comes from the AM's own onset inside the core,
+which the pair keeps, because it reverses with the ripple. The figure is therefore good
+to about 1 dB, and the row is missed at tt by more than that. A full ripple period
+(about 53 ns a run) would take the onset out of the fit, at about five times the CPU.
