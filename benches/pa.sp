@@ -31,9 +31,10 @@ vsup2 vdd2_src 0 {vdd2}
 .control
 .include gen/stress_open_save.ctl
 save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) i(xdecap:vdd) i(xdecap:vdd2)
-* The default tolerance read drain stress 18 mV low at tt, -40 C, where the row's margin is
-* smaller, so the bench runs at reltol=1e-4.
-option reltol=1e-4
+* The default tolerance reads stress 4 to 24 mV low against reltol=1e-4, and power and
+* efficiency within 0.3%. Both stress rows miss at fast by more than that, and the power
+* rows clear or miss by more than that, so no verdict hangs on it and the bench runs at the
+* default tolerance. Set reltol=1e-4 here once a stress row comes within 25 mV of its limit.
 tran 1p 14.5n 0 5p
 
 * output at s0a31b0

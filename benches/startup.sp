@@ -10,8 +10,8 @@ Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, pha
 .include ../spice/bench/core.spice
 .include ../spice/pawcap.spice
 .include ../spice/pa_cell.spice
-vsup1 vdd_src 0 pwl(0 0 1u {vdd} 1.15u {vdd} 2.15u 0)
-vsup2 vdd2_src 0 pwl(0 0 1u {vdd2} 1.15u {vdd2} 2.15u 0)
+vsup1 vdd_src 0 pwl(0 0 1u {vdd} 1.35u {vdd} 2.35u 0)
+vsup2 vdd2_src 0 pwl(0 0 1u {vdd2} 1.35u {vdd2} 2.35u 0)
 
 * phases
 * The bench phases of the other benches (50 ps edges, 100 ohm, 20 fF) with a pulse count,
@@ -96,20 +96,29 @@ save v(selb1) v(xcore.xmuxb.sel1_s1) v(xcore.xmuxb.gated1)
 * The default tolerance read stress up to 24 mV low here, and two rows lie closer than that
 * to their limits, so the bench runs at reltol=1e-4.
 option reltol=1e-4
-tran 1n 2.2u 0 2n
+tran 1n 2.4u 0 2n
 
 * static current after power-up, phases stopped, every cell idle
 meas tran ivdd_static avg i(vivdd) from=1.05u to=1.1u
 meas tran ivdd2_static avg i(vivdd2) from=1.05u to=1.1u
 meas tran vddf_stopped_v avg v(xcore.vddf) from=1.05u to=1.1u
-let static_ma = 1000*(abs(ivdd_static) + abs(ivdd2_static))
 let ivdd_static_ma = 1000*ivdd_static
 let ivdd2_static_ma = 1000*ivdd2_static
-print static_ma ivdd_static_ma ivdd2_static_ma
+
+* static current again after the phases have run and stopped
+* The follower floats VDDF up once the load stops, until the sink catches it, so the
+* supplies hold for 212 ns after the stop and the current is read over its last 50 ns.
+meas tran ivdd_after avg i(vivdd) from=1.3u to=1.35u
+meas tran ivdd2_after avg i(vivdd2) from=1.3u to=1.35u
+meas tran vddf_after_v avg v(xcore.vddf) from=1.3u to=1.35u
+let ivdd_after_ma = 1000*ivdd_after
+let ivdd2_after_ma = 1000*ivdd2_after
+let static_ma = 1000*max(abs(ivdd_static) + abs(ivdd2_static), abs(ivdd_after) + abs(ivdd2_after))
+print static_ma ivdd_static_ma ivdd2_static_ma ivdd_after_ma ivdd2_after_ma vddf_after_v
 
 * p-well to n-well forward bias over the whole run
 let well_bias = v(vdd_core) - v(vdd2_core)
-meas tran well_forward_v max well_bias from=0 to=2.2u
+meas tran well_forward_v max well_bias from=0 to=2.4u
 
 * VDDF when the phases start
 * Settling is taken to 10 mV of the loaded level, above the 3 to 4 mV of 2.4 GHz ripple
@@ -143,7 +152,7 @@ else
 end
 
 * VDDF after the phases stop
-meas tran vddf_stop_peak_v max v(xcore.vddf) from=1.1375u to=1.1425u
+meas tran vddf_stop_peak_v max v(xcore.vddf) from=1.1375u to=1.35u
 print vddf_stop_peak_v
 
 * output while the array runs
@@ -154,18 +163,18 @@ print pout_dbm
 * VDDF through the power-down
 let vddf_over_vdd2 = v(xcore.vddf) - v(vdd2_core)
 let vdd_over_vddf = v(vdd_core) - v(xcore.vddf)
-meas tran vddf_over_vdd2_v max vddf_over_vdd2 from=1.15u to=2.2u
-meas tran vdd_over_vddf_v max vdd_over_vddf from=0 to=2.2u
-meas tran vddf_end_v find v(xcore.vddf) at=2.2u
-meas tran vdd2_end_v find v(vdd2_core) at=2.2u
+meas tran vddf_over_vdd2_v max vddf_over_vdd2 from=1.35u to=2.4u
+meas tran vdd_over_vddf_v max vdd_over_vddf from=0 to=2.4u
+meas tran vddf_end_v find v(xcore.vddf) at=2.4u
+meas tran vdd2_end_v find v(vdd2_core) at=2.4u
 print vddf_over_vdd2_v vdd_over_vddf_v vddf_end_v vdd2_end_v
 
 * select line of mux B at phase 1, first pulse and the rest, against the gated node's edge
 meas tran selb1_first_v max v(selb1) from=1.115u to=1.1155u
 meas tran selb1_later_v max v(selb1) from=1.1155u to=1.14u
 meas tran selb1_ramp_v max v(selb1) from=0 to=1.1u
-meas tran selb1_down_v max v(selb1) from=1.15u to=2.2u
-meas tran sel1_s1_min_v min v(xcore.xmuxb.sel1_s1) from=0 to=2.2u
+meas tran selb1_down_v max v(selb1) from=1.35u to=2.4u
+meas tran sel1_s1_min_v min v(xcore.xmuxb.sel1_s1) from=0 to=2.4u
 let gated1_half = v(xcore.xmuxb.gated1) - v(xcore.vddf)/2
 meas tran gated1_rise when gated1_half=0 rise=1 td=1.115u
 print selb1_first_v selb1_later_v gated1_rise

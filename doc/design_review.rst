@@ -586,3 +586,88 @@ findings concern what the benches read rather than the circuit, except Y8.
        cell moves between A and B, and a decoder bench that checks it.
      - Open, listed. The registered outputs and the decoder's bench come with the model
        and the logic flow.
+
+Review of the bench changes and the select-line hold
+----------------------------------------------------
+
+The changes of this round (the phase bench's loads and summed reading, the ripple bench's
+sign-reversed pair, the pa bench's sector-3 timeline, the start-up bench's power-down, the
+function bench's second code, and a hold capacitor with a buf_4 driver on every mux select
+input) were reviewed by a reviewer who saw only the specification, the plan and a
+description of the changes, and worked by hand with small Python fits and one small
+ngspice deck of a NAND2 select input. The reviewer found nothing serious in the select-line
+hold (its own deck read the kick at fast falling from 216 to 65 mV, independent of
+temperature), the phase bench or the function bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The ripple window (3 to 10.5 ns) covers 0.89 rad of the ripple period, so a fit of a
+       constant and the 20 MHz cosine and sine amplifies per-period error about 5 times,
+       and the package's ring at 98.7 MHz from the ripple's start biases the sideband by
+       0.4 to 2 dB for ring time constants of 5 to 40 ns. A 1 mrad per-period difference
+       between the two runs would read -48.7 dBc, above the -50 dBc floor asked for.
+     - serious
+     - Regress the per-period AM and PM on the die-VDD deviation of the same pair, and fail
+       the reading when the fitted constant or the residual is large.
+     - Open, listed. The null runs read -56 dBc at tt and -50.1 dBc at slow, and the tt
+       reading moves by 0.6 dB between windows ending at 10.5 and 15.5 ns (Benches and CPU
+       time, Ripple reading). tt and slow miss the row by more than that.
+   * - Z2
+     - The supplies ramped down 12.5 ns after the phases stopped. A follower alone floats
+       VDDF up by 80 mV in 12.5 ns and 137 mV in 50 ns at 85 C, so the bench could not
+       show that the sink catches it, and the static current was read only before the
+       phases had ever run.
+     - serious
+     - Hold the supplies for 100 ns or more after the stop, and read the static current
+       again at the end of the hold.
+     - Done: the supplies hold for 212 ns after the stop, the static row takes the larger
+       of the readings before and after, and VDDF's peak after the stop is read over the
+       whole hold. Start-up bench at every corner.
+   * - Z3
+     - The mid-pulse enable change at 9.82 ns falls mid-pulse for PH3 at the pins, but the
+       path to the steering gate (340 ps at tt, 515 ps at slow) moves phiA there by more
+       than the 104 ps half pulse, so at some corners the enables change outside the pulse
+       and the runt case is not exercised.
+     - serious
+     - Stagger the enable changes in four groups of cells a quarter period apart, so every
+       corner has a group that changes mid-pulse.
+     - Open, listed. The control generator writes one time for every line of a code.
+   * - Z4
+     - With the longer pa run and the start-up bench at reltol=1e-4 the CI needs at least
+       487 CPU minutes of benches, over the 480 that 60 minutes on 8 cores give, before the
+       model, the decoder bench and the flow.
+     - serious
+     - Shorten the pa run, and run the start-up bench at the default tolerance where no
+       verdict hangs on it.
+     - The pa bench runs at the default tolerance again, because none of its verdicts hangs
+       on it. The start-up bench stays at reltol=1e-4, because its drain row does. The CI
+       time is recorded in Benches and CPU time and stays open in the pending list.
+   * - Z5
+     - The enable lines stay on buf_1 and see the same kick from the steering gate's
+       gating NAND. At the mux's sizes a bare buf_1 line is kicked 216 mV at fast, 88 mV at
+       a quarter of them.
+     - minor
+     - Check the steering gate's enable devices, and hold the lines as the selects if
+       they are large.
+     - The steering gate's enable devices (2 um PMOS and 1 um NMOS on the toggling node)
+       are about a sixth of the mux's select devices. The stress rows of the start-up and
+       pa benches read the gate of every device, the enable inputs included.
+   * - Z6
+     - Near the end of the ramp-down VDDF is left at about 0.5 V while VDD2 goes to 0,
+       which would forward bias the follower's p-well if it sat on VDDF. The well row reads
+       VDD against VDD2 only.
+     - minor
+     - Add VDDF against VDD2 to the well row, and bleed or clamp VDDF.
+     - The follower's p-well sits on VDD, which is lower than VDDF there, so this case does
+       not forward bias it. The start-up bench prints VDDF against VDD2 (0.43 to 0.60 V at
+       the end) and VDD against VDDF. The latter shows a forward bias of the follower's
+       well into its source during the ramp up (0.32 to 0.51 V), which no row reads. Open,
+       listed.

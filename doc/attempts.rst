@@ -1,0 +1,168 @@
+Attempts at missed rows
+=======================
+
+A row that the benches miss gets at most three recorded design attempts before it stands
+as pending with its best figure, and the next part of the work goes ahead. This page counts
+the attempts at each row that is open today, in the order they were made, with the change
+and the row's figures at every corner where they were run. The detail of each attempt sits
+in the document named beside it. Changes to a bench that only make it read what its row
+says are not attempts, because the circuit stays the same.
+
+Every figure is from the schematic with the output array extracted, unless a run says
+otherwise.
+
+Peak power and efficiency at slow, -40 C
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slow, -40 / 85 C
+     - tt, -40 / 85 C
+     - Fast, -40 / 85 C
+     - Run, detail
+   * - Before
+     - first-cut gate drive, front end mended
+     - 3 dBm, 2.5%
+     - 16.9 to 17.3 dBm, 18.8 to 20.7%
+     - 18.2 to 18.5 dBm
+     - CI run of 4ccf8d7
+   * - 1
+     - 8 um first-stage pull-up in the high driver (not kept)
+     - 13.0 to 13.3 dBm, 12.9 to 13.5%
+     - 17.9 to 20.2%, 256 mW
+     - not run
+     - single pa runs after the CI run of 4ccf8d7 (Design failures, Output stage starved
+       at slow)
+   * - 2
+     - non-inverting level shifter with kick drivers, one-inverter high driver, seven-stage
+       low chain (kept)
+     - 14.69 / 15.10 dBm, 17.60 / 18.60%
+     - 17.31 / 17.18 dBm, 20.34 / 19.54%
+     - 18.46 / 18.34 dBm, 19.98 / 19.01%
+     - pa bench of commit 95270b6, default tolerance (same circuit as the CI run of
+       8bdbadd, which read the same to 0.01 dB)
+
+Two attempts are recorded. Slow, -40 C lacks 0.31 dB of power and 0.40 points of
+efficiency, and both rows stay pending with these figures.
+
+Device stress in operation
+--------------------------
+
+Three attempts are recorded (Device stress: three recorded attempts): Miller slew control
+on both sides, Miller on the low side, and keepers on the off side's mid-nodes (kept). The
+stronger gate drive of the power attempt above then raised the excursion. With the sector-3
+codes of the pa bench (commit 95270b6, default tolerance, with reltol=1e-4 where named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Slow, -40 / 85 C
+     - tt, -40 / 85 C
+     - Fast, -40 / 85 C
+   * - stress_gate (V)
+     - 1.353 / 1.390
+     - 1.539 / 1.576 (1.544 at -40 C, reltol=1e-4)
+     - 1.692 / 1.727 (1.701 at -40 C, reltol=1e-4)
+   * - stress_drain (V)
+     - 1.656 / 1.646
+     - 1.896 / 1.886 (1.914 at -40 C, reltol=1e-4)
+     - 2.063 / 1.979 (2.087 at -40 C, reltol=1e-4)
+
+Both rows stay pending with these figures. A review (case W1) found that the first attempt
+lacked break-before-make, so the three attempts do not yet show the rows out of reach.
+
+Device stress at power-up
+-------------------------
+
+The start-up gate stress at tt and fast sits on a mux select NMOS (Design failures, Select
+lines kicked above VDD by the mux).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slow
+     - tt
+     - Fast
+     - Run
+   * - Before
+     - 
+     - 1.284 V gate, 1.539 V drain
+     - 1.460 V gate, 1.704 V drain
+     - 1.622 V gate, 1.921 V drain
+     - start-up bench of commit 0028035 at reltol=1e-4
+   * - 1
+     - 75 fF cap_cmim on every mux select input, select lines on buf_4 cells
+     - STARTUP_SLOW
+     - STARTUP_TT
+     - STARTUP_FAST
+     - STARTUP_RUN
+
+The drain figure at fast is the array's ``xs31_xmn2`` while s0a31b0 runs, the same device
+as the pa bench's drain row, and attempt 1 does not aim at it.
+
+Phase steps in the mismatch run
+-------------------------------
+
+Both attempts are in Benches and CPU time (Phase-step mismatch attempts). On the summed
+reading, before any attempt, sample 2 of 8 read 4.65 degrees (1.88 to 4.65).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Samples
+     - Slow
+     - tt
+     - Fast
+   * - 1
+     - drivers split eight ways, mux NAND2 in four stacks (dropped)
+     - sample 2: 3.41, sample 5: 2.18 deg
+     - 15.2 deg, 18.6 to 37.0% duty
+     - 1.14 deg
+     - not run
+   * - 2
+     - driver split limited to 1.5 um fingers (dropped)
+     - sample 2: 2.82, sample 5: 2.03 deg
+     - 8.71 deg, 50.2 to 63.8% duty
+     - 1.18 deg
+     - not run
+
+Two attempts are recorded. Both passed the failing sample but broke the duty at slow.
+
+Ripple sidebands
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slow
+     - tt
+     - Fast
+     - Run
+   * - 1
+     - regulator's cascode gates on their own VDD2/2 divider instead of VDD
+     - not run
+     - no change (-27.8 to -27.96 dBc on the old single-run fit, which could not be judged)
+     - not run
+     - supply block's working copy of commit 4fd39e9 (Design failures, Ripple bench reading
+       its own settling)
+
+On the mended bench (a sign-reversed pair, Benches and CPU time, Ripple reading) the row
+reads RIPPLE_FIGURES. One attempt is recorded, and it was judged on a bench that could not
+tell the ripple from the settling.
+
+Whole-circuit function
+----------------------
+
+No design attempt is recorded. The bench now reads a second code with idle cells
+(s3a10b9), and the old 8.99 LSB at slow came from the bench's window (Benches and CPU time,
+Function bench). On the mended bench the row reads FUNCTION_FIGURES.
