@@ -42,8 +42,8 @@ Peak power and efficiency at slow, -40 C
      - 14.69 / 15.10 dBm, 17.60 / 18.60%
      - 17.31 / 17.18 dBm, 20.34 / 19.54%
      - 18.46 / 18.34 dBm, 19.98 / 19.01%
-     - pa bench of commit 95270b6, default tolerance (same circuit as the CI run of
-       8bdbadd, which read the same to 0.01 dB)
+     - pa bench of commit 95270b6, default tolerance (the same circuit read 14.7 / 15.1,
+       17.3 / 17.2 and 18.5 / 18.3 dBm in the CI run of 8bdbadd)
 
 Two attempts are recorded. Slow, -40 C lacks 0.31 dB of power and 0.40 points of
 efficiency, and both rows stay pending with these figures.
@@ -97,11 +97,19 @@ lines kicked above VDD by the mux).
      - 1.622 V gate, 1.921 V drain
      - start-up bench of commit 0028035 at reltol=1e-4
    * - 1
-     - 75 fF cap_cmim on every mux select input, select lines on buf_4 cells
-     - STARTUP_SLOW
-     - STARTUP_TT
-     - STARTUP_FAST
-     - STARTUP_RUN
+     - 75 fF cap_cmim on every mux select input, select lines on buf_4 cells (dropped)
+     - phase bench: duty 63.5 to 67.0%
+     - phase bench: duty 51.3 to 51.7%
+     - phase bench: duty 50.0 to 50.2%
+     - mux-only deck and phase bench at slow, tt and fast on commit d648ece
+
+Attempt 1 held each select line within 83 / 69 / 54 mV of VDD at fast / tt / slow in a
+mux-only deck (one mux and its phase driver, ideal VDDF at VDD), against 287 / 252 / 199 mV
+on the bare buf_1 line, with the same select edge delay. On the phase bench it moved the
+duty at the steering gates at slow from 49.8 to 51.7% to 63.5 to 67.0%, because the mux
+pull-ups had been centred with the kick present, and with 10 or 11 um pull-ups instead of
+13 um the pulses vanished at slow. It was dropped before the start-up bench ran it (Design
+failures, Select hold moving the duty at slow). One attempt is recorded.
 
 The drain figure at fast is the array's ``xs31_xmn2`` while s0a31b0 runs, the same device
 as the pa bench's drain row, and attempt 1 does not aim at it.
@@ -157,7 +165,8 @@ Ripple sidebands
        its own settling)
 
 On the mended bench (a sign-reversed pair, Benches and CPU time, Ripple reading) the row
-reads RIPPLE_FIGURES. One attempt is recorded, and it was judged on a bench that could not
+reads -26.4 dBc at tt, -20.6 at slow and -32.7 at fast (single-bench runs on the working copy
+of commit d2125d4). One attempt is recorded, and it was judged on a bench that could not
 tell the ripple from the settling.
 
 Whole-circuit function
@@ -165,4 +174,5 @@ Whole-circuit function
 
 No design attempt is recorded. The bench now reads a second code with idle cells
 (s3a10b9), and the old 8.99 LSB at slow came from the bench's window (Benches and CPU time,
-Function bench). On the mended bench the row reads FUNCTION_FIGURES.
+Function bench). On the mended bench the row reads 1.20 LSB at tt and 3.70 at slow (single-bench runs on
+the working copy of commit a9ceb04), and fast was not run outside CI.

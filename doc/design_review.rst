@@ -597,7 +597,9 @@ input) were reviewed by a reviewer who saw only the specification, the plan and 
 description of the changes, and worked by hand with small Python fits and one small
 ngspice deck of a NAND2 select input. The reviewer found nothing serious in the select-line
 hold (its own deck read the kick at fast falling from 216 to 65 mV, independent of
-temperature), the phase bench or the function bench.
+temperature), the phase bench or the function bench. The select-line hold was later taken
+out, because it moved the duty at slow (Design failures, Select hold moving the duty at
+slow).
 
 .. list-table::
    :header-rows: 1

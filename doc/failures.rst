@@ -426,3 +426,21 @@ ps) and the amplitude by 4%. The budget was 4.2 ps in all, with the cells' resid
 probed yet, because the bench saves only the output. The candidates on VDD are the level
 shifters' input stages, the low drivers and the cascode gates of the output stack. Runs on
 the working copy of commit d2125d4, array extracted, the rest schematic.
+
+Select hold moving the duty at slow
+-----------------------------------
+
+To stop the kick on the select lines, each mux select input got a 7 x 7 um cap_cmim (about
+75 fF) to VSS and the select lines a buf_4 driver. A deck of one mux with its phase driver
+(ideal VDDF at VDD, bench phases, buf_1 or buf_4 on the held line) read the kick at fast,
+tt and slow as 287, 252 and 199 mV on a bare buf_1 line, 77, 57 and 41 mV with an 8.2 um
+cap on buf_1 (but the select edge took 660 ps at slow instead of 201 ps), 134, 125 and 104 mV
+with buf_4 alone, and 83, 69 and 54 mV with buf_4 and the 7 um cap, whose edge delay (102,
+141 and 219 ps) matched the old line. On the phase bench (commit d648ece, schematic,
+default tolerance) the duty at the steering gates then read 51.3 to 51.7% at tt, 50.0 to
+50.2% at fast and 63.5 to 67.0% at slow, against 49.8 to 51.7% before. The kick pulls the
+held select line below VDD on every rising phase edge and slows the NAND's pull-down, and
+the 13 um mux pull-ups had been centred at slow with that slowing in place. Working copies
+with 10 and 11 um pull-ups lost every pulse at slow. The hold and the buf_4 drivers were
+taken out again. The mux needs its duty centred at slow with the select lines held, before
+the hold can go in.

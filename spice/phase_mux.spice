@@ -252,17 +252,4 @@ xmor0to7nb1 or0to7_s1 quadb4567 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmor0to7nb2 OUT quadb4567 or0to7_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmor0to7na2 or0to7_s2 quadb0123 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-* select hold
-* A held select line is kicked by its NAND's gated node on every phase edge, through the
-* select PMOS and NMOS. The 75 fF keeps it within about 85 mV of VDD at fast with a buf_4
-* driver, where a bare buf_1 line reached 0.29 V above VDD (1.62 V on the select NMOS).
-xcsel0 SEL0 VSS cap_cmim w=7u l=7u
-xcsel1 SEL1 VSS cap_cmim w=7u l=7u
-xcsel2 SEL2 VSS cap_cmim w=7u l=7u
-xcsel3 SEL3 VSS cap_cmim w=7u l=7u
-xcsel4 SEL4 VSS cap_cmim w=7u l=7u
-xcsel5 SEL5 VSS cap_cmim w=7u l=7u
-xcsel6 SEL6 VSS cap_cmim w=7u l=7u
-xcsel7 SEL7 VSS cap_cmim w=7u l=7u
-
 .ends phase_mux

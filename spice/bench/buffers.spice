@@ -1,24 +1,21 @@
 * Kit buffers between the bench's control sources and the core, on their own {vdd} supply
 vctl vdd_ctl 0 {vdd}
-
-* Select lines take the decoder's buf_4 output cells. Each phase edge kicks a held select
-* line through its NAND, and a buf_1 let it rise 0.29 V above VDD at fast.
-xbsela0 sela0 sela0_in vdd_ctl 0 sg13g2_buf_4
-xbsela1 sela1 sela1_in vdd_ctl 0 sg13g2_buf_4
-xbsela2 sela2 sela2_in vdd_ctl 0 sg13g2_buf_4
-xbsela3 sela3 sela3_in vdd_ctl 0 sg13g2_buf_4
-xbsela4 sela4 sela4_in vdd_ctl 0 sg13g2_buf_4
-xbsela5 sela5 sela5_in vdd_ctl 0 sg13g2_buf_4
-xbsela6 sela6 sela6_in vdd_ctl 0 sg13g2_buf_4
-xbsela7 sela7 sela7_in vdd_ctl 0 sg13g2_buf_4
-xbselb0 selb0 selb0_in vdd_ctl 0 sg13g2_buf_4
-xbselb1 selb1 selb1_in vdd_ctl 0 sg13g2_buf_4
-xbselb2 selb2 selb2_in vdd_ctl 0 sg13g2_buf_4
-xbselb3 selb3 selb3_in vdd_ctl 0 sg13g2_buf_4
-xbselb4 selb4 selb4_in vdd_ctl 0 sg13g2_buf_4
-xbselb5 selb5 selb5_in vdd_ctl 0 sg13g2_buf_4
-xbselb6 selb6 selb6_in vdd_ctl 0 sg13g2_buf_4
-xbselb7 selb7 selb7_in vdd_ctl 0 sg13g2_buf_4
+xbsela0 sela0 sela0_in vdd_ctl 0 sg13g2_buf_1
+xbsela1 sela1 sela1_in vdd_ctl 0 sg13g2_buf_1
+xbsela2 sela2 sela2_in vdd_ctl 0 sg13g2_buf_1
+xbsela3 sela3 sela3_in vdd_ctl 0 sg13g2_buf_1
+xbsela4 sela4 sela4_in vdd_ctl 0 sg13g2_buf_1
+xbsela5 sela5 sela5_in vdd_ctl 0 sg13g2_buf_1
+xbsela6 sela6 sela6_in vdd_ctl 0 sg13g2_buf_1
+xbsela7 sela7 sela7_in vdd_ctl 0 sg13g2_buf_1
+xbselb0 selb0 selb0_in vdd_ctl 0 sg13g2_buf_1
+xbselb1 selb1 selb1_in vdd_ctl 0 sg13g2_buf_1
+xbselb2 selb2 selb2_in vdd_ctl 0 sg13g2_buf_1
+xbselb3 selb3 selb3_in vdd_ctl 0 sg13g2_buf_1
+xbselb4 selb4 selb4_in vdd_ctl 0 sg13g2_buf_1
+xbselb5 selb5 selb5_in vdd_ctl 0 sg13g2_buf_1
+xbselb6 selb6 selb6_in vdd_ctl 0 sg13g2_buf_1
+xbselb7 selb7 selb7_in vdd_ctl 0 sg13g2_buf_1
 xbena1 ena1 ena1_in vdd_ctl 0 sg13g2_buf_1
 xbena2 ena2 ena2_in vdd_ctl 0 sg13g2_buf_1
 xbena3 ena3 ena3_in vdd_ctl 0 sg13g2_buf_1

@@ -29,23 +29,22 @@ vselb4 selb4_src 0 pwl(0 0 {t0+3*tsec-tlead} 0 {t0+3*tsec-tlead+tsel} {vdd} {t0+
 vselb5 selb5_src 0 pwl(0 0 {t0+4*tsec-tlead} 0 {t0+4*tsec-tlead+tsel} {vdd} {t0+5*tsec-tlead} {vdd} {t0+5*tsec-tlead+tsel} 0)
 vselb6 selb6_src 0 pwl(0 0 {t0+5*tsec-tlead} 0 {t0+5*tsec-tlead+tsel} {vdd} {t0+6*tsec-tlead} {vdd} {t0+6*tsec-tlead+tsel} 0)
 vselb7 selb7_src 0 pwl(0 0 {t0+6*tsec-tlead} 0 {t0+6*tsec-tlead+tsel} {vdd} {t0+7*tsec-tlead} {vdd} {t0+7*tsec-tlead+tsel} 0)
-* select drivers as the decoder's buf_4 output cells (bench buffers)
-xbsela0 sela0 sela0_src vdd 0 sg13g2_buf_4
-xbsela1 sela1 sela1_src vdd 0 sg13g2_buf_4
-xbsela2 sela2 sela2_src vdd 0 sg13g2_buf_4
-xbsela3 sela3 sela3_src vdd 0 sg13g2_buf_4
-xbsela4 sela4 sela4_src vdd 0 sg13g2_buf_4
-xbsela5 sela5 sela5_src vdd 0 sg13g2_buf_4
-xbsela6 sela6 sela6_src vdd 0 sg13g2_buf_4
-xbsela7 sela7 sela7_src vdd 0 sg13g2_buf_4
-xbselb0 selb0 selb0_src vdd 0 sg13g2_buf_4
-xbselb1 selb1 selb1_src vdd 0 sg13g2_buf_4
-xbselb2 selb2 selb2_src vdd 0 sg13g2_buf_4
-xbselb3 selb3 selb3_src vdd 0 sg13g2_buf_4
-xbselb4 selb4 selb4_src vdd 0 sg13g2_buf_4
-xbselb5 selb5 selb5_src vdd 0 sg13g2_buf_4
-xbselb6 selb6 selb6_src vdd 0 sg13g2_buf_4
-xbselb7 selb7 selb7_src vdd 0 sg13g2_buf_4
+xbsela0 sela0 sela0_src vdd 0 sg13g2_buf_1
+xbsela1 sela1 sela1_src vdd 0 sg13g2_buf_1
+xbsela2 sela2 sela2_src vdd 0 sg13g2_buf_1
+xbsela3 sela3 sela3_src vdd 0 sg13g2_buf_1
+xbsela4 sela4 sela4_src vdd 0 sg13g2_buf_1
+xbsela5 sela5 sela5_src vdd 0 sg13g2_buf_1
+xbsela6 sela6 sela6_src vdd 0 sg13g2_buf_1
+xbsela7 sela7 sela7_src vdd 0 sg13g2_buf_1
+xbselb0 selb0 selb0_src vdd 0 sg13g2_buf_1
+xbselb1 selb1 selb1_src vdd 0 sg13g2_buf_1
+xbselb2 selb2 selb2_src vdd 0 sg13g2_buf_1
+xbselb3 selb3 selb3_src vdd 0 sg13g2_buf_1
+xbselb4 selb4 selb4_src vdd 0 sg13g2_buf_1
+xbselb5 selb5 selb5_src vdd 0 sg13g2_buf_1
+xbselb6 selb6 selb6_src vdd 0 sg13g2_buf_1
+xbselb7 selb7 selb7_src vdd 0 sg13g2_buf_1
 
 * code s?a16b15, cells 1 to 16 on A, 17 to 31 on B
 ven_on en_on 0 {vdd}
