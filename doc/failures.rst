@@ -443,4 +443,7 @@ held select line below VDD on every rising phase edge and slows the NAND's pull-
 the 13 um mux pull-ups had been centred at slow with that slowing in place. Working copies
 with 10 and 11 um pull-ups lost every pulse at slow. The hold and the buf_4 drivers were
 taken out again. The mux needs its duty centred at slow with the select lines held, before
-the hold can go in.
+the hold can go in. A start-up run with the hold in (commit d648ece at the default
+tolerance, tt and fast) read 1.350 V of gate stress at tt and 1.506 V at fast, where the
+worst device was then the gate to drain of the mux's last NAND (``xmor0to7nb1``), so the
+hold alone would not meet the row at fast.
