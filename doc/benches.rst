@@ -241,6 +241,18 @@ That case stays on the pending list. The array at ss with bcs passives gives 15.
 with Mp1's gate low for only 39% of the period, so the high side has the least margin at
 that crossing.
 
+Every block netlist is the same today as in commit 0a773e1 (one comment changed), so these
+runs stand for the present circuit. The regulator's case was run again on commit a9ceb04
+with two levers, each in a working copy (fe bench at the crossing and at the three locked
+corners). With 2.6 nF on VDDF instead of 2 nF the full-load margin at the crossing rose
+from 44.6 to 53.4 degrees and the unity gain fell from 65 to 52 MHz, at the cost of 48,000
+um^2 more decoupling. A 1.6 kohm gate resistor instead of 2 kohm gave 56.1 degrees at the
+crossing and 62.6 to 100.8 degrees at the locked corners, but it lowered VDDF at full load
+by 16 to 28 mV at tt and fast, and to 1.002 to 1.022 V at slow, where the start-up bench
+reads about 1.05 V with 2 kohm. At slow the front end's duty moves by about 3% for every
+10 mV of VDDF. Neither was kept, so the case stays
+listed.
+
 Efficiency reading
 ------------------
 
