@@ -10,10 +10,9 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 65 s of CPU at tt.
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit 8bdbadd on this machine (8 cores, gear at the default tolerance with KLU), where
-``make test`` took 91 minutes and ended SIGNOFF FAIL, because the pending list of that commit
-missed the rows that it now met (the list has been matched to the run since). Eight runs
-share the cores, so these are close to wall time under load.
+of commit 60c3b13 on this machine (8 cores, gear with KLU at the default tolerance, the
+start-up bench at reltol=1e-4), where ``make test`` took CI_MIN minutes. Eight runs share the
+cores, so these are close to wall time under load.
 
 .. list-table::
    :header-rows: 1
@@ -24,43 +23,45 @@ share the cores, so these are close to wall time under load.
      - Runs
      - s a run
      - CPU min in all
+   * - startup
+     - 1 us 2:1 ramp, phases running 22.5 ns with s0a31b0 for 10 ns, 212 ns hold, 1 us
+       ramp down, at reltol=1e-4
+     - 2,400
+     - 3
+     - 2,054 to 2,535
+     - 117
    * - pa
-     - quiet start, s0a31b0, four stress codes, mid-pulse enable change, sector change
-     - 11.5
+     - quiet start, s0a31b0, four stress codes in sector 3, mid-pulse enable change,
+       sector change 3 to 4
+     - 14.5
      - 7
-     - 1,013 to 1,174
-     - 126
+     - 993 to 1,156
+     - 125
+   * - function
+     - decoder in d_cosim, reset, s0a31b0, then s3a10b9
+     - 20.45
+     - 3
+     - FN_RANGE
+     - FN_CPU
    * - phase
-     - front end and 31 steering gates with their loads, eight sectors of 4 1/8 periods,
-       pre-run over one sector for VDDF
+     - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
+       periods, pre-run over one sector for VDDF
      - 13.75 plus 3.44
      - 3 + 8
-     - 587 to 694
-     - 115
+     - 383 to 458
+     - 75
    * - ripple
-     - s0a31b0 with 50 mV at 20 MHz on VDD, half-period fit
-     - 28
+     - s0a31b0 with 25 mV at 20 MHz on VDD, then the same with the ripple reversed
+     - 2 x 10.5
      - 3
-     - 1,267 to 1,438
-     - 68
+     - 1,151 to 1,251 for the pair
+     - 60
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 975
-     - 16
-   * - function
-     - decoder in d_cosim, reset then two codes
-     - 17.1
-     - 3
-     - 968 to 1,318
-     - 58
-   * - startup
-     - 1 us 2:1 ramp, phases stopped, then 22.5 ns running and stopped again
-     - 1,142.5
-     - 3
-     - 1,266 to 1,651
-     - 73
+     - 1,101
+     - 18
    * - fe
      - regulator alone, .ac loop gain at no load and full load, VDD and VDD2 rejection
      - (ac)
@@ -77,22 +78,27 @@ share the cores, so these are close to wall time under load.
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
-     - 450 to 750 of wall time (these logs print no total)
+     - the three runs took 1,047 s of wall time on two cores (these logs print no total)
      - about 30
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
-     - 682 to 809
-     - 37
+     - FAULT_RANGE
+     - FAULT_CPU
 
-The pa_array configuration (DRC, LVS, extraction, the array bench and the layout fault)
-now runs on two cores beside the core's configuration. The whole core's specification
-check took 72 minutes (4,349 s) and the planted fault 18 minutes (1,085 s) after it. The new gate drive (seven-stage low chains and wider
-level-shifter stages, with faster edges) made a pa run about 1.7 times longer, and the
-longer sectors of the phase bench made its runs about 1.4 times longer, so the whole run
-is further over the 60-minute aim than before (review case K5). Each bench's time limit
-in signoff/pawcap.toml is set near three times its run under load (pa 55, phase 40 minutes).
+The benches add up to about TOTAL_CPU CPU minutes, against 480 in 60 minutes on 8 cores, so
+CI is still over its aim (review case K5). The start-up runs set the length of the run:
+they take 34 to 42 minutes each and start only once a core frees up. The phase bench's
+lighter loads took its runs from 587 to 694 s to 383 to 458 s, and the ripple pair costs
+less than the old 28 ns run. The start-up bench's reltol=1e-4 (about 1.7 times the CPU)
+and the longer pa and function runs took that back. The model bench, the decoder bench and
+the flow are still to come. Their estimate counts the model's five
+transistor runs of the whole core (about 3 ns each at the three corners, 55 to 65 s a ns)
+and its block runs (about 45 CPU minutes in all), and a few minutes each for the decoder bench and the flow, so the
+whole CI would need about 70 to 80 minutes on 8 cores unless the start-up bench gets
+shorter. Each bench's time limit in signoff/pawcap.toml is near three times its run under
+load (startup 150, pa 60, function 70, phase 30, ripple 75 minutes).
 
 The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
 specification check on the machine of that time, with 445 to 729 s a pa run.
@@ -580,6 +586,40 @@ larger of the two readings). Both supplies then ramp down over 1 us from 1.35 us
 2:1, and the run ends at 2.4 us. The stress rows and the well row are read over the whole
 run, so power-down is judged by the same rows as power-up. (The runs below used a 10 ns
 hold, with the ramp-down from 1.15 us.)
+
+The regulator's figures in the CI run of commit 60c3b13 (reltol=1e-4, schematic with the
+array extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDF droop when the phases start (mV)
+     - settling to 10 mV (ns)
+     - VDDF at the end of the hold (V)
+     - static current before / after the phases run (mA)
+     - VDDF above VDD2 in the ramp down (V)
+   * - slow
+     - 62
+     - 7.7
+     - 1.119
+     - 0.33 / 0.26
+     - 0.59
+   * - tt
+     - 72
+     - 7.5
+     - 1.264
+     - 0.46 / 0.36
+     - 0.53
+   * - fast
+     - 83
+     - 7.4
+     - 1.409
+     - 0.84 / 0.73
+     - 0.50
+
+After the stop VDDF rises to its no-load level (the fe bench's operating point) and the
+current falls below its reading before the phases ran.
 
 The gate stress on the mux select NMOS (``xmuxb.xmsel1nb1``) comes from the select line
 itself, not from the ramp. SELB1 is high in sector 0, and its kit buffer holds it at VDD

@@ -531,14 +531,19 @@ findings concern what the benches read rather than the circuit, except Y8.
      - Read phiA and phiB from the sums of the A and of the B steering outputs, give
        both readings for the failing samples, and size the mux and driver path for
        mismatch.
-     - PHASE_Y1
+     - Done for the reading: the phase bench reads the means of the A and B outputs, with
+       both readings of every sample in Benches and CPU time (Phase bench). Sample 2 still
+       reads 4.65 degrees, and two recorded driver splits broke the duty at slow.
+       phase_step_mismatch in CI, open, listed.
    * - Y2
      - With no ripple at all the ripple bench read -25 dBc at tt, because the half-period
        fit took the package's settling for a sideband.
      - serious
      - Separate the settling from the ripple, and record a null run at every corner at
        least 20 dB under the row.
-     - RIPPLE_Y2
+     - Done: a sign-reversed pair. The null pairs read -56.4, -50.1 and -60.7 dBc at tt,
+       slow and fast (Benches and CPU time, Ripple reading). ripple_sideband in CI at
+       every corner, open at tt and slow, listed.
    * - Y3
      - The default tolerance read stress up to 26 mV low and phase steps 0.35 degrees
        low against reltol=1e-4, yet stress_drain_startup counted as met at 1.891 V at
@@ -547,35 +552,48 @@ findings concern what the benches read rather than the circuit, except Y8.
      - Measure each stress and phase bench's difference from reltol=1e-4 at every
        corner. A row within that difference of its limit is not met, and a bench whose
        verdict hangs on it runs at options that agree within 5 mV and 1%.
-     - ACCURACY_Y3
+     - The agreement table in Benches and CPU time covers the start-up bench at tt and fast,
+       the pa bench at tt and fast, -40 C, and the phase bench at tt. The start-up bench now
+       runs at reltol=1e-4, and stress_drain_startup is open at 1.921 V. The pa pair at
+       slow and the phase bench's tight runs at slow and fast were not run (listed).
    * - Y4
      - Both codes of the function bench switched all 31 cells (s0a31b0, then s3a10b25
        clipped to b = 21), so the only main-function row at slow and fast saw neither the
        count nor an idle cell.
      - serious
      - A second code with idle cells. The clipping is checked in the decoder's own bench.
-     - FUNCTION_Y4
+     - Done: the second code is s3a10b9 (12 idle cells), read 5.8 ns after its edge. The old
+       8.99 LSB at slow was the window catching the step. function in CI at every corner,
+       open, listed.
    * - Y5
      - The pa bench's sector change at 10.5 ns reached the array at about 11.7 ns at slow,
        after the run ended at 11.5 ns, and flipped one SEL bit only.
      - serious
      - Every code step reaches the array at least 3 ns before the end, and one step
        changes several SEL bits (sector 3 to 4).
-     - PA_Y5
+     - Done: the stress codes run in sector 3 and the last step is the sector change from 3 to
+       4, which reaches the array by about 11.45 ns at slow in a 14.5 ns run. pa stress
+       rows in CI at every corner and temperature. The enable-timing gap is case Z3.
    * - Y6
      - The start-up gate stress on a mux select NMOS (1.459 V at tt, 1.619 V at fast) was
        not placed in time, and no bench ramped the supplies down.
      - serious
      - Place the peak and mend it at its cause, and ramp down at 2:1 in the start-up
        bench.
-     - STARTUP_Y6
+     - Placed: the held select line is kicked above VDD on every falling phase edge, at
+       every pulse, not during the ramps. One attempt (a select hold) was dropped
+       (Design failures, Select hold moving the duty at slow). The start-up bench now ramps
+       down at 2:1 after a 212 ns hold. stress_gate_startup open, listed.
    * - Y7
      - The landed CI took 86 minutes at the default tolerance, with six locked rows and
        two faults still unbuilt.
      - serious
      - Each bench simulates only what its rows need, faults rerun the shortest bench that
        moves their row, and runs are as short as their windows.
-     - CI_Y7
+     - Partly: the phase bench loads its gates with their next stages (383 to 458 s a run
+       against 587 to 694) and the ripple pair is shorter than the old run, but the
+       start-up bench at reltol=1e-4 and the longer pa and function runs took it back. The
+       clean-clone CI time is recorded in Benches and CPU time. Open, listed (K5).
    * - Y8
      - The decoder decodes after its registers, so sector 3 to 4 (011 to 100) can pass
        111 and pulse sel_a[7], putting PH7 into every A cell, and count 15 to 16 can

@@ -52,45 +52,54 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 8bdbadd on 8 cores (gear at
-ngspice's default tolerance with KLU). Rows on the pa bench name their temperatures. The
-output array is simulated from its extraction (capacitance only, fingers merged); every
-other block is schematic with estimated wire loads. That run ended SIGNOFF FAIL, because
-the pending list of that commit still held rows that the run found met; the list now holds
-exactly the rows that it found open, with their figures. Neither verdict is a sign-off.
+Every figure below comes from the clean-clone CI run of commit 60c3b13 on 8 cores (gear
+with KLU at ngspice's default tolerance, the start-up bench at reltol=1e-4), unless a row
+names another run. Rows on the pa bench name their temperatures. The output array is
+simulated from its extraction (capacitance only, fingers merged); every other block is
+schematic with estimated wire loads. CI_VERDICT
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
-| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.3 / 17.2 | 18.5 / 18.3 | 14.7 / 15.1 | open (slow, -40 C) |
-| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 20.3 / 19.5 | 20.0 / 19.0 | 17.6 / 18.6 | open (slow, -40 C) |
-| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 266 | | | met |
-| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.539 / 1.576 | 1.693 / 1.728 | 1.350 / 1.388 | open |
-| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.85 / 1.77 | 2.09 / 2.00 | 1.65 / 1.67 | open (fast) |
-| gate stress at power-up (startup.vgate_max_v) | at most 1.45 V | 1.459 | 1.619 | 1.284 | open |
-| drain stress at power-up (startup.vds_max_v) | at most 1.9 V | 1.682 | 1.891 | 1.496 | met |
-| static current after power-up (startup.static_ma) | at most 1 mA | 0.47 | 0.84 | 0.34 | met |
-| p-well forward bias at power-up (startup.well_forward_v, own row) | at most 0.3 V | below 0 | below 0 | below 0 | met |
-| phase steps (phase.step_error_deg) | at most 4 deg | 1.23 | 1.19 | 1.51 | met |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.68 to 6.85, two samples above 4 | | | open |
-| steering-gate duty (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 50.2 / 52.0 | 48.8 / 50.3 | 50.9 / 52.1 | met |
-| ripple sidebands (ripple.sideband_dbc) | at most -30 dBc | -28.3 | -33.8 | -25.8 | open |
+| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.31 / 17.18 | 18.46 / 18.34 | 14.69 / 15.10 | open (slow, -40 C) |
+| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 20.34 / 19.54 | 19.98 / 19.01 | 17.60 / 18.60 | open (slow, -40 C) |
+| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 266.1 | | | met |
+| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.539 / 1.576 | 1.692 / 1.727 | 1.353 / 1.390 | open |
+| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.895 / 1.886 (1.914 at -40 C, reltol=1e-4) | 2.063 / 1.979 | 1.656 / 1.646 | open |
+| gate stress at power-up and power-down (startup.vgate_max_v) | at most 1.45 V | 1.460 | 1.622 | 1.284 | open |
+| drain stress at power-up and power-down (startup.vds_max_v) | at most 1.9 V | 1.704 | 1.921 | 1.539 | open (fast) |
+| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.46 | 0.84 | 0.33 | met |
+| p-well forward bias (startup.well_forward_v, own row) | at most 0.3 V | under 1 mV | under 1 mV | under 1 mV | met |
+| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.27 | 1.12 | 1.75 | met |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.90 to 4.65, sample 2 above 4 | | | open |
+| steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.9 / 50.4 | 49.3 / 49.6 | 49.8 / 51.7 | met |
+| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.4 | -32.7 | -20.6 | open (tt, slow) |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.08 | | | met |
-| whole-circuit function (function.code_error_lsb) | at most 1 LSB | 0.64 | 0.59 | 8.99 | open (slow) |
+| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | FN_TT | FN_FAST | FN_SLOW | open |
 | front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 64.2 | 52.2 | 80.8 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
-| array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.3 | 18.4 | 15.2 | met |
+| array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.34 | 18.39 | 15.22 | met |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
 
-The stronger gate drive brought the slow corner from 3 dBm to 14.7 to 15.1 dBm, and slow,
--40 C still lacks 0.3 dB and 0.4 points of efficiency. Its faster switch edges push held
-cells further past their rails, which raised the gate stress at tt and fast, and the
-switches now overlap by 12 to 47 ps instead of leaving dead time (doc/stress.rst). The
-level shifter's preset and the idle flag were redesigned after the start-up run at slow
-read 2.22 V, and every start-up row at slow is now met. The ripple bench's half-period fit
-reads the package settling as a sideband (-25 dBc at tt with no ripple at all), so its
-figures are pessimistic until the bench is mended. Two of the eight mismatch samples show
-a constant offset between phiA and phiB. The design failures (doc/failures.rst) give each
-cause that was found.
+The benches now read what their rows say. The phase bench reads phiA and phiB from the
+mean of the A and of the B steering outputs, as the output sums them, and loads each
+steering gate with its next stages. The ripple bench runs a second time with the ripple
+reversed, so that the package's settling cancels (no-ripple floor -50 to -61 dBc). The
+function bench's second code leaves 12 cells idle, the pa bench ends with a sector change
+from 3 to 4 that reaches the array more than 3 ns before the run ends, and the start-up
+bench holds the supplies for 212 ns after the phases stop and then ramps both down at 2:1.
+Each stress and phase bench was compared with a reltol=1e-4 run (Benches and CPU time);
+only the start-up bench's verdict hangs on the difference, so only it runs tight.
+
+The open rows and the attempts at each are counted in doc/attempts.rst. Slow, -40 C lacks
+0.31 dB of power and 0.40 points of efficiency after two attempts. Both stress rows have
+three recorded attempts, and the faster drive of the power attempt raised the excursion
+since. The start-up gate stress sits on a mux select NMOS whose held select line is kicked
+0.26 to 0.30 V above VDD by its NAND's gated node; holding the line moved the duty at slow
+to 63 to 67%, so that attempt was dropped. The phase drivers add 2.1 degrees rms of A-B
+offset in mismatch. The ripple moves the output phase by 4.4 ps at tt and 7.8 ps at slow
+against a 4.2 ps budget, and the function bench's second code is still settling in angle
+5.8 ns after its edge. The design failures (doc/failures.rst) give each cause that was
+found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
 ring in the window does not count. An 80 ns settled run agreed with that reading within
@@ -115,7 +124,7 @@ Other targets are `layout` (the array's GDS under build/layout/), `drc`, `lvs`, 
 extraction that the benches simulate, under build/extracted/), `doc/pa_array.png`,
 `settled` (80 ns of s0a31b0, the reference for the efficiency reading, about 90 CPU
 minutes), `sweep-phase` (phase bench at the three corners), `mc SEED=7` (phase bench over
-eight mismatch samples) and `ripple`. A malformed code, a sector above 7 or a + b above 31
+eight mismatch samples) and `ripple` (`NULL=1` runs the no-ripple pair). A malformed code, a sector above 7 or a + b above 31
 stops `make sim` with an error before anything runs.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of this
