@@ -174,5 +174,5 @@ Whole-circuit function
 
 No design attempt is recorded. The bench now reads a second code with idle cells
 (s3a10b9), and the old 8.99 LSB at slow came from the bench's window (Benches and CPU time,
-Function bench). On the mended bench the row reads 1.20 LSB at tt and 3.70 at slow (single-bench runs on
-the working copy of commit a9ceb04), and fast was not run outside CI.
+Function bench). On the mended bench the row reads 1.20 LSB at tt, 3.70 at slow and 0.83 at fast (CI run
+of commit 60c3b13).

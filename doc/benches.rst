@@ -11,7 +11,7 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
 of commit 60c3b13 on this machine (8 cores, gear with KLU at the default tolerance, the
-start-up bench at reltol=1e-4), where ``make test`` took CI_MIN minutes. Eight runs share the
+start-up bench at reltol=1e-4), where ``make test`` took 92 minutes. Eight runs share the
 cores, so these are close to wall time under load.
 
 .. list-table::
@@ -41,8 +41,8 @@ cores, so these are close to wall time under load.
      - decoder in d_cosim, reset, s0a31b0, then s3a10b9
      - 20.45
      - 3
-     - FN_RANGE
-     - FN_CPU
+     - 1,294 to 1,712
+     - 76
    * - phase
      - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
        periods, pre-run over one sector for VDDF
@@ -84,10 +84,10 @@ cores, so these are close to wall time under load.
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
-     - FAULT_RANGE
-     - FAULT_CPU
+     - 367 to 441
+     - 20
 
-The benches add up to about TOTAL_CPU CPU minutes, against 480 in 60 minutes on 8 cores, so
+The benches add up to about 520 CPU minutes, against 480 in 60 minutes on 8 cores, so
 CI is still over its aim (review case K5). The start-up runs set the length of the run:
 they take 34 to 42 minutes each and start only once a core frees up. The phase bench's
 lighter loads took its runs from 587 to 694 s to 383 to 458 s, and the ripple pair costs
@@ -445,7 +445,8 @@ about 16.8 ns. The window read the step, so the bench was at fault, and code 2 i
      -
      -
 
-In both runs the second code's amplitude is within 1.5% of the code law, and the error is
+The clean-clone CI run of commit 60c3b13 read the same at tt and slow and 0.83 LSB at
+fast. In both runs the second code's amplitude is within 1.5% of the code law, and the error is
 in its angle, 4.2 degrees past the law at tt (-160.5 against -156.3) and 14 degrees at slow
 (-170.5), still moving by 0.3 and 1.7 degrees a nanosecond in the window. The phase bench
 puts sector 3 within 1.8 degrees of its place at every corner, so the angle is most likely

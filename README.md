@@ -56,7 +56,7 @@ Every figure below comes from the clean-clone CI run of commit 60c3b13 on 8 core
 with KLU at ngspice's default tolerance, the start-up bench at reltol=1e-4), unless a row
 names another run. Rows on the pa bench name their temperatures. The output array is
 simulated from its extraction (capacitance only, fingers merged); every other block is
-schematic with estimated wire loads. CI_VERDICT
+schematic with estimated wire loads. The run passed (.ci/run exited 0 after 92 minutes): pawcap ended SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF OPEN is not a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
@@ -70,11 +70,11 @@ schematic with estimated wire loads. CI_VERDICT
 | static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.46 | 0.84 | 0.33 | met |
 | p-well forward bias (startup.well_forward_v, own row) | at most 0.3 V | under 1 mV | under 1 mV | under 1 mV | met |
 | phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.27 | 1.12 | 1.75 | met |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.90 to 4.65, sample 2 above 4 | | | open |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.88 to 4.65, sample 2 above 4 | | | open |
 | steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.9 / 50.4 | 49.3 / 49.6 | 49.8 / 51.7 | met |
 | ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.4 | -32.7 | -20.6 | open (tt, slow) |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.08 | | | met |
-| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | FN_TT | FN_FAST | FN_SLOW | open |
+| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.20 | 0.83 | 3.70 | open (tt, slow) |
 | front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 64.2 | 52.2 | 80.8 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
 | array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.34 | 18.39 | 15.22 | met |
