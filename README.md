@@ -163,5 +163,5 @@ row counts returned power as zero.
 | scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, opencore.tcl, which opens the core for `make power` and the pa bench, and mergefingers.tcl, which merges the extracted array's fingers |
 | rtl/ | the decoder |
 | signoff/ | the configurations (pawcap.toml for the core, pa_array.toml for the drawn array), the locked limits and the pending list |
-| doc/ | design review, design failures, bench CPU times and simulator options, the stress attempts, the layout picture and its generator |
+| doc/ | design review, design failures, bench CPU times and simulator options, the stress attempts, the attempts at every open row, the layout picture and its generator |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
