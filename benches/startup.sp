@@ -93,8 +93,8 @@ cph7 ph7 0 20f
 save v(out) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) v(xcore.vddf)
 save v(selb1) v(xcore.xmuxb.sel1_s1) v(xcore.xmuxb.gated1)
 
-* The default tolerance read stress up to 24 mV low here, and two rows lie closer than that
-* to their limits, so the bench runs at reltol=1e-4.
+* The default tolerance read stress up to 30 mV low here, and the drain row at fast lies
+* closer than that to its limit, so the bench runs at reltol=1e-4.
 option reltol=1e-4
 tran 1n 2.4u 0 2n
 

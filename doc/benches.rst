@@ -713,6 +713,11 @@ not met.
      - 1.7010, 2.0870
      - +9.0, +24.1 mV
 
+A pair at slow, 85 C ran only on a working copy that carried the select hold (commit
+d648ece), whose duty at slow was far off (5.85 dBm). It read 0.08 dB more power, 1.3% more
+efficiency and 2.5 and 1.9 mV more gate and drain stress at reltol=1e-4. It is not the
+present circuit, so the slow pair stays open.
+
 The pa pairs ran at the temperature with the larger drain stress at each corner (-40 C at
 tt and fast), where the gate stress is larger at 85 C by 37 mV at tt and 35 mV at fast. The pair at slow, 85 C and the start-up pair at slow were not run. Stress
 reads 1 to 30 mV higher at reltol=1e-4, while power and efficiency agree within 0.3%. The
