@@ -102,7 +102,7 @@ benches/gen/controls_ripple.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 0.3n=s0a31b0
 
 benches/gen/controls_startup.spice: scripts/controls.tcl
-	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0 1.13u=s0a31b0 1.14u=s0a0b0
+	tclsh scripts/controls.tcl pwl $@ 0=s0a0b0
 
 benches/gen/controls_dc.spice: scripts/controls.tcl
 	tclsh scripts/controls.tcl dc $@

@@ -1,5 +1,5 @@
 Pawcap startup bench: 1 us power-up with phases stopped and every cell idle, phases on and off, 1 us power-down
-.param vdd=1.2 vdd2=2.4 fc=2.4g
+.param vdd=1.2 vdd2=2.4 fc=2.4g reltol=1e-3
 
 * bench and core
 * VDD2 ramps with VDD at 2:1, so the high-domain p-wells (on VDD) never forward bias
@@ -15,9 +15,9 @@ vsup2 vdd2_src 0 pwl(0 0 1u {vdd2} 1.35u {vdd2} 2.35u 0)
 
 * phases
 * The bench phases of the other benches (50 ps edges, 100 ohm, 20 fF) with a pulse count,
-* so they start at 1.115 us and stop at 1.1375 us, 7.5 ns after the array starts.
+* so they start at 1.115 us and stop at 1.128 us, once VDDF has settled to its loaded level.
 .param tper={1/fc} tedge=50p tstep={tper/8} twidth={tper/2-tedge}
-.param tstart=1.115u tstop=1.1375u npulse={floor((tstop-tstart)/tper + 0.5)}
+.param tstart=1.115u tstop=1.128u npulse={floor((tstop-tstart)/tper + 0.5)}
 vph0 ph0_src 0 pulse(0 {vdd} {tstart+0*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
 vph1 ph1_src 0 pulse(0 {vdd} {tstart+1*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
 vph2 ph2_src 0 pulse(0 {vdd} {tstart+2*tstep} {tedge} {tedge} {twidth} {tper} {npulse})
@@ -50,9 +50,9 @@ cph7 ph7 0 20f
 .option rshunt=1e12
 
 * codes
-* Sector 0 with every cell idle until s0a31b0 at 1.13 us, and idle again from 1.14 us, before
-* the power-down. The front end draws its full load from the first phase edge, because idle
-* steering gates toggle their dummies.
+* Sector 0 with every cell idle throughout. The front end still draws its full load from the
+* first phase edge, because idle steering gates toggle their dummies. The array's own start
+* from idle into s0a31b0 is the pa bench's first step.
 .include gen/controls_startup.spice
 
 * level shifter latches start in the state worst for Mp1 (on), with the idle preset released
@@ -88,14 +88,15 @@ cph7 ph7 0 20f
 .ic v(xcore.xcell30.xls.x)=0 v(xcore.xcell30.xls.xb)=0.05 v(xcore.xcell30.xls.p)=0.05 v(xcore.xcell30.xls.pb)=0
 .ic v(xcore.xcell31.xls.x)=0 v(xcore.xcell31.xls.xb)=0.05 v(xcore.xcell31.xls.p)=0.05 v(xcore.xcell31.xls.pb)=0
 
+* ngspice's default tolerance, tightened for agreement runs (--at reltol=1e-4)
+.csparam reltol={reltol}
+
 .control
 .include gen/stress_save.ctl
 save v(out) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) v(xcore.vddf)
 save v(selb1) v(xcore.xmuxb.sel1_s1) v(xcore.xmuxb.gated1)
 
-* The default tolerance read stress up to 30 mV low here, and the drain row at fast lies
-* closer than that to its limit, so the bench runs at reltol=1e-4.
-option reltol=1e-4
+option reltol=$&reltol
 tran 1n 2.4u 0 2n
 
 * static current after power-up, phases stopped, every cell idle
@@ -123,8 +124,8 @@ meas tran well_forward_v max well_bias from=0 to=2.4u
 * VDDF when the phases start
 * Settling is taken to 10 mV of the loaded level, above the 3 to 4 mV of 2.4 GHz ripple
 * that the front end leaves on the 2 nF.
-meas tran vddf_start_min min v(xcore.vddf) from=1.115u to=1.13u
-meas tran vddf_loaded_v avg v(xcore.vddf) from=1.126u to=1.13u
+meas tran vddf_start_min min v(xcore.vddf) from=1.115u to=1.128u
+meas tran vddf_loaded_v avg v(xcore.vddf) from=1.124u to=1.128u
 let vddf_droop_mv = 1000*(vddf_stopped_v - vddf_start_min)
 let settle_high = vddf_loaded_v + 0.01
 let settle_low = vddf_loaded_v - 0.01
@@ -133,12 +134,12 @@ set settle_low = $&settle_low
 let cross_high = -1
 let cross_low = -1
 if vddf_stopped_v > settle_high
-  meas tran cross_high when v(xcore.vddf)=$settle_high cross=last from=1.115u to=1.13u
+  meas tran cross_high when v(xcore.vddf)=$settle_high cross=last from=1.115u to=1.128u
 end
 if vddf_start_min < settle_low
-  meas tran cross_low when v(xcore.vddf)=$settle_low cross=last from=1.115u to=1.13u
+  meas tran cross_low when v(xcore.vddf)=$settle_low cross=last from=1.115u to=1.128u
 end
-meas tran ivdd2_running avg i(vivdd2) from=1.126u to=1.13u
+meas tran ivdd2_running avg i(vivdd2) from=1.124u to=1.128u
 let ivdd2_running_ma = 1000*ivdd2_running
 print vddf_loaded_v vddf_droop_mv ivdd2_running_ma
 if cross_high < 0
@@ -152,13 +153,8 @@ else
 end
 
 * VDDF after the phases stop
-meas tran vddf_stop_peak_v max v(xcore.vddf) from=1.1375u to=1.35u
+meas tran vddf_stop_peak_v max v(xcore.vddf) from=1.128u to=1.35u
 print vddf_stop_peak_v
-
-* output while the array runs
-meas tran vout_rms rms v(out) from=1.1367u to=1.1375u
-let pout_dbm = 10*log10(1000*vout_rms^2/50 + 1e-9)
-print pout_dbm
 
 * VDDF through the power-down
 let vddf_over_vdd2 = v(xcore.vddf) - v(vdd2_core)
@@ -171,7 +167,7 @@ print vddf_over_vdd2_v vdd_over_vddf_v vddf_end_v vdd2_end_v
 
 * select line of mux B at phase 1, first pulse and the rest, against the gated node's edge
 meas tran selb1_first_v max v(selb1) from=1.115u to=1.1155u
-meas tran selb1_later_v max v(selb1) from=1.1155u to=1.14u
+meas tran selb1_later_v max v(selb1) from=1.1155u to=1.128u
 meas tran selb1_ramp_v max v(selb1) from=0 to=1.1u
 meas tran selb1_down_v max v(selb1) from=1.35u to=2.4u
 meas tran sel1_s1_min_v min v(xcore.xmuxb.sel1_s1) from=0 to=2.4u

@@ -403,9 +403,13 @@ The deck sets its own tolerance from the parameter ``reltol`` (default 1e-3, ngs
 so ``signoff sim ... phase --at reltol=1e-4`` runs the same deck tighter. At tt the tight
 run (478 s of CPU) read a step error of 1.2706 degrees against 1.2703, lags within 0.02
 degrees and duty within 0.001 points, with the same 4,093 time points: the phase edges'
-breakpoints, not the tolerance, set the time step. The slow and fast corners were not run
-tight. No verdict hangs on the difference at tt, but sample 5 (3.92 degrees) was not run
-tight either.
+breakpoints, not the tolerance, set the time step. At slow and fast the tight runs (working
+copy of commit 3330099, the phase bench unchanged since 60c3b13; 649 and 567 s of CPU)
+read 1.7499 and 1.1229 degrees against 1.7503 and 1.1159 in the CI run of 60c3b13, and
+duty within 0.05 points (49.81 to 51.67% at slow, 49.31 to 49.58% at fast). The largest
+difference is 0.007 degrees. Sample 5 (3.92 degrees) was not run tight, and it lies 0.08
+degrees under the limit, ten times that difference, so no verdict of the phase bench hangs
+on the tolerance.
 
 Function bench
 --------------
@@ -579,17 +583,24 @@ Start-up and power-down
 -----------------------
 
 The start-up bench ramps VDD and VDD2 together from 0 over 1 us at 2:1 with the phases
-stopped and every cell idle, runs the phases from 1.115 to 1.1375 us with s0a31b0 from 1.13
-to 1.14 us, and sets every cell idle again. The supplies hold for 212 ns after the phases
+stopped and every cell idle, runs the phases from 1.115 to 1.128 us with every cell still
+idle, and stops them. The front end draws its full load from the first phase edge, because
+the idle steering gates toggle their dummies, so the regulator's start and stop need no
+active cell. The array's own start from idle into s0a31b0 is the pa bench's first step, and
+the stress rows of operation judge it there. The supplies hold for 222 ns after the phases
 stop, because the follower floats VDDF up when its load stops until the sink catches it,
 and the static current is read again over the last 50 ns of that hold (static_ma is the
 larger of the two readings). Both supplies then ramp down over 1 us from 1.35 us, still at
 2:1, and the run ends at 2.4 us. The stress rows and the well row are read over the whole
-run, so power-down is judged by the same rows as power-up. (The runs below used a 10 ns
-hold, with the ramp-down from 1.15 us.)
+run, so power-down is judged by the same rows as power-up.
 
-The regulator's figures in the CI run of commit 60c3b13 (reltol=1e-4, schematic with the
-array extracted):
+Until commit 3330099 the array ran s0a31b0 from 1.13 to 1.14 us and the phases ran to
+1.1375 us. That put the array's drain stress in operation (``xs31_xmn2``, the pa bench's
+drain row) into the start-up row, and it was the reason the bench ran at reltol=1e-4, at 34
+to 42 minutes a run. The figures below up to that commit come from that bench.
+
+The regulator's figures from single start-up runs of the shortened bench (working copy of
+commit 3330099, default tolerance, schematic with the array extracted):
 
 .. list-table::
    :header-rows: 1
@@ -601,23 +612,28 @@ array extracted):
      - static current before / after the phases run (mA)
      - VDDF above VDD2 in the ramp down (V)
    * - slow
-     - 62
-     - 7.7
-     - 1.119
-     - 0.33 / 0.26
+     - 61
+     - 7.3
+     - 1.118
+     - 0.34 / 0.26
      - 0.59
    * - tt
      - 72
-     - 7.5
+     - 7.3
      - 1.264
-     - 0.46 / 0.36
+     - 0.47 / 0.35
      - 0.53
    * - fast
      - 83
      - 7.4
      - 1.409
-     - 0.84 / 0.73
+     - 0.84 / 0.72
      - 0.50
+
+The CI run of commit 60c3b13 (the longer bench, reltol=1e-4) read the same droop within
+1 mV and settling times of 7.4 to 7.7 ns. With every cell idle the largest drain stress
+is a steering gate's NMOS (1.48 V at tt, 1.60 V at fast, 1.34 V at slow) and the largest
+gate stress is still the mux select NMOS ``xmuxb.xmsel1nb1`` (1.459, 1.619 and 1.284 V).
 
 After the stop VDDF rises to its no-load level (the fe bench's operating point) and the
 current falls below its reading before the phases ran.
@@ -642,12 +658,14 @@ the way up instead. VDD leads VDDF by up to 0.51 V at slow, 0.42 V at tt (0.38 u
 ramp) and 0.32 V at fast, which biases the follower's p-well into its source. The well row
 reads VDD against VDD2 only, so the deck prints this one as ``vdd_over_vddf_v``.
 
-The bench runs at ``reltol=1e-4``, set in its own .control, because both stress rows lie
-closer to their limits than the default tolerance's error (table below). The time step may
-still grow to 2 ns while the phases are stopped, where the only change is the 1 us ramp, and
-the phase edges hold it short while they run. A run at reltol=1e-4 took 2,476, 2,689 and
-2,880 s at slow, tt and fast with the machine fully loaded, against 1,463 and 1,696 s at tt
-and fast at the default tolerance.
+The bench sets its tolerance from the parameter ``reltol`` (default 1e-3, ngspice's own),
+so ``--at reltol=1e-4`` runs the same deck tighter. It runs at the default tolerance,
+because no row lies within the measured difference of its limit (table below). The time
+step may grow to 2 ns while the phases are stopped, where the only change is the 1 us ramp,
+and the phase edges hold it short while they run. A run took 874, 922 and 1,086 s at tt,
+slow and fast at the default tolerance and 1,712, 1,646 and 1,742 s at reltol=1e-4, with the
+machine loaded by six to eight other runs. The longer bench took 2,054 to 2,535 s a run at
+reltol=1e-4 in the CI run of 60c3b13.
 
 Agreement of the pa and start-up benches with reltol=1e-4
 ----------------------------------------------------------
