@@ -34,10 +34,10 @@ vsup2 vdd2_src 0 {vdd2}
 .control
 .include gen/stress_open_save.ctl
 save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) i(xdecap:vdd) i(xdecap:vdd2)
-* The default tolerance reads stress 4 to 24 mV low against reltol=1e-4, and power and
-* efficiency within 0.3%. Both stress rows miss at fast by more than that, and the power
-* rows clear or miss by more than that, so no verdict hangs on it and the bench runs at the
-* default tolerance. Set reltol=1e-4 here once a stress row comes within 25 mV of its limit.
+* The default tolerance reads stress up to 24 mV low against reltol=1e-4, and power and
+* efficiency within 0.06 dB and 0.8%. Both stress rows miss at fast by more than that, and
+* the power rows clear or miss by more than that, so no verdict hangs on it and the bench
+* runs at the default tolerance. Run it tight once a row comes within that of its limit.
 option reltol=$&reltol
 tran 1p 13.5n 0 5p
 

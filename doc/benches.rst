@@ -671,11 +671,12 @@ Agreement of the pa and start-up benches with reltol=1e-4
 ----------------------------------------------------------
 
 Each pair below ran the same circuit and deck at the default tolerance and at
-``reltol=1e-4`` (gear with KLU, schematic with the array extracted). The start-up pairs are
-the working copy of commit a9ceb04 with the power-down ramp against commit 0028035, whose
-decks differ in probes only. The pa pairs are commit 95270b6 with the tolerance set in a
-copy of the configuration. A row whose figure lies within the difference of its limit is
-not met.
+``reltol=1e-4`` (gear with KLU, schematic with the array extracted). Both benches take the
+tolerance from the parameter ``reltol``, so a pair is ``signoff sim`` with and without
+``--at reltol=1e-4``. The start-up pairs and the pa pair at slow are the working copy of
+commit 3330099 with the shortened decks of commit 3a4e9c9. The pa pairs at tt and fast are
+commit 95270b6 (the 14.5 ns deck), with the tolerance set in a copy of the configuration.
+A row whose figure lies within the difference of its limit is not met.
 
 .. list-table::
    :header-rows: 1
@@ -685,31 +686,41 @@ not met.
      - Default
      - reltol=1e-4
      - Difference
+   * - startup, slow
+     - vgate_max_v, vds_max_v
+     - 1.2838, 1.3434
+     - 1.2844, 1.3426
+     - +0.6, -0.9 mV
    * - startup, tt
      - vgate_max_v, vds_max_v
-     - 1.4593, 1.6820
-     - 1.4603, 1.7041
-     - +1.0, +22.1 mV
-   * - startup, tt
-     - static_ma, pout_dbm
-     - 0.4651, 17.407
-     - 0.4588, 17.439
-     - -1.4%, +0.03 dB
+     - 1.4593, 1.4788
+     - 1.4603, 1.4841
+     - +1.0, +5.3 mV
    * - startup, fast
      - vgate_max_v, vds_max_v
-     - 1.6192, 1.8908
-     - 1.6216, 1.9212
-     - +2.4, +30.4 mV
-   * - startup, fast
-     - static_ma, pout_dbm
-     - 0.8361, 18.546
-     - 0.8381, 18.540
-     - +0.2%, -0.01 dB
-   * - startup, tt and fast
+     - 1.6192, 1.6030
+     - 1.6216, 1.5989
+     - +2.4, -4.1 mV
+   * - startup, slow / tt / fast
+     - static_ma
+     - 0.3364, 0.4651, 0.8361
+     - 0.3310, 0.4588, 0.8381
+     - -1.6, -1.4, +0.2%
+   * - startup, slow / tt / fast
      - well_forward_v (mV)
-     - 0.430, 0.488
-     - 0.429, 0.484
+     - 0.407, 0.433, 0.486
+     - 0.408, 0.426, 0.483
      - under 0.01 mV
+   * - pa, slow, -40 C
+     - pout_dbm, efficiency_pct, ptotal_mw
+     - 14.692, 17.601, 167.37
+     - 14.634, 17.455, 166.52
+     - -0.06 dB, -0.8%, -0.5%
+   * - pa, slow, -40 C
+     - vgate_max_v, vds_max_v
+     - 1.3535, 1.6560
+     - 1.3540, 1.6563
+     - +0.6, +0.4 mV
    * - pa, tt, -40 C
      - pout_dbm, efficiency_pct, ptotal_mw
      - 17.312, 20.340, 264.75
@@ -731,23 +742,18 @@ not met.
      - 1.7010, 2.0870
      - +9.0, +24.1 mV
 
-A pair at slow, 85 C ran only on a working copy that carried the select hold (commit
-d648ece), whose duty at slow was far off (5.85 dBm). It read 0.08 dB more power, 1.3% more
-efficiency and 2.5 and 1.9 mV more gate and drain stress at reltol=1e-4. It is not the
-present circuit, so the slow pair stays open.
-
-The pa pairs ran at the temperature with the larger drain stress at each corner (-40 C at
-tt and fast), where the gate stress is larger at 85 C by 37 mV at tt and 35 mV at fast. The pair at slow, 85 C and the start-up pair at slow were not run. Stress
-reads 1 to 30 mV higher at reltol=1e-4, while power and efficiency agree within 0.3%. The
-drain row of the start-up bench at fast (1.891 against 1.921 V) changes verdict, so that
-bench sets ``option reltol=1e-4`` in its .control, and a start-up run takes 2,476 to 2,880 s
-on the fully loaded machine. The pa bench's drain figure at tt, -40 C also crosses its
-limit (1.896 against 1.914 V), but both stress rows of the pa bench miss at fast by 80 to
-280 mV whatever the tolerance, and its power and efficiency rows clear or miss their limits
-by more than 0.3%, so no verdict of the pa bench hangs on the tolerance. It runs at the
-default tolerance (1,013 to 1,062 s a run against 1,691 to 1,918 s), and its figures at tt
-and fast are read with the differences above. The time limits in signoff/pawcap.toml are 60
-minutes for pa and 150 for startup.
+The start-up bench no longer runs the array, and its stress figures now agree within 5.3
+mV at every corner. Its gate row misses at tt and fast whatever the tolerance, its drain row
+clears by 300 mV, and static current clears by 16%, so no verdict hangs on the tolerance and
+it runs at the default. The pa pairs ran at -40 C (at tt and fast the temperature with the
+larger drain stress, at slow the temperature where power and efficiency miss). Stress reads
+up to 24 mV higher at reltol=1e-4, and power and efficiency agree within 0.06 dB and 0.8%.
+The pa bench's drain figure at tt, -40 C crosses its limit (1.896 against 1.914 V), but both
+stress rows miss at fast by 80 to 280 mV whatever the tolerance, and power and efficiency
+miss at slow, -40 C by 0.31 dB and 0.40 points, far more than the difference, so no verdict
+of the pa bench hangs on the tolerance. The shortened pa deck read the same figures at slow,
+-40 C as the 14.5 ns deck in the CI run of 60c3b13 (14.692 dBm, 17.601%, 1.3535 and 1.6560
+V). A pa run at slow took 947 s at the default tolerance and 1,174 s at reltol=1e-4.
 
 Ripple reading
 --------------
