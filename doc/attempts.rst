@@ -174,5 +174,84 @@ Whole-circuit function
 
 No design attempt is recorded. The bench now reads a second code with idle cells
 (s3a10b9), and the old 8.99 LSB at slow came from the bench's window (Benches and CPU time,
-Function bench). On the mended bench the row reads 1.20 LSB at tt, 3.70 at slow and 0.83 at fast (CI run
-of commit 60c3b13).
+Function bench). On the mended bench the row reads 1.20 LSB at tt, 3.70 at slow and 0.83 at
+fast (CI run of commit 60c3b13).
+
+We placed the error with the function deck with the supplies, VDDF, both phase-driver
+outputs, the steering outputs, gate drives and drains of cells 1, 11 and 20 saved (working
+copy of commit 3330099, default tolerance with KLU). It ran to 25.45 ns at tt (27 C) and
+slow (-40 C) and to 20.45 ns at fast (85 C). The drains were not saved in the tt and slow
+runs, so their rows at tt and slow come from the 12.95 ns trial of the same circuit
+(Benches and CPU time, Function bench), which reads code 1 at 5 ns. Angles are the change
+from code 1 to code 2 at each node against what the code law asks of that node, and a
+negative figure is a lag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - Slow
+     - Fast
+   * - phiA, sector 0 to 3
+     - +3.2 deg
+     - +3.8 deg
+     - +1.9 deg
+   * - VDDF, code 2 against code 1
+     - +5.2 mV
+     - +2.8 mV
+     - +5.5 mV
+   * - gate drive of cell 1 (gn1)
+     - +4.7 deg
+     - +5.6 deg
+     - +2.6 deg
+   * - drain of cell 1 (A) against its own gate
+     - -11.2 deg
+     - -24.7 deg
+     - -6.5 deg
+   * - drain of cell 11 (B) against its own gate
+     - -11.1 deg
+     - -17.4 deg
+     - -8.5 deg
+   * - top plate against the sum of the drains
+     - within 0.3 deg
+     - within 0.7 deg
+     - within 0.1 deg
+   * - output against the code law
+     - -3.9 deg
+     - -12.2 deg
+     - -2.6 deg
+
+The error is static. Code 2 settles within 3.5 ns of its edge, and from there on its angle
+only swings with the package ring, by about 0.6 degrees at tt, 2 degrees at slow and 0.3
+degrees at fast either side of its mean. Read period by period, the error stays between
+1.15 and 1.53 LSB at tt and between 3.4 and 4.5 LSB at slow up to 25.4 ns, and between 0.82
+and 1.02 LSB at fast up to 20.4 ns. So no later window would meet the row at tt or slow,
+and fast passes with no margin: its figure depends on where the window falls in the ring.
+
+Most of the angle is lost in the output stage. The top plate follows the sum of the drains
+at both codes, and the idle drains stay within 0.11 V of ground, so the array's capacitors
+and the idle cells do what they should. What changes is the drains of the switching cells,
+which lag their own gate drive by 7 to 9 degrees more at code 2 than at code 1 at fast, 11
+degrees more at tt and 17 to 25 degrees more at slow. At code 1 every cell switches at once, so the top plate moves
+with the drains and a drain edge has little more than its own wiring to charge. At code 2
+the ten A cells switch against the top plate that the other 21 cells hold, and the B cells
+likewise, so each drain must swing its 200 fF through the cascoded stack and its edge comes
+later. We read this from the waveforms and did not isolate it in a run of its own. The
+stack is weakest at slow, where the level shifter also widens the gap between Mp1 turning
+off and Mn1 turning on from 15 ps at code 1 to 28 ps at code 2.
+
+The front end cancels part of the lag. Code 2 has 12 idle steering gates, so it draws less
+from VDDF, VDDF rises by 3 to 6 mV, and the muxes, drivers and steering gates get faster by
+2 to 4 degrees. The front end's phase moves with VDDF by about 0.6 degrees a millivolt at tt
+and 1.3 at slow (read from the code-1 drift as VDDF settles). The mux's own sector 3 step is
+within 0.5 degrees at tt and slow. The supplies at the core carry under 15 mV peak to peak at the carrier,
+so neither the decoupling nor the package adds to the error, apart from the slow swing
+above.
+
+No attempt was made, because the cause lies in the output stack and its drivers (the array,
+the level shifters and the gate drivers), which were being changed elsewhere. A change to
+the regulator or the decoupling would act only on the front end's 2 to 4 degrees, and
+making VDDF stiffer would remove the part that now cancels some of the lag. The candidates
+are a stack that switches its capacitor faster at slow, and a shorter gap between the high
+and low gate drives at slow.

@@ -446,17 +446,77 @@ about 16.8 ns. The window read the step, so the bench was at fault, and code 2 i
      -
 
 The clean-clone CI run of commit 60c3b13 read the same at tt and slow and 0.83 LSB at
-fast. In both runs the second code's amplitude is within 1.5% of the code law, and the error is
-in its angle, 4.2 degrees past the law at tt (-160.5 against -156.3) and 14 degrees at slow
-(-170.5), still moving by 0.3 and 1.7 degrees a nanosecond in the window. The phase bench
-puts sector 3 within 1.8 degrees of its place at every corner, so the angle is most likely
-lost after the steering gates, in the level shifters and drivers on VDD. The first code is
-read 11 ns after the array starts, once the ring of the package and decoupling has died
-down, but the second code is read only 5.8 ns after its edge. So the figures still hold
-some settling, and how much of the angle is the circuit's own phase shift with the supply
-current (AM to PM through VDD) is open. Reading code 2 as late after its edge as code 1
-means running to about 25.4 ns, some 25% more CPU, and was not run. The row is missed at
-tt and slow on this reading. The fast run was stopped unfinished for lack of time.
+fast. In both runs the second code's amplitude is within 1.5% of the code law, and the error
+is in its angle, 3.9 degrees past the law at tt (-160.1 against -156.3 in the window) and
+12.2 degrees at slow (-168.4). The row is missed at tt and slow.
+
+To see whether the window still reads settling, we ran the same deck to 25.45 ns with more
+nodes saved (working copy of commit 3330099, tt 27 C and slow -40 C). The figures in the
+window did not change (1.203 and 3.702 LSB). Code 2 reaches its new amplitude within 3.5 ns
+of its edge, and after that its angle only swings with the ring of the package and
+decoupling, by about 0.6 degrees at tt and 2 degrees at slow either side of its mean. Read
+period by period from 16.7 to 25.4 ns, the error stays between 1.15 and 1.53 LSB at tt and
+between 3.4 and 4.5 LSB at slow, so the window is late enough and the error is the
+circuit's own. Where the angle is lost is given in Attempts at missed rows, Whole-circuit
+function. The 25.45 ns runs took 2,083 s (tt) and 1,726 s (slow) of CPU.
+
+A shorter run
+~~~~~~~~~~~~~
+
+The first code is read 11 ns after the array starts. We tried a 12.95 ns run that starts
+the package and decoupling in their code-1 state, so that code 1 could be read at 5 ns. The
+trial changed the deck as follows, and was not adopted.
+
+* A bench-only current source on each supply pin (``vdd_pin``, ``vdd2_pin``) took the
+  code-1 current less what the core drew, until 3.3 ns, and faded to zero by 3.8 ns. The
+  code-1 currents were those the 25.45 ns runs read (VDD2 121.1 mA at tt and 86.6 mA at
+  slow, VDD -11.1 and -3.8 mA), fitted against VDD. The package inductors therefore carried
+  their loaded current from the operating point on, and the core's supply pins held their
+  loaded voltage while the array started.
+* VDDF and the follower gate started at the code-1 values of the same runs (1.1846 V at tt,
+  1.0423 V at slow, the gate 0.87 V above), in place of the start-up bench's values.
+* The clock rose at 1.25 and 6.25 ns and the inputs changed at 3.75 ns. Code 1 was read at
+  5.0 to 5.83 ns and code 2 5.8 ns after its edge, as in the full run.
+
+The package ring was gone at tt and slow (VDD2 at the core stayed within 1.5 mV until the
+array ran). At fast the fit overstated the VDD2 current by about 10 mA (145 mA read against
+155.6), which left a step of 4 mV when the sources faded. But the figure moved at every
+corner by far more than the ring had moved it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 20.45 ns, code_error_lsb
+     - 20.45 ns, CPU s
+     - 12.95 ns, code_error_lsb
+     - 12.95 ns, CPU s
+   * - tt, 27 C
+     - 1.20
+     - 1,294 to 1,712 (CI), 2,083 (to 25.45 ns)
+     - 2.17
+     - 1,091
+   * - slow, -40 C
+     - 3.70
+     - 1,294 to 1,712 (CI), 1,726 (to 25.45 ns)
+     - 6.10
+     - 888
+   * - fast, 85 C
+     - 0.83 (0.835 in the trial's reference run)
+     - 1,294 to 1,712 (CI), 1,425
+     - 1.34
+     - 941
+
+The reason is the front-end regulator, not the package. Before the first code reaches the
+array (2.0 ns at tt, 2.7 ns at slow) every steering gate is idle, VDDF rises by 5 to 8 mV,
+and the regulator's loop takes 6 to 10 ns to bring it back. The front end's phase moves
+with VDDF by about 0.6 degrees a millivolt at tt and 1.3 at slow, so at 5 ns the code-1
+output was still 3.1 degrees (tt) and 9.4 degrees (slow) ahead of the full run's, and code
+2 was judged against that. Code 2's own angle came out 0.2 degrees (tt) and 1.9 degrees
+(slow) from the full run's. The 11 ns before code 1 are there for VDDF, so the bench keeps
+its 20.45 ns. The trial runs and the fast reference run (20.45 ns) were on the working copy
+of commit 3330099, with the extra nodes saved, at the default tolerance with KLU, on a
+loaded machine (load average 7 to 9 on 8 cores).
 
 Phase-step mismatch attempts
 ----------------------------

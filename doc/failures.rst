@@ -447,3 +447,16 @@ the hold can go in. A start-up run with the hold in (commit d648ece at the defau
 tolerance, tt and fast) read 1.350 V of gate stress at tt and 1.506 V at fast, where the
 worst device was then the gate to drain of the mux's last NAND (``xmor0to7nb1``), so the
 hold alone would not meet the row at fast.
+
+Output angle moving with the code
+---------------------------------
+
+The function row reads 1.20 LSB at tt and 3.70 LSB at slow, against 1 LSB, and the error
+is in the angle of s3a10b9 (3.9 and 12.2 degrees behind the code law). Most of it arises in
+the output stage. At s0a31b0 every cell switches at once and the top plate moves with the
+drains, while at s3a10b9 each group of cells switches against the top plate held by the
+others, and the drains of the switching cells lag their own gate drive by 11 degrees more
+at tt and 17 to 25 degrees more at slow. The front end makes up 3 to 4 degrees of it,
+because VDDF rises by 3 to 5 mV at the lighter load. No fix has been made. It belongs to
+the output stack and its gate drivers (Attempts at missed rows, Whole-circuit function).
+Runs on the working copy of commit 3330099, array extracted, the rest schematic.
