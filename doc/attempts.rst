@@ -245,9 +245,9 @@ The front end cancels part of the lag. Code 2 has 12 idle steering gates, so it 
 from VDDF, VDDF rises by 3 to 6 mV, and the muxes, drivers and steering gates get faster by
 2 to 4 degrees. The front end's phase moves with VDDF by about 0.6 degrees a millivolt at tt
 and 1.3 at slow (read from the code-1 drift as VDDF settles). The mux's own sector 3 step is
-within 0.5 degrees at tt and slow. The supplies at the core carry under 15 mV peak to peak at the carrier,
-so neither the decoupling nor the package adds to the error, apart from the slow swing
-above.
+within 0.5 degrees at tt and slow. At tt and slow the supplies at the core carry under 15
+mV peak to peak at the carrier, so neither the decoupling nor the package adds to the
+error, apart from the ring's swing above.
 
 No attempt was made, because the cause lies in the output stack and its drivers (the array,
 the level shifters and the gate drivers), which were being changed elsewhere. A change to
