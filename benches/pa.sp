@@ -24,8 +24,8 @@ vsup2 vdd2_src 0 {vdd2}
 * four stress codes in sector 3, an enable change in the middle of a phiA pulse and the
 * sector change 3 to 4, which turns over three bits of the binary sector.
 * A sector change reaches the array about 1.2 ns after its control step at slow (buffers,
-* the next pulse of the new phase, 790 ps of front end), so the last step comes 3.26 ns
-* before the end and the new sector runs at the array for 2 ns at least.
+* the next pulse of the new phase, 790 ps of front end), so the last step comes 4.25 ns
+* before the end and every step is seen at the array for 3 ns at least.
 .include gen/controls_pa.spice
 
 * ngspice's default tolerance, tightened for agreement runs (--at reltol=1e-4)
@@ -39,7 +39,7 @@ save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v
 * the power rows clear or miss by more than that, so no verdict hangs on it and the bench
 * runs at the default tolerance. Run it tight once a row comes within that of its limit.
 option reltol=$&reltol
-tran 1p 13.5n 0 5p
+tran 1p 14.5n 0 5p
 
 * output at s0a31b0
 meas tran vout_rms rms v(out) from=2.5n to=4.1667n

@@ -142,14 +142,24 @@ end
 meas tran ivdd2_running avg i(vivdd2) from=1.124u to=1.128u
 let ivdd2_running_ma = 1000*ivdd2_running
 print vddf_loaded_v vddf_droop_mv ivdd2_running_ma
-if cross_high < 0
-  echo "startup: VDDF did not come down through 10 mV above its loaded level, no settling time"
+
+* The loaded level must have stopped moving, or the band moves with it.
+meas tran vddf_loaded_early avg v(xcore.vddf) from=1.124u to=1.126u
+meas tran vddf_loaded_late avg v(xcore.vddf) from=1.126u to=1.128u
+let vddf_drift_mv = 1000*abs(vddf_loaded_late - vddf_loaded_early)
+print vddf_drift_mv
+if vddf_drift_mv > 2
+  echo "startup: VDDF still moves by more than 2 mV at the end of the run, no settling time"
 else
-  let vddf_settle_ns = 1e9*(cross_high - 1.115u)
-  if cross_low > cross_high
-    let vddf_settle_ns = 1e9*(cross_low - 1.115u)
+  if cross_high < 0
+    echo "startup: VDDF did not come down through 10 mV above its loaded level, no settling time"
+  else
+    let vddf_settle_ns = 1e9*(cross_high - 1.115u)
+    if cross_low > cross_high
+      let vddf_settle_ns = 1e9*(cross_low - 1.115u)
+    end
+    print vddf_settle_ns
   end
-  print vddf_settle_ns
 end
 
 * VDDF after the phases stop

@@ -317,6 +317,16 @@ stage and the low driver's first stage, each with the gates of the stage behind 
 capacitors, and 3 fF of wire (about 20 um of metal 2, an estimate). The rest of the level
 shifter and low driver no longer runs. The pre-run that sets the VDDF start is kept,
 because the load on VDDF is unchanged and the regulator still needs about 8 ns to settle.
+
+The pre-run takes about a quarter of each phase run. A trial replaced it with the load and
+first-periods charge fitted against VDD from the pre-runs of the CI run of 60c3b13 (15.59,
+18.92 and 21.80 mA; 5.43, 10.06 and 14.97 pC at slow, tt and fast), keeping each run's own
+operating point for the regulator. On the working copy of commit fe812b5 it read the same
+figures as the CI run to the last printed digit at every corner (1.75027, 1.27029 and
+1.11585 degrees, duty unchanged) and started VDDF within 1 uV of the pre-run's start, in
+342 and 361 s at tt and slow. Its mismatch samples were not finished. It was not adopted,
+because fixed constants would keep the old load through any change to the front end or
+its loads, the planted mux fault included (Design review, Z10).
 The wave file also carries out16, out31 and the mux and driver outputs, so a run can be
 read at each point of the path.
 

@@ -668,8 +668,9 @@ slow).
      - Shorten the pa run, and run the start-up bench at the default tolerance where no
        verdict hangs on it.
      - The pa bench runs at the default tolerance again, because none of its verdicts hangs
-       on it. The start-up bench stays at reltol=1e-4, because its drain row does. The CI
-       time is recorded in Benches and CPU time and stays open in the pending list.
+       on it. The start-up bench now keeps every cell idle and runs at the default tolerance
+       too (Z7 below). The CI time is recorded in Benches and CPU time and stays open in the
+       pending list.
    * - Z5
      - The enable lines stay on buf_1 and see the same kick from the steering gate's
        gating NAND. At the mux's sizes a bare buf_1 line is kicked 216 mV at fast, 88 mV at
@@ -691,3 +692,73 @@ slow).
        the end) and VDD against VDDF. The latter shows a forward bias of the follower's
        well into its source during the ramp up (0.32 to 0.51 V), which no row reads. Open,
        listed.
+
+Review of four bench changes for CI time
+----------------------------------------
+
+Four changes were proposed to shorten CI: the start-up bench with every cell idle and 13 ns
+of phases at the default tolerance, the pa bench ending at 13.5 ns, the phase bench's VDDF
+start from fitted constants instead of a pre-run, and the function bench's second code read
+3.75 ns after its edge. A reviewer who saw the specification, the plan, a description of
+the changes and the four decks, and ran nothing, found Z7 to Z11. Only the start-up change
+was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z7
+     - With every cell idle the start-up rows no longer see the array switch. The first
+       activation from the latch state that power-up leaves, the phases stopping while a
+       code is active, and the release to idle after the stop are dropped. The old window
+       read 1.921 V at fast at reltol=1e-4.
+     - serious
+     - Run the old stimulus once tight at fast and slow and compare with the pa bench, or
+       keep a short active window at the tight tolerance.
+     - Partly. The pa bench starts its latches in the state the ramp leaves
+       (spice/bench/latches_open.spice, from the start-up bench) and steps every cell from
+       idle into s0a31b0 first, and at fast, 85 C its drain figure (1.979 V, CI of 60c3b13)
+       lies above the old start-up window's 1.921 V on the same device. The stop while a
+       code is active and the release to idle after it are not run by any bench now.
+       Open, listed.
+   * - Z8
+     - The settling time is searched only up to the end of the phases (13 ns) and is read
+       against a loaded level averaged 9 to 13 ns after the start, which can still move and
+       drag the band with it. A missing crossing only prints a line.
+     - moderate
+     - Compare the loaded level's two halves and give no settling time when they differ by
+       more than 2 mV.
+     - Done. The deck prints vddf_drift_mv and gives no settling time above 2 mV. No row
+       reads the settling time.
+   * - Z9
+     - The plan asks that every code step of the pa bench reach the array at least 3 ns
+       before the run ends. Ending at 13.5 ns left 2.06 ns after the sector change arrives
+       at slow.
+     - moderate
+     - Keep the 14.5 ns end.
+     - Done. The pa bench ends at 14.5 ns again.
+   * - Z10
+     - Fitted constants for the phase bench's VDDF start keep the old front-end load
+       through any change to the front end, its loads or the planted mux fault, and give
+       a wrong load to a run at another process or temperature with a corner's VDD.
+     - moderate
+     - Keep the pre-run, or check the run's own average load against the constant.
+     - Done. The pre-run stays. Without it the bench read the same figures to the last
+       digit at slow, tt and fast on the present circuit (Benches and CPU time, Phase
+       bench).
+   * - Z11
+     - At fast the function error swings from 0.82 to 1.02 LSB period by period with the
+       130 MHz package ring, so a window of two carrier periods at one ring phase decides
+       the verdict at fast. Moving the window 2 ns shifts it by about 97 degrees of ring
+       phase.
+     - serious
+     - Take the worst period over one full ring period (about 7.7 ns) as the figure.
+     - The window stays where it was (5.8 ns after the edge). The fast figure (0.83 LSB)
+       is read at one ring phase. Open, listed. The row misses at tt and slow wherever the
+       window falls.
+
