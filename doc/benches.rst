@@ -744,7 +744,8 @@ Each pair below ran the same circuit and deck at the default tolerance and at
 ``reltol=1e-4`` (gear with KLU, schematic with the array extracted). Both benches take the
 tolerance from the parameter ``reltol``, so a pair is ``signoff sim`` with and without
 ``--at reltol=1e-4``. The start-up pairs and the pa pair at slow are the working copy of
-commit 3330099 with the shortened decks of commit 3a4e9c9. The pa pairs at tt and fast are
+commit 3330099 with the decks of commit 3a4e9c9, whose pa deck ended at 13.5 ns (it ends at
+14.5 ns again, Design review, Z9). The pa pairs at tt and fast are
 commit 95270b6 (the 14.5 ns deck), with the tolerance set in a copy of the configuration.
 A row whose figure lies within the difference of its limit is not met.
 
@@ -821,7 +822,7 @@ up to 24 mV higher at reltol=1e-4, and power and efficiency agree within 0.06 dB
 The pa bench's drain figure at tt, -40 C crosses its limit (1.896 against 1.914 V), but both
 stress rows miss at fast by 80 to 280 mV whatever the tolerance, and power and efficiency
 miss at slow, -40 C by 0.31 dB and 0.40 points, far more than the difference, so no verdict
-of the pa bench hangs on the tolerance. The shortened pa deck read the same figures at slow,
+of the pa bench hangs on the tolerance. The 13.5 ns pa deck read the same figures at slow,
 -40 C as the 14.5 ns deck in the CI run of 60c3b13 (14.692 dBm, 17.601%, 1.3535 and 1.6560
 V). A pa run at slow took 947 s at the default tolerance and 1,174 s at reltol=1e-4.
 
