@@ -274,5 +274,6 @@ print excursion_v
 
 * stress over the whole run
 .include gen/array_stress_eval.ctl
+rusage time
 .endc
 .end

@@ -44,9 +44,79 @@ Peak power and efficiency at slow, -40 C
      - 18.46 / 18.34 dBm, 19.98 / 19.01%
      - pa bench of commit 95270b6, default tolerance (the same circuit read 14.7 / 15.1,
        17.3 / 17.2 and 18.5 / 18.3 dBm in the CI run of 8bdbadd)
+   * - 3
+     - 8 um ``xmno1`` in the level shifter's buffer (dropped)
+     - 15.25 dBm, 18.92% (-40 C only)
+     - not run
+     - 18.46 / 18.35 dBm, 19.55 / 18.53%
+     - pa deck cut at 4.2 ns at slow, pa bench at fast, both on working copies of commit
+       3330099 (Design failures, High side conducting 40% of the period at slow, -40 C)
+   * - 4
+     - attempt 3 with the low driver's last stage at 24 um NMOS and 18 um PMOS (kept)
+     - 15.25 / 15.30 dBm, 19.21 / 18.83%
+     - 17.36 / 17.21 dBm, 20.20 / 19.30%
+     - 18.45 / 18.33 dBm, 19.67 / 18.68%
+     - pa bench on the working copy of commit 3330099, default tolerance
 
-Two attempts are recorded. Slow, -40 C lacks 0.31 dB of power and 0.40 points of
-efficiency, and both rows stay pending with these figures.
+Attempt 3 went after the cause that the cut copy of the pa deck showed at slow, -40 C:
+the level shifter's buffer pulled ``xbb`` down slowly, so Mp1 conducted for 40% of the
+period and Mn1 for 55%. It met both rows there, but at fast it raised the drain stress
+from 2.063 to 2.084 V at -40 C and from 1.979 to 2.014 V at 85 C, more than the 10 mV
+that an attempt may add, so it was dropped. The worst drain is then ``xs16_xmn2``.
+
+The cut copy showed Mn1 still turning off 27 ps after Mp1 turned on at slow, -40 C.
+Attempt 4 keeps the 8 um ``xmno1`` and gives the low driver's last stage a 24 um NMOS and
+an 18 um PMOS, so that Mn1 turns off earlier and on later at every corner. At slow, -40 C
+the switches then overlap for 44 ps a period instead of 53 ps, and Mn1 conducts for 52%
+instead of 55% (Benches and CPU time, Drive timing at slow, -40 C). It meets both rows at
+every corner and temperature, and at fast it adds 8 and 6 mV of drain stress and takes 17
+and 22 mV off the gate stress, so it is kept. At tt it adds 26 and 23 mV of drain stress,
+so that row now misses at tt, 85 C as well (1.909 V), and the worst drain there is the
+PMOS cascode ``xs29_xmp2``. The supply power and stress of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Supply power (mW)
+     - stress_gate (V)
+     - stress_drain (V)
+   * - slow, -40 / 85 C, before
+     - 
+     - 1.353 / 1.390
+     - 1.656 / 1.646
+   * - slow, -40 / 85 C, attempt 4
+     - 174.3 / 179.9
+     - 1.353 / 1.385
+     - 1.676 / 1.675
+   * - tt, -40 / 85 C, before
+     - 
+     - 1.539 / 1.576
+     - 1.896 / 1.886
+   * - tt, -40 / 85 C, attempt 4
+     - 269.3 / 272.4
+     - 1.531 / 1.548
+     - 1.922 / 1.909
+   * - fast, -40 / 85 C, before
+     - 
+     - 1.692 / 1.727
+     - 2.063 / 1.979
+   * - fast, -40 / 85 C, attempt 3
+     - 359.2 / 368.6
+     - 1.684 / 1.719
+     - 2.084 / 2.014
+   * - fast, -40 / 85 C, attempt 4
+     - 356.0 / 364.2
+     - 1.675 / 1.705
+     - 2.071 / 1.985
+
+The figures before are from the pa bench of commit 95270b6, whose power and efficiency at
+slow and tt, -40 C the cut copy of commit 3330099 reproduced exactly. Their supply power
+was not recorded. At
+slow, -40 C the cut copy read 167.4 mW before and 177.0 mW with attempt 3. The supply
+power row is judged at tt, 27 C, which attempt 4 did not run. Four attempts are recorded,
+and both rows are met at every corner and temperature, at slow, -40 C by 0.25 dB and 1.21
+points. The drain stress at slow rose by 20 to 29 mV and stays well under its limit.
 
 Device stress in operation
 --------------------------

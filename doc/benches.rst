@@ -868,3 +868,77 @@ read -27.3, -26.4, -26.2 and -27.0 dBc, and a fit without the constant reads -30
 which the pair keeps, because it reverses with the ripple. The figure is therefore good
 to about 1 dB, and the row is missed at tt by more than that. A full ripple period
 (about 53 ns a run) would take the onset out of the fit, at about five times the CPU.
+
+Drive timing at slow, -40 C
+---------------------------
+
+The pa bench reads power and efficiency from 2.5 to 4.17 ns, before its first stress code,
+so a copy of its run deck cut at 4.2 ns reads the same figures in about 270 to 285 CPU s
+instead of 1,000 or more. We use such a copy, with cell 1's steering output, ``xb``, OUTH,
+GP, GN and switch node written out, to see where a drive change moves the timing. It is
+not a bench of the configuration, and no row reads it. On the working copy of commit
+3330099 (default tolerance, schematic with the array extracted) it read exactly the pa
+bench's 14.69 dBm and 17.60% at slow, -40 C. The table gives cell 1 over four periods
+from 2.5 ns. Delays run from the steering output's mid-swing to the mid-swing of each node,
+and the switches count as overlapping while GP is 0.35 V under VDD2 and GN 0.35 V over VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell 1
+     - slow, -40 C, before
+     - slow, -40 C, attempt 3
+     - slow, -40 C, attempt 4
+     - tt, -40 C, before
+   * - steering output high (%), rise / fall (ps)
+     - 50.1, 115 / 79
+     - 50.0, 115 / 79
+     - 50.0, 115 / 79
+     - 50.6, 82 / 54
+   * - OUTH high (%)
+     - 42.6
+     - 48.6
+     - 48.7
+     - 49.7
+   * - GP low, GN high (%)
+     - 39.9, 54.7
+     - 47.2, 54.8
+     - 47.3, 52.1
+     - 48.1, 52.0
+   * - switch node high (%)
+     - 39.5
+     - 44.6
+     - 46.6
+     - 46.8
+   * - rising input: OUTH, GP, GN delay (ps)
+     - 285, 356, 366
+     - 270, 339, 366
+     - 270, 339, 361
+     - 178, 224, 225
+   * - falling input: OUTH, GP, GN delay (ps)
+     - 256, 316, 347
+     - 267, 329, 346
+     - 267, 329, 353
+     - 175, 214, 214
+   * - overlap a period (ps)
+     - 32
+     - 53
+     - 44
+     - 37
+   * - power (dBm), efficiency (%)
+     - 14.69, 17.60
+     - 15.25, 18.92
+     - 15.25, 19.21
+     - 17.31, 20.34
+   * - CPU s
+     - 284
+     - 268
+     - 267
+     - 280
+
+The array bench does not show this loss. Its steering outputs are 500 ohm pulses, and at
+slow, -40 C it gives GP low for 51.4% of the period where the pa bench gives 39.9%. With
+symmetric 150 ps edges on those pulses it still read 15.53 dBm against 15.57 dBm. A
+change to the drive that aims at slow is therefore judged on the cut copy and then on the
+pa bench. The array bench now ends with ``rusage time``, so that its logs give their CPU
+time.

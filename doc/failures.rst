@@ -447,3 +447,39 @@ the hold can go in. A start-up run with the hold in (commit d648ece at the defau
 tolerance, tt and fast) read 1.350 V of gate stress at tt and 1.506 V at fast, where the
 worst device was then the gate to drain of the mux's last NAND (``xmor0to7nb1``), so the
 hold alone would not meet the row at fast.
+
+High side conducting 40% of the period at slow, -40 C
+------------------------------------------------------
+
+At slow, -40 C the pa bench read 14.69 dBm and 17.60%, while the array bench read 15.57
+dBm and 22.8% on the same circuit. To see why, we cut a copy of the pa deck at 4.2 ns,
+just after its power window, and probed cell 1. The copy gives exactly the pa bench's
+14.69 dBm and 17.60%. The steering output is high for 50.1% of the period (115 ps rise,
+79 ps fall), but OUTH is high for only 42.6% and GP low for 39.9%, while GN is high for
+54.7%. The switch node is therefore high for 39.5% of the period, which costs about 0.5 dB
+of fundamental against a 50% square wave. The level shifter's buffer is the cause: ``xb``
+tops out at 2.05 V, only about 1 V above the source of ``xmno1`` on VDD, so the 4 um NMOS
+pulled ``xbb`` down slowly and OUTH rose 285 ps after the input where it fell after 256 ps.
+In the array bench, whose steering outputs are 500 ohm pulses, the same cell gives GP low
+for 51.4%, so that bench does not show the loss. Symmetric 150 ps input edges did not
+change it (15.53 dBm), and what else makes the two benches differ is not traced.
+
+``xmno1`` is now 8 um, twice the PMOS beside it. At slow, -40 C OUTH is then high for
+48.6%, GP low for 47.2% and the switch node high for 44.6%, and the cut copy reads 15.25
+dBm and 18.92%. The heavier buffer lowers the kicked ``xb`` from 2.05 to 2.01 V, still
+well past the buffer's threshold. A 6 um ``xmno1`` gave 15.06 dBm and 18.53%. Swapping
+the widths of the first stages to move their thresholds down (1.5 and 3 um in the level
+shifter, 1.5 and 2.9 um in the low chain) left ``xb`` stuck above 1.83 V, so OUTH never
+fell and the copy read 3.8 dBm. A 12 um ``xmpo2`` beside the 6 um ``xmno1`` stopped the
+copy's operating point (timestep too small in the regulator's follower well), and was not
+pursued.
+
+Mn1 still turned off about 27 ps after Mp1 turned on, so the switches overlapped for 53
+ps a period at slow, -40 C against 32 ps before. On the pa bench at fast the 8 um
+``xmno1`` alone raised the drain stress by 21 mV at -40 C and 35 mV at 85 C. We took that
+to come from the longer overlap, which was not probed at fast. The low driver's last stage
+now has a 24 um NMOS and an 18 um PMOS, so Mn1 turns off earlier and on later. At slow,
+-40 C the overlap is then 44 ps, Mn1 conducts for 52% of the period, and the cut copy
+reads 15.25 dBm and 19.21%. At fast the drain stress rose by 8 and 6 mV over the circuit
+before. All runs are on working copies of commit 3330099 at the default tolerance,
+schematic with the array extracted.

@@ -18,7 +18,7 @@ xmp6 n6 n5 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 xmn6 n6 n5 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * output
-xmp7 GN n6 VDD VDD sg13_lv_pmos w=22u l=0.13u ng=6 $ turn-on; 28 um overlapped Mp1 at tt and fast
-xmn7 GN n6 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5 $ fast turn-off; Mn1 gate is about 60 fF with wire
+xmp7 GN n6 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=5 $ turn-on, kept under the NMOS so that Mn1 turns on late (28 um overlapped Mp1 at tt and fast)
+xmn7 GN n6 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ turn-off, early enough to clear Mp1 turning on at slow (Mn1 gate about 60 fF with wire)
 
 .ends driver_low

@@ -27,7 +27,7 @@ xmnl_xb xb x VDD VDD sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * output buffer, high domain
 xmpo1 xbb xb VDD2 VDD2 sg13_lv_pmos w=3.2u l=0.13u ng=1
-xmno1 xbb xb VDD VDD sg13_lv_nmos w=4u l=0.13u ng=1 $ wider than the PMOS, because xb tops out 0.2 V under VDD2 at slow
+xmno1 xbb xb VDD VDD sg13_lv_nmos w=8u l=0.13u ng=2 $ twice the PMOS, because at 4 um OUTH rose 30 ps late at slow, -40 C and Mp1 conducted for 40% of the period
 xmpo2 OUTH xbb VDD2 VDD2 sg13_lv_pmos w=9u l=0.13u ng=3 $ drives the 40 um high driver
 xmno2 OUTH xbb VDD VDD sg13_lv_nmos w=8u l=0.13u ng=2
 
