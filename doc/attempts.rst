@@ -117,6 +117,9 @@ slow, -40 C the cut copy read 167.4 mW before and 177.0 mW with attempt 3. The s
 power row is judged at tt, 27 C, which attempt 4 did not run. Four attempts are recorded,
 and both rows are met at every corner and temperature, at slow, -40 C by 0.25 dB and 1.21
 points. The drain stress at slow rose by 20 to 29 mV and stays well under its limit.
+The pa_array configuration's array row (pulse-fed steering outputs) reads 15.48, 17.33
+and 18.38 dBm at slow, tt and fast with attempt 4, against 15.22, 17.34 and 18.39 dBm in
+the CI run of 60c3b13 (commit f7a8495, 391, 398 and 374 CPU s).
 
 Device stress in operation
 --------------------------
