@@ -1,114 +1,98 @@
 * 8:1 phase mux, NAND tree with six gates on every path, VDDF domain
 .subckt phase_mux PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 OUT VDDF VSS
 
-* Every NAND2 has two series stacks with the inputs swapped, so both pins see the same delay.
-* PMOS and inverter devices are each drawn as four parallel devices, because the kit draws one
-* length mismatch per device whatever its width, and that term dominates the path mismatch.
+* Every NAND2 of the OR tree has two series stacks with the inputs swapped, so both pins see
+* the same delay. PMOS and inverter devices on the phase path are each drawn as four parallel
+* devices, because the kit draws one length mismatch per device whatever its width, and that
+* term dominates the path mismatch.
+
+* The gating NANDs keep the select NMOS at the bottom of both stacks instead. With a select
+* NMOS on the gated node, every falling phase edge kicked the held select line 0.3 V above VDD
+* at fast (gate stress on the select NMOS). The select PMOS only holds the gated node of a
+* deselected path, so it is one 6.5 um device. Its overlap still kicks the line by about 80 mV
+* at fast. At 3 um the duty at slow differed by 5 points between sectors 0 and 1, because the
+* deselected gated node is the other input of the first OR gate.
 
 * phase gating
-xmsel0pa1 gated0 PH0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1 $ one PMOS pulls up, 13 um in four devices, which centres the duty at slow, -40 C (12 um gave 44%, 16 um 61%)
-xmsel0pa2 gated0 PH0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel0pa3 gated0 PH0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel0pa4 gated0 PH0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel0pb1 gated0 SEL0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel0pb2 gated0 SEL0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel0pb3 gated0 SEL0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel0pb4 gated0 SEL0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel0pa1 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1 $ 17.5 um in four devices centres the duty at slow, -40 C with the select devices at the bottom
+xmsel0pa2 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel0pa3 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel0pa4 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel0pb gated0 SEL0 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1 $ holds a deselected gated node only, see above
 xmsel0na1 gated0 PH0 sel0_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ area for mismatch, PH sees about 25 fF per mux
 xmsel0nb1 sel0_s1 SEL0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel0nb2 gated0 SEL0 sel0_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel0na2 sel0_s2 PH0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel0na2 gated0 PH0 sel0_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel0nb2 sel0_s2 SEL0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel1pa1 gated1 PH1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pa2 gated1 PH1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pa3 gated1 PH1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pa4 gated1 PH1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pb1 gated1 SEL1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pb2 gated1 SEL1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pb3 gated1 SEL1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel1pb4 gated1 SEL1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel1pa1 gated1 PH1 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel1pa2 gated1 PH1 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel1pa3 gated1 PH1 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel1pa4 gated1 PH1 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel1pb gated1 SEL1 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel1na1 gated1 PH1 sel1_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel1nb1 sel1_s1 SEL1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel1nb2 gated1 SEL1 sel1_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel1na2 sel1_s2 PH1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel1na2 gated1 PH1 sel1_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel1nb2 sel1_s2 SEL1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel2pa1 gated2 PH2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pa2 gated2 PH2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pa3 gated2 PH2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pa4 gated2 PH2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pb1 gated2 SEL2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pb2 gated2 SEL2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pb3 gated2 SEL2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel2pb4 gated2 SEL2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel2pa1 gated2 PH2 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel2pa2 gated2 PH2 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel2pa3 gated2 PH2 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel2pa4 gated2 PH2 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel2pb gated2 SEL2 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel2na1 gated2 PH2 sel2_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel2nb1 sel2_s1 SEL2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel2nb2 gated2 SEL2 sel2_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel2na2 sel2_s2 PH2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel2na2 gated2 PH2 sel2_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel2nb2 sel2_s2 SEL2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel3pa1 gated3 PH3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pa2 gated3 PH3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pa3 gated3 PH3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pa4 gated3 PH3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pb1 gated3 SEL3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pb2 gated3 SEL3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pb3 gated3 SEL3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel3pb4 gated3 SEL3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel3pa1 gated3 PH3 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel3pa2 gated3 PH3 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel3pa3 gated3 PH3 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel3pa4 gated3 PH3 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel3pb gated3 SEL3 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel3na1 gated3 PH3 sel3_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel3nb1 sel3_s1 SEL3 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel3nb2 gated3 SEL3 sel3_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel3na2 sel3_s2 PH3 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel3na2 gated3 PH3 sel3_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel3nb2 sel3_s2 SEL3 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel4pa1 gated4 PH4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pa2 gated4 PH4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pa3 gated4 PH4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pa4 gated4 PH4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pb1 gated4 SEL4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pb2 gated4 SEL4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pb3 gated4 SEL4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel4pb4 gated4 SEL4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel4pa1 gated4 PH4 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel4pa2 gated4 PH4 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel4pa3 gated4 PH4 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel4pa4 gated4 PH4 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel4pb gated4 SEL4 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel4na1 gated4 PH4 sel4_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel4nb1 sel4_s1 SEL4 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel4nb2 gated4 SEL4 sel4_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel4na2 sel4_s2 PH4 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel4na2 gated4 PH4 sel4_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel4nb2 sel4_s2 SEL4 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel5pa1 gated5 PH5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pa2 gated5 PH5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pa3 gated5 PH5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pa4 gated5 PH5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pb1 gated5 SEL5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pb2 gated5 SEL5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pb3 gated5 SEL5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel5pb4 gated5 SEL5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel5pa1 gated5 PH5 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel5pa2 gated5 PH5 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel5pa3 gated5 PH5 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel5pa4 gated5 PH5 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel5pb gated5 SEL5 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel5na1 gated5 PH5 sel5_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel5nb1 sel5_s1 SEL5 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel5nb2 gated5 SEL5 sel5_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel5na2 sel5_s2 PH5 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel5na2 gated5 PH5 sel5_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel5nb2 sel5_s2 SEL5 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel6pa1 gated6 PH6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pa2 gated6 PH6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pa3 gated6 PH6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pa4 gated6 PH6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pb1 gated6 SEL6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pb2 gated6 SEL6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pb3 gated6 SEL6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel6pb4 gated6 SEL6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel6pa1 gated6 PH6 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel6pa2 gated6 PH6 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel6pa3 gated6 PH6 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel6pa4 gated6 PH6 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel6pb gated6 SEL6 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel6na1 gated6 PH6 sel6_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel6nb1 sel6_s1 SEL6 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel6nb2 gated6 SEL6 sel6_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel6na2 sel6_s2 PH6 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel6na2 gated6 PH6 sel6_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel6nb2 sel6_s2 SEL6 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
-xmsel7pa1 gated7 PH7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pa2 gated7 PH7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pa3 gated7 PH7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pa4 gated7 PH7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pb1 gated7 SEL7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pb2 gated7 SEL7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pb3 gated7 SEL7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmsel7pb4 gated7 SEL7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmsel7pa1 gated7 PH7 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel7pa2 gated7 PH7 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel7pa3 gated7 PH7 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel7pa4 gated7 PH7 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
+xmsel7pb gated7 SEL7 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1
 xmsel7na1 gated7 PH7 sel7_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel7nb1 sel7_s1 SEL7 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel7nb2 gated7 SEL7 sel7_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmsel7na2 sel7_s2 PH7 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel7na2 gated7 PH7 sel7_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmsel7nb2 sel7_s2 SEL7 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
 * first OR level
 xmor01pa1 pair01 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1 $ as the gating level
