@@ -9,9 +9,14 @@
 * The gating NANDs keep the select NMOS at the bottom of both stacks instead. With a select
 * NMOS on the gated node, every falling phase edge kicked the held select line 0.3 V above VDD
 * at fast (gate stress on the select NMOS). The select PMOS only holds the gated node of a
-* deselected path, so it is one 6.5 um device. Its overlap still kicks the line by about 80 mV
-* at fast. At 3 um the duty at slow differed by 5 points between sectors 0 and 1, because the
-* deselected gated node is the other input of the first OR gate.
+* deselected path, so it is one 6.5 um device, whose overlap still kicks the line by about
+* 80 mV at fast.
+
+* A deselected gated node still moves a little on its own phase edges, and it is the other
+* input of the first OR gate. The first level therefore pairs phases 180 degrees apart (0 with
+* 4, 1 with 5), so that every path sees its partner's edges at the same offset. Paired with
+* its neighbour, each path saw them 45 degrees early or late, and even and odd sectors
+* alternated by about 2 degrees of phase and 3 points of duty at slow.
 
 * phase gating
 xmsel0pa1 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1 $ 17.5 um in four devices centres the duty at slow, -40 C with the select devices at the bottom
@@ -19,7 +24,7 @@ xmsel0pa2 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
 xmsel0pa3 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
 xmsel0pa4 gated0 PH0 VDDF VDDF sg13_lv_pmos w=4.375u l=0.13u ng=1
 xmsel0pb gated0 SEL0 VDDF VDDF sg13_lv_pmos w=6.5u l=0.13u ng=1 $ holds a deselected gated node only, see above
-xmsel0na1 gated0 PH0 sel0_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ area for mismatch, PH sees about 25 fF per mux
+xmsel0na1 gated0 PH0 sel0_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ area for mismatch, PH sees about 30 fF per mux
 xmsel0nb1 sel0_s1 SEL0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel0na2 gated0 PH0 sel0_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel0nb2 sel0_s2 SEL0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
@@ -95,145 +100,145 @@ xmsel7na2 gated7 PH7 sel7_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 xmsel7nb2 sel7_s2 SEL7 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
 * first OR level
-xmor01pa1 pair01 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1 $ as the gating level
-xmor01pa2 pair01 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01pa3 pair01 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01pa4 pair01 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01pb1 pair01 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01pb2 pair01 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01pb3 pair01 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01pb4 pair01 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor01na1 pair01 gated0 or01_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ as the gating level, fanout one
-xmor01nb1 or01_s1 gated1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor01nb2 pair01 gated1 or01_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor01na2 or01_s2 gated0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xminv01p1 pairb01 pair01 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1 $ 9 um in four devices
-xminv01p2 pairb01 pair01 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv01p3 pairb01 pair01 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv01p4 pairb01 pair01 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv01n1 pairb01 pair01 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1 $ 4.5 um in four devices, fanout one
-xminv01n2 pairb01 pair01 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv01n3 pairb01 pair01 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv01n4 pairb01 pair01 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xmor04pa1 pair04 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1 $ 13 um in four devices
+xmor04pa2 pair04 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04pa3 pair04 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04pa4 pair04 gated0 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04pb1 pair04 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04pb2 pair04 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04pb3 pair04 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04pb4 pair04 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor04na1 pair04 gated0 or04_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ as the gating level, fanout one
+xmor04nb1 or04_s1 gated4 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor04nb2 pair04 gated4 or04_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor04na2 or04_s2 gated0 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xminv04p1 pairb04 pair04 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1 $ 9 um in four devices
+xminv04p2 pairb04 pair04 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv04p3 pairb04 pair04 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv04p4 pairb04 pair04 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv04n1 pairb04 pair04 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1 $ 4.5 um in four devices, fanout one
+xminv04n2 pairb04 pair04 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv04n3 pairb04 pair04 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv04n4 pairb04 pair04 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
 
-xmor23pa1 pair23 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pa2 pair23 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pa3 pair23 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pa4 pair23 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pb1 pair23 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pb2 pair23 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pb3 pair23 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23pb4 pair23 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor23na1 pair23 gated2 or23_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor23nb1 or23_s1 gated3 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor23nb2 pair23 gated3 or23_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor23na2 or23_s2 gated2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xminv23p1 pairb23 pair23 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv23p2 pairb23 pair23 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv23p3 pairb23 pair23 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv23p4 pairb23 pair23 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv23n1 pairb23 pair23 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv23n2 pairb23 pair23 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv23n3 pairb23 pair23 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv23n4 pairb23 pair23 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xmor15pa1 pair15 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pa2 pair15 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pa3 pair15 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pa4 pair15 gated1 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pb1 pair15 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pb2 pair15 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pb3 pair15 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15pb4 pair15 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor15na1 pair15 gated1 or15_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor15nb1 or15_s1 gated5 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor15nb2 pair15 gated5 or15_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor15na2 or15_s2 gated1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xminv15p1 pairb15 pair15 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv15p2 pairb15 pair15 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv15p3 pairb15 pair15 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv15p4 pairb15 pair15 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv15n1 pairb15 pair15 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv15n2 pairb15 pair15 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv15n3 pairb15 pair15 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv15n4 pairb15 pair15 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
 
-xmor45pa1 pair45 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pa2 pair45 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pa3 pair45 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pa4 pair45 gated4 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pb1 pair45 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pb2 pair45 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pb3 pair45 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45pb4 pair45 gated5 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor45na1 pair45 gated4 or45_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor45nb1 or45_s1 gated5 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor45nb2 pair45 gated5 or45_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor45na2 or45_s2 gated4 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xminv45p1 pairb45 pair45 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv45p2 pairb45 pair45 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv45p3 pairb45 pair45 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv45p4 pairb45 pair45 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv45n1 pairb45 pair45 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv45n2 pairb45 pair45 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv45n3 pairb45 pair45 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv45n4 pairb45 pair45 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xmor26pa1 pair26 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pa2 pair26 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pa3 pair26 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pa4 pair26 gated2 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pb1 pair26 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pb2 pair26 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pb3 pair26 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26pb4 pair26 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor26na1 pair26 gated2 or26_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor26nb1 or26_s1 gated6 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor26nb2 pair26 gated6 or26_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor26na2 or26_s2 gated2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xminv26p1 pairb26 pair26 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv26p2 pairb26 pair26 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv26p3 pairb26 pair26 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv26p4 pairb26 pair26 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv26n1 pairb26 pair26 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv26n2 pairb26 pair26 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv26n3 pairb26 pair26 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv26n4 pairb26 pair26 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
 
-xmor67pa1 pair67 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pa2 pair67 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pa3 pair67 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pa4 pair67 gated6 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pb1 pair67 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pb2 pair67 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pb3 pair67 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67pb4 pair67 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor67na1 pair67 gated6 or67_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor67nb1 or67_s1 gated7 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor67nb2 pair67 gated7 or67_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor67na2 or67_s2 gated6 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xminv67p1 pairb67 pair67 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv67p2 pairb67 pair67 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv67p3 pairb67 pair67 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv67p4 pairb67 pair67 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv67n1 pairb67 pair67 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv67n2 pairb67 pair67 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv67n3 pairb67 pair67 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv67n4 pairb67 pair67 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xmor37pa1 pair37 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pa2 pair37 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pa3 pair37 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pa4 pair37 gated3 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pb1 pair37 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pb2 pair37 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pb3 pair37 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37pb4 pair37 gated7 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor37na1 pair37 gated3 or37_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor37nb1 or37_s1 gated7 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor37nb2 pair37 gated7 or37_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor37na2 or37_s2 gated3 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xminv37p1 pairb37 pair37 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv37p2 pairb37 pair37 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv37p3 pairb37 pair37 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv37p4 pairb37 pair37 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv37n1 pairb37 pair37 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv37n2 pairb37 pair37 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv37n3 pairb37 pair37 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv37n4 pairb37 pair37 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
 
 * second OR level
-xmor0123pa1 quad0123 pairb01 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pa2 quad0123 pairb01 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pa3 quad0123 pairb01 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pa4 quad0123 pairb01 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pb1 quad0123 pairb23 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pb2 quad0123 pairb23 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pb3 quad0123 pairb23 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123pb4 quad0123 pairb23 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0123na1 quad0123 pairb01 or0123_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor0123nb1 or0123_s1 pairb23 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor0123nb2 quad0123 pairb23 or0123_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor0123na2 or0123_s2 pairb01 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xminv0123p1 quadb0123 quad0123 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv0123p2 quadb0123 quad0123 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv0123p3 quadb0123 quad0123 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv0123p4 quadb0123 quad0123 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv0123n1 quadb0123 quad0123 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv0123n2 quadb0123 quad0123 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv0123n3 quadb0123 quad0123 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv0123n4 quadb0123 quad0123 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xmor0415pa1 quad0415 pairb04 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pa2 quad0415 pairb04 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pa3 quad0415 pairb04 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pa4 quad0415 pairb04 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pb1 quad0415 pairb15 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pb2 quad0415 pairb15 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pb3 quad0415 pairb15 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415pb4 quad0415 pairb15 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0415na1 quad0415 pairb04 or0415_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor0415nb1 or0415_s1 pairb15 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor0415nb2 quad0415 pairb15 or0415_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor0415na2 or0415_s2 pairb04 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xminv0415p1 quadb0415 quad0415 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv0415p2 quadb0415 quad0415 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv0415p3 quadb0415 quad0415 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv0415p4 quadb0415 quad0415 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv0415n1 quadb0415 quad0415 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv0415n2 quadb0415 quad0415 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv0415n3 quadb0415 quad0415 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv0415n4 quadb0415 quad0415 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
 
-xmor4567pa1 quad4567 pairb45 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pa2 quad4567 pairb45 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pa3 quad4567 pairb45 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pa4 quad4567 pairb45 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pb1 quad4567 pairb67 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pb2 quad4567 pairb67 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pb3 quad4567 pairb67 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567pb4 quad4567 pairb67 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor4567na1 quad4567 pairb45 or4567_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor4567nb1 or4567_s1 pairb67 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor4567nb2 quad4567 pairb67 or4567_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor4567na2 or4567_s2 pairb45 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xminv4567p1 quadb4567 quad4567 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv4567p2 quadb4567 quad4567 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv4567p3 quadb4567 quad4567 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv4567p4 quadb4567 quad4567 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
-xminv4567n1 quadb4567 quad4567 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv4567n2 quadb4567 quad4567 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv4567n3 quadb4567 quad4567 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
-xminv4567n4 quadb4567 quad4567 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xmor2637pa1 quad2637 pairb26 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pa2 quad2637 pairb26 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pa3 quad2637 pairb26 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pa4 quad2637 pairb26 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pb1 quad2637 pairb37 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pb2 quad2637 pairb37 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pb3 quad2637 pairb37 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637pb4 quad2637 pairb37 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor2637na1 quad2637 pairb26 or2637_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor2637nb1 or2637_s1 pairb37 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor2637nb2 quad2637 pairb37 or2637_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor2637na2 or2637_s2 pairb26 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xminv2637p1 quadb2637 quad2637 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv2637p2 quadb2637 quad2637 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv2637p3 quadb2637 quad2637 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv2637p4 quadb2637 quad2637 VDDF VDDF sg13_lv_pmos w=2.25u l=0.13u ng=1
+xminv2637n1 quadb2637 quad2637 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv2637n2 quadb2637 quad2637 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv2637n3 quadb2637 quad2637 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
+xminv2637n4 quadb2637 quad2637 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1
 
 * output OR
-xmor0to7pa1 OUT quadb0123 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pa2 OUT quadb0123 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pa3 OUT quadb0123 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pa4 OUT quadb0123 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pb1 OUT quadb4567 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pb2 OUT quadb4567 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pb3 OUT quadb4567 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7pb4 OUT quadb4567 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
-xmor0to7na1 OUT quadb0123 or0to7_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ drives the first phase_driver stage
-xmor0to7nb1 or0to7_s1 quadb4567 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor0to7nb2 OUT quadb4567 or0to7_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
-xmor0to7na2 or0to7_s2 quadb0123 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor0to7pa1 OUT quadb0415 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pa2 OUT quadb0415 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pa3 OUT quadb0415 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pa4 OUT quadb0415 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pb1 OUT quadb2637 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pb2 OUT quadb2637 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pb3 OUT quadb2637 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7pb4 OUT quadb2637 VDDF VDDF sg13_lv_pmos w=3.25u l=0.13u ng=1
+xmor0to7na1 OUT quadb0415 or0to7_s1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ drives the first phase_driver stage
+xmor0to7nb1 or0to7_s1 quadb2637 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor0to7nb2 OUT quadb2637 or0to7_s2 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
+xmor0to7na2 or0to7_s2 quadb0415 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1
 
 .ends phase_mux

@@ -5,18 +5,18 @@ save xmuxa.gated1 sela1 xmuxa.sel1_s1 xmuxa.sel1_s2 ph2 xmuxa.gated2 sela2 xmuxa
 save xmuxa.sel2_s2 ph3 xmuxa.gated3 sela3 xmuxa.sel3_s1 xmuxa.sel3_s2 ph4 xmuxa.gated4 sela4
 save xmuxa.sel4_s1 xmuxa.sel4_s2 ph5 xmuxa.gated5 sela5 xmuxa.sel5_s1 xmuxa.sel5_s2 ph6 xmuxa.gated6
 save sela6 xmuxa.sel6_s1 xmuxa.sel6_s2 ph7 xmuxa.gated7 sela7 xmuxa.sel7_s1 xmuxa.sel7_s2
-save xmuxa.pair01 xmuxa.or01_s1 xmuxa.or01_s2 xmuxa.pairb01 xmuxa.pair23 xmuxa.or23_s1 xmuxa.or23_s2
-save xmuxa.pairb23 xmuxa.pair45 xmuxa.or45_s1 xmuxa.or45_s2 xmuxa.pairb45 xmuxa.pair67 xmuxa.or67_s1
-save xmuxa.or67_s2 xmuxa.pairb67 xmuxa.quad0123 xmuxa.or0123_s1 xmuxa.or0123_s2 xmuxa.quadb0123
-save xmuxa.quad4567 xmuxa.or4567_s1 xmuxa.or4567_s2 xmuxa.quadb4567 phia_mux xmuxa.or0to7_s1
+save xmuxa.pair04 xmuxa.or04_s1 xmuxa.or04_s2 xmuxa.pairb04 xmuxa.pair15 xmuxa.or15_s1 xmuxa.or15_s2
+save xmuxa.pairb15 xmuxa.pair26 xmuxa.or26_s1 xmuxa.or26_s2 xmuxa.pairb26 xmuxa.pair37 xmuxa.or37_s1
+save xmuxa.or37_s2 xmuxa.pairb37 xmuxa.quad0415 xmuxa.or0415_s1 xmuxa.or0415_s2 xmuxa.quadb0415
+save xmuxa.quad2637 xmuxa.or2637_s1 xmuxa.or2637_s2 xmuxa.quadb2637 phia_mux xmuxa.or0to7_s1
 save xmuxa.or0to7_s2 xmuxb.gated0 selb0 xmuxb.sel0_s1 xmuxb.sel0_s2 xmuxb.gated1 selb1 xmuxb.sel1_s1
 save xmuxb.sel1_s2 xmuxb.gated2 selb2 xmuxb.sel2_s1 xmuxb.sel2_s2 xmuxb.gated3 selb3 xmuxb.sel3_s1
 save xmuxb.sel3_s2 xmuxb.gated4 selb4 xmuxb.sel4_s1 xmuxb.sel4_s2 xmuxb.gated5 selb5 xmuxb.sel5_s1
 save xmuxb.sel5_s2 xmuxb.gated6 selb6 xmuxb.sel6_s1 xmuxb.sel6_s2 xmuxb.gated7 selb7 xmuxb.sel7_s1
-save xmuxb.sel7_s2 xmuxb.pair01 xmuxb.or01_s1 xmuxb.or01_s2 xmuxb.pairb01 xmuxb.pair23 xmuxb.or23_s1
-save xmuxb.or23_s2 xmuxb.pairb23 xmuxb.pair45 xmuxb.or45_s1 xmuxb.or45_s2 xmuxb.pairb45 xmuxb.pair67
-save xmuxb.or67_s1 xmuxb.or67_s2 xmuxb.pairb67 xmuxb.quad0123 xmuxb.or0123_s1 xmuxb.or0123_s2
-save xmuxb.quadb0123 xmuxb.quad4567 xmuxb.or4567_s1 xmuxb.or4567_s2 xmuxb.quadb4567 phib_mux
+save xmuxb.sel7_s2 xmuxb.pair04 xmuxb.or04_s1 xmuxb.or04_s2 xmuxb.pairb04 xmuxb.pair15 xmuxb.or15_s1
+save xmuxb.or15_s2 xmuxb.pairb15 xmuxb.pair26 xmuxb.or26_s1 xmuxb.or26_s2 xmuxb.pairb26 xmuxb.pair37
+save xmuxb.or37_s1 xmuxb.or37_s2 xmuxb.pairb37 xmuxb.quad0415 xmuxb.or0415_s1 xmuxb.or0415_s2
+save xmuxb.quadb0415 xmuxb.quad2637 xmuxb.or2637_s1 xmuxb.or2637_s2 xmuxb.quadb2637 phib_mux
 save xmuxb.or0to7_s1 xmuxb.or0to7_s2 xdrva.n1 xdrva.n2 xdrva.n3 phia xdrvb.n1 xdrvb.n2 xdrvb.n3 phib
 save xcell1.xsteer.na ena1 xcell1.xsteer.ga1 xcell1.xsteer.ga2 xcell1.xsteer.nb enb1
 save xcell1.xsteer.gb1 xcell1.xsteer.gb2 xcell1.out xcell1.xsteer.go1 xcell1.xsteer.go2

@@ -7,25 +7,25 @@ save sela2 xcore.xmuxa.sel2_s1 xcore.xmuxa.sel2_s2 ph3 xcore.xmuxa.gated3 sela3 
 save xcore.xmuxa.sel3_s2 ph4 xcore.xmuxa.gated4 sela4 xcore.xmuxa.sel4_s1 xcore.xmuxa.sel4_s2 ph5
 save xcore.xmuxa.gated5 sela5 xcore.xmuxa.sel5_s1 xcore.xmuxa.sel5_s2 ph6 xcore.xmuxa.gated6 sela6
 save xcore.xmuxa.sel6_s1 xcore.xmuxa.sel6_s2 ph7 xcore.xmuxa.gated7 sela7 xcore.xmuxa.sel7_s1
-save xcore.xmuxa.sel7_s2 xcore.xmuxa.pair01 xcore.xmuxa.or01_s1 xcore.xmuxa.or01_s2
-save xcore.xmuxa.pairb01 xcore.xmuxa.pair23 xcore.xmuxa.or23_s1 xcore.xmuxa.or23_s2
-save xcore.xmuxa.pairb23 xcore.xmuxa.pair45 xcore.xmuxa.or45_s1 xcore.xmuxa.or45_s2
-save xcore.xmuxa.pairb45 xcore.xmuxa.pair67 xcore.xmuxa.or67_s1 xcore.xmuxa.or67_s2
-save xcore.xmuxa.pairb67 xcore.xmuxa.quad0123 xcore.xmuxa.or0123_s1 xcore.xmuxa.or0123_s2
-save xcore.xmuxa.quadb0123 xcore.xmuxa.quad4567 xcore.xmuxa.or4567_s1 xcore.xmuxa.or4567_s2
-save xcore.xmuxa.quadb4567 xcore.phia_mux xcore.xmuxa.or0to7_s1 xcore.xmuxa.or0to7_s2
+save xcore.xmuxa.sel7_s2 xcore.xmuxa.pair04 xcore.xmuxa.or04_s1 xcore.xmuxa.or04_s2
+save xcore.xmuxa.pairb04 xcore.xmuxa.pair15 xcore.xmuxa.or15_s1 xcore.xmuxa.or15_s2
+save xcore.xmuxa.pairb15 xcore.xmuxa.pair26 xcore.xmuxa.or26_s1 xcore.xmuxa.or26_s2
+save xcore.xmuxa.pairb26 xcore.xmuxa.pair37 xcore.xmuxa.or37_s1 xcore.xmuxa.or37_s2
+save xcore.xmuxa.pairb37 xcore.xmuxa.quad0415 xcore.xmuxa.or0415_s1 xcore.xmuxa.or0415_s2
+save xcore.xmuxa.quadb0415 xcore.xmuxa.quad2637 xcore.xmuxa.or2637_s1 xcore.xmuxa.or2637_s2
+save xcore.xmuxa.quadb2637 xcore.phia_mux xcore.xmuxa.or0to7_s1 xcore.xmuxa.or0to7_s2
 save xcore.xmuxb.gated0 selb0 xcore.xmuxb.sel0_s1 xcore.xmuxb.sel0_s2 xcore.xmuxb.gated1 selb1
 save xcore.xmuxb.sel1_s1 xcore.xmuxb.sel1_s2 xcore.xmuxb.gated2 selb2 xcore.xmuxb.sel2_s1
 save xcore.xmuxb.sel2_s2 xcore.xmuxb.gated3 selb3 xcore.xmuxb.sel3_s1 xcore.xmuxb.sel3_s2
 save xcore.xmuxb.gated4 selb4 xcore.xmuxb.sel4_s1 xcore.xmuxb.sel4_s2 xcore.xmuxb.gated5 selb5
 save xcore.xmuxb.sel5_s1 xcore.xmuxb.sel5_s2 xcore.xmuxb.gated6 selb6 xcore.xmuxb.sel6_s1
 save xcore.xmuxb.sel6_s2 xcore.xmuxb.gated7 selb7 xcore.xmuxb.sel7_s1 xcore.xmuxb.sel7_s2
-save xcore.xmuxb.pair01 xcore.xmuxb.or01_s1 xcore.xmuxb.or01_s2 xcore.xmuxb.pairb01
-save xcore.xmuxb.pair23 xcore.xmuxb.or23_s1 xcore.xmuxb.or23_s2 xcore.xmuxb.pairb23
-save xcore.xmuxb.pair45 xcore.xmuxb.or45_s1 xcore.xmuxb.or45_s2 xcore.xmuxb.pairb45
-save xcore.xmuxb.pair67 xcore.xmuxb.or67_s1 xcore.xmuxb.or67_s2 xcore.xmuxb.pairb67
-save xcore.xmuxb.quad0123 xcore.xmuxb.or0123_s1 xcore.xmuxb.or0123_s2 xcore.xmuxb.quadb0123
-save xcore.xmuxb.quad4567 xcore.xmuxb.or4567_s1 xcore.xmuxb.or4567_s2 xcore.xmuxb.quadb4567
+save xcore.xmuxb.pair04 xcore.xmuxb.or04_s1 xcore.xmuxb.or04_s2 xcore.xmuxb.pairb04
+save xcore.xmuxb.pair15 xcore.xmuxb.or15_s1 xcore.xmuxb.or15_s2 xcore.xmuxb.pairb15
+save xcore.xmuxb.pair26 xcore.xmuxb.or26_s1 xcore.xmuxb.or26_s2 xcore.xmuxb.pairb26
+save xcore.xmuxb.pair37 xcore.xmuxb.or37_s1 xcore.xmuxb.or37_s2 xcore.xmuxb.pairb37
+save xcore.xmuxb.quad0415 xcore.xmuxb.or0415_s1 xcore.xmuxb.or0415_s2 xcore.xmuxb.quadb0415
+save xcore.xmuxb.quad2637 xcore.xmuxb.or2637_s1 xcore.xmuxb.or2637_s2 xcore.xmuxb.quadb2637
 save xcore.phib_mux xcore.xmuxb.or0to7_s1 xcore.xmuxb.or0to7_s2 xcore.xdrva.n1 xcore.xdrva.n2
 save xcore.xdrva.n3 xcore.phia xcore.xdrvb.n1 xcore.xdrvb.n2 xcore.xdrvb.n3 xcore.phib
 save xcore.xcell1.xsteer.na ena1 xcore.xcell1.xsteer.ga1 xcore.xcell1.xsteer.ga2
