@@ -255,18 +255,10 @@ foreach node line
     end
 end
 
-* delay from PH0 to the steering output in sector 0
-let half = vdd/2
-let begin = tsec - 2/fc
-meas tran ph_rise when v(ph0)=$&half rise=1 td=$&begin
-* The pulse of this edge arrives 300 to 600 ps later, so the search starts 200 ps on.
-let edge = v(out1) - level
-let after = ph_rise + 200p
-meas tran out_rise when edge=0 rise=1 td=$&after
-let delay_ps = 1e12*(out_rise - ph_rise)
+* VDDF current
 meas tran vddf_ma avg i(vvddf) from=$&start0 to=$&stop0
 let vddf_ma = -1000*vddf_ma
-print kick_up_mv kick_down_mv duty_min_pct duty_max_pct line_min_pct line_max_pct delay_ps vddf_ma
+print kick_up_mv kick_down_mv duty_min_pct duty_max_pct line_min_pct line_max_pct vddf_ma
 rusage
 .endc
 

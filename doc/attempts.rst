@@ -78,7 +78,7 @@ lacked break-before-make, so the three attempts do not yet show the rows out of 
 Device stress at power-up
 -------------------------
 
-The start-up gate stress at tt and fast sits on a mux select NMOS (Design failures, Select
+The start-up gate stress at tt and fast sat on a mux select NMOS (Design failures, Select
 lines kicked above VDD by the mux).
 
 .. list-table::
@@ -102,6 +102,19 @@ lines kicked above VDD by the mux).
      - phase bench: duty 51.3 to 51.7%
      - phase bench: duty 50.0 to 50.2%
      - mux-only deck and phase bench at slow, tt and fast on commit d648ece
+   * - 2
+     - select NMOS at the bottom of both gating stacks, one 6.5 um select PMOS, 17.5 um phase
+       pull-ups (replaced by 3)
+     - phase bench: 2.08 deg, duty 47.5 to 51.3%
+     - phase bench: 2.44 deg, duty 49.3 to 50.3%
+     - phase bench: 1.99 deg, duty 48.5 to 48.9%
+     - mux deck and phase bench on commit bae2d5e
+   * - 3
+     - attempt 2 with the first OR level pairing phases 180 degrees apart (kept)
+     - phase bench: 0.86 deg, duty 49.3 to 50.7%
+     - phase bench: 1.31 deg, duty 49.4 to 49.8%; start-up: 1.356 V gate, 1.484 V drain
+     - phase bench: 1.50 deg, duty 48.5 to 48.6%; start-up: 1.507 V gate, 1.598 V drain
+     - mux deck and phase bench on commit b7eb025, start-up bench on commit 531b3a5
 
 Attempt 1 held each select line within 83 / 69 / 54 mV of VDD at fast / tt / slow in a
 mux-only deck (one mux and its phase driver, ideal VDDF at VDD), against 287 / 252 / 199 mV
@@ -109,10 +122,37 @@ on the bare buf_1 line, with the same select edge delay. On the phase bench it m
 duty at the steering gates at slow from 49.8 to 51.7% to 63.5 to 67.0%, because the mux
 pull-ups had been centred with the kick present, and with 10 or 11 um pull-ups instead of
 13 um the pulses vanished at slow. It was dropped before the start-up bench ran it (Design
-failures, Select hold moving the duty at slow). One attempt is recorded.
+failures, Select hold moving the duty at slow).
 
-The drain figure at fast is the array's ``xs31_xmn2`` while s0a31b0 runs, the same device
-as the pa bench's drain row, and attempt 1 does not aim at it.
+Attempt 2 mends the kick where it starts. The gating NAND's select NMOS sat on top of one
+of its two stacks, with its drain on the gated node, so every rising gated edge pulled the
+select line up through that device's channel and the select PMOS's overlap. Both stacks now
+have the phase NMOS on top. The select PMOS only holds the gated node of a deselected path,
+so it shrank from 13 um to one 6.5 um device, and the phase pull-ups grew from 13 to 17.5
+um to centre the duty at slow again. In the mux deck (Benches and CPU time, Mux deck) the
+kick on the held line fell from 288 / 248 / 194 mV to 79 / 73 / 63 mV at fast / tt / slow.
+The phase bench met every row at every corner, but its step error rose from 1.27 to 2.44
+degrees at tt, with the steps alternating between about 44 and 46 degrees from sector to
+sector (Design failures, Even and odd sectors after the select fix).
+
+Attempt 3 keeps attempt 2 and pairs phases 180 degrees apart in the mux's first OR level
+(0 with 4, 1 with 5, 2 with 6, 3 with 7). The alternation is gone, and the step error is
+0.86 degrees at slow, 1.31 at tt and 1.50 at fast (1.75, 1.27 and 1.12 before). The
+phase-bench runs are schematic at the default tolerance, with ``--samples 0``. On the
+start-up bench (commit 531b3a5, the mux of attempt 3 with the shortened bench from main,
+default tolerance, schematic with the array extracted) SELB1 now peaks at 1.277 V at tt and
+1.402 V at fast. The row is met at tt (1.356 V on ``xmuxb.xmor15nb1``, gate to source) and
+missed at fast (1.507 V on ``xmuxb.xmor0to7nb1``, gate to drain). That device is the one
+that attempt 1's start-up run found under the select kick (1.506 V), and attempt 3 does not
+change it. Its gate is the held half of the output NAND (``quadb2637`` in sector 0), which
+sits on top of one stack just as the select NMOS did, and VDDF stands at 1.407 V at fast
+before the phases start, 82 mV above its loaded level. The peak was not placed in time, so
+how much of it is the held input's kick, the drain's dip below VSS and VDDF's no-load level
+is not known. The slow start-up run was not made. Three attempts are recorded, and the row
+stays pending at fast.
+
+The drain figures are now a steering gate's NMOS, because the shortened bench keeps every
+cell idle (``xcell21.xsteer.xmdona1`` at tt, ``xcell3.xsteer.xmanb2`` at fast).
 
 Phase steps in the mismatch run
 -------------------------------

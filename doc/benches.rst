@@ -886,3 +886,86 @@ read -27.3, -26.4, -26.2 and -27.0 dBc, and a fit without the constant reads -30
 which the pair keeps, because it reverses with the ripple. The figure is therefore good
 to about 1 dB, and the row is missed at tt by more than that. A full ripple period
 (about 53 ns a run) would take the onset out of the fit, at about five times the CPU.
+
+Mux deck
+--------
+
+The mux deck (benches/mux.sp, no row) is the cheap bench for the select lines. It holds one
+mux with its phase driver and line, loaded as in the phase bench by 31 steering gates and
+their next stages (cells 1 to 16 on the line, 17 to 31 on a quiet B input). Each select
+line comes from a kit buf_1, as on the core's pins. VDDF is a DC source at the regulator's
+loaded level (spice/bench/loaded.spice) rather than fe_supply, because one mux and driver
+are half the load that the regulator is set for. SEL0 is held for seven periods, then SEL1
+for seven more, with the change 0.7 period ahead of the new sector as in the phase bench.
+The deck prints the held line's largest excursion above and below VDD after the first
+nanosecond (``kick_up_mv``, ``kick_down_mv``) and the duty over the last period of each
+sector at three steering outputs and on the line, from the crossings of VDDF/2. A run
+takes about 2.5 minutes.
+
+The table gives the mux before the change (commit 3330099) and the mux of attempts 2 and 3
+at the start-up gate stress (Attempts at missed rows, Device stress at power-up), schematic,
+gear with KLU at the default tolerance. The runs of commit 3330099 and the tt run of
+attempt 3 are ``signoff sim`` runs. The others ran the run.sp that signoff wrote for the
+same corner with the new mux in its cells file, by ngspice directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mux, corner
+     - Kick above / below VDD (mV)
+     - Steering duty, sector 0 / 1 (%)
+     - Line duty (%)
+     - CPU s
+   * - before, slow
+     - 194 / 189
+     - 48.4 / 48.0
+     - 51.6 to 51.8
+     - 146
+   * - before, tt
+     - 248 / 232
+     - 50.3 / 50.1
+     - 52.2 to 52.4
+     - 128
+   * - before, fast
+     - 288 / 248
+     - 49.4 / 49.2
+     - 51.1 to 51.3
+     - 138
+   * - attempt 2, slow
+     - 63 / 65
+     - 49.3 / 46.5
+     - 50.8 to 52.5
+     - 143
+   * - attempt 2, fast
+     - 79 / 74
+     - 48.8 / 48.4
+     - 50.4 to 50.8
+     - 167
+   * - attempt 3, slow
+     - 62 / 65
+     - 48.3 / 48.2
+     - 51.8
+     - 165
+   * - attempt 3, tt
+     - 73 / 72
+     - 49.5 / 49.6
+     - 51.7
+     - 124
+   * - attempt 3, fast
+     - 79 / 74
+     - 48.4 / 48.4
+     - 50.3 to 50.4
+     - 175
+
+The duty at slow follows the gating NAND's pull-down closely. With the select NMOS at the
+bottom, a 1 um select PMOS and the old 13 um pull-ups, the kick fell to 30 mV at slow and
+41 mV at fast, but the duty at slow rose to 63.6 to 69.2%, the same shift that ended the
+select hold. The old pull-down had been slowed by the line dipping on every rising phase
+edge. The pull-ups were then grown to 17.5 um. With a 3 um select PMOS, 24 um brought the
+duty at slow down to 36 to 42%. The deck reads about 2 points lower at slow than the phase bench, whose VDDF
+comes from the regulator.
+
+An earlier copy of the deck also printed a delay from PH0 to a steering output. It was
+dropped, because its search window could catch the previous pulse at slow. Every run in
+the table except attempt 3 at tt came from that copy, whose other figures are read the
+same way.

@@ -447,3 +447,28 @@ the hold can go in. A start-up run with the hold in (commit d648ece at the defau
 tolerance, tt and fast) read 1.350 V of gate stress at tt and 1.506 V at fast, where the
 worst device was then the gate to drain of the mux's last NAND (``xmor0to7nb1``), so the
 hold alone would not meet the row at fast.
+
+Even and odd sectors after the select fix
+-----------------------------------------
+
+With the select NMOS moved to the bottom of the gating stacks and the select PMOS cut to
+6.5 um (attempt 2 at the start-up gate stress), the phase bench's steps alternated between
+about 44 and 46 degrees from sector to sector, and the step error rose from 1.27 to 2.44
+degrees at tt (2.08 at slow, 1.99 at fast). In the mux deck a 3 um select PMOS (19 um pull-
+ups) gave 50.1% duty in sector 0 and 45.3% in sector 1 at slow. The cause is the deselected
+partner in the first OR gate, which then paired neighbouring phases. Its gated node, now
+held by a smaller PMOS and with both phase NMOS on top, moves a little on its own phase's
+edges, and those came 45 degrees before one path's edges and 45 degrees after the other's.
+The fix pairs phases 180 degrees apart (0 with 4, 1 with 5), so that every path sees its
+partner alike. Runs: phase bench at slow, tt and fast on commit bae2d5e, schematic, default
+tolerance; mux deck at slow on the same circuit with a 3 um select PMOS.
+
+Output NAND's held input over the start-up gate row at fast
+-----------------------------------------------------------
+
+With the select lines mended (SELB1 at 1.402 V at fast), the start-up gate stress at fast
+reads 1.507 V on ``xmuxb.xmor0to7nb1``, gate to drain, against 1.45 V. Its gate is the held
+half of the mux's output NAND, which sits on top of one stack as the select NMOS did, and
+VDDF stands at 1.407 V before the phases start. The peak has not been placed in time, and
+no fix has been tried. Run: start-up bench at fast, commit 531b3a5, default tolerance,
+schematic with the array extracted.
