@@ -257,6 +257,13 @@ reading, before any attempt, sample 2 of 8 read 4.65 degrees (1.88 to 4.65).
 
 Two attempts are recorded. Both passed the failing sample but broke the duty at slow.
 
+The mux of the start-up attempt 3 (Device stress at power-up) changed the mux's devices,
+so its mismatch samples are new draws. On it samples 1 to 5 read 2.95, 2.08, 4.48, 3.10
+and 3.68 degrees (phase bench, ``--samples 8`` at tt, commit b7eb025, default tolerance);
+samples 6 to 8 were not run outside CI. Sample 3 misses the row with A-B steps of 47.2 to
+49.5 degrees, the constant offset that the phase drivers add. That change did not aim at
+this row and is not counted as an attempt at it.
+
 Ripple sidebands
 ----------------
 

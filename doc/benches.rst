@@ -704,12 +704,16 @@ The CI run of commit 60c3b13 (the longer bench, reltol=1e-4) read the same droop
 1 mV and settling times of 7.4 to 7.7 ns. With every cell idle the largest drain stress
 is a steering gate's NMOS (1.48 V at tt, 1.60 V at fast, 1.34 V at slow) and the largest
 gate stress is still the mux select NMOS ``xmuxb.xmsel1nb1`` (1.459, 1.619 and 1.284 V).
+These runs predate the mux with its select devices at the bottom of the gating stacks. On
+that mux (commit 531b3a5, default tolerance) the gate row reads 1.356 V at tt and 1.507 V
+at fast, on the mux's output NAND ``xmuxb.xmor0to7nb1`` at fast, and the select lines peak
+73 and 79 mV above VDD (Attempts at missed rows, Device stress at power-up).
 
 After the stop VDDF rises to its no-load level (the fe bench's operating point) and the
 current falls below its reading before the phases ran.
 
-The gate stress on the mux select NMOS (``xmuxb.xmsel1nb1``) comes from the select line
-itself, not from the ramp. SELB1 is high in sector 0, and its kit buffer holds it at VDD
+Before that change, the gate stress on the mux select NMOS (``xmuxb.xmsel1nb1``) came from
+the select line itself, not from the ramp. SELB1 is high in sector 0, and its kit buffer holds it at VDD
 through both ramps (1.2003 V at most at tt). Once the phases run, SELB1 jumps 0.26 V above
 VDD at tt and 0.30 V at fast on every falling edge of PH1, when the NAND's gated node rises
 to VDDF. The four select PMOS and the select NMOS on the gated node couple that edge into
