@@ -103,10 +103,11 @@ load (startup 150, pa 60, function 70, phase 30, ripple 75 minutes).
 The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
 specification check on the machine of that time, with 445 to 729 s a pa run.
 
-Five benches serve design work and no row: ``sim`` (one code, 4.2 ns), ``power`` (the same
+Six benches serve design work and no row: ``sim`` (one code, 4.2 ns), ``power`` (the same
 code with each block's power probed), ``frontend`` (the front end at sector 0 for 3 ns,
 about 4 minutes), ``preset`` (one cell's level-shifter preset through power-up, release and
-re-arm, under a minute) and ``settled`` (80 ns, about 90 CPU minutes). ``signoff run`` runs none
+re-arm, under a minute), ``mux`` (one mux with its driver and select buffers, about 2.5
+minutes, section Mux deck) and ``settled`` (80 ns, about 90 CPU minutes). ``signoff run`` runs none
 of them.
 
 Simulator options

@@ -24,7 +24,10 @@ on A, the next b on B, and the rest are idle.
 
 ## Design
 
-The 8:1 muxes, the two phase drivers and the 31 steering gates run on VDDF, which the
+Each 8:1 mux gates every phase with its select line in a NAND whose select NMOS sits at the
+bottom of both stacks, so the phase edges do not kick the held select line above VDD, and
+its first OR level pairs phases 180 degrees apart, so every path sees its deselected
+partner's edges alike. The muxes, the two phase drivers and the 31 steering gates run on VDDF, which the
 front-end regulator (fe_supply) holds near VDD2/2: an NMOS follower from VDD2 carries the
 load, an error amplifier compares VDDF with a VDD2/2 divider and sets the follower's gate,
 and a sink path catches VDDF when the phases stop. The follower's isolated p-well sits on
@@ -36,7 +39,8 @@ driver from VSS to VDD. The level shifter is non-inverting: a small input stage 
 steering output drives two wide stages that kick the high-domain latch through 84 and 30 fF.
 While the cell is idle, a small latch on VDD..VDD2, set by coupling caps on each IDLE edge,
 holds the main latch in the state that keeps Mp1 off. The high driver is one inverter, the
-low driver seven short-channel stages. In each slice of the output array two keepers hold
+low driver seven short-channel stages, whose last stage (24 um NMOS, 18 um PMOS) turns Mn1
+off early enough at slow, -40 C that the switches overlap for 44 ps a period. In each slice of the output array two keepers hold
 the mid-nodes of the off side at VDD, and 1 pF of MOS decoupling holds the cascode gates at
 VDD. The decoupling block stacks 5.2 nF from VDD2 to VDD and 5.2 nF from VDD to VSS, most
 of it damped by 0.15 ohm.
