@@ -10,9 +10,10 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 65 s of CPU at tt.
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit 60c3b13 on this machine (8 cores, gear with KLU at the default tolerance, the
-start-up bench at reltol=1e-4), where ``make test`` took 92 minutes. Eight runs share the
-cores, so these are close to wall time under load.
+of commit f6b5efb on this machine (8 cores, gear with KLU at the default tolerance), where
+``.ci/run`` took 81 minutes and ``make test`` 4,853 s. Eight runs share the cores, so these
+are close to wall time under load. The phase bench prints the time of its main run only,
+and its runs took 9 to 10 minutes of wall time with the pre-run.
 
 .. list-table::
    :header-rows: 1
@@ -23,82 +24,99 @@ cores, so these are close to wall time under load.
      - Runs
      - s a run
      - CPU min in all
-   * - startup
-     - 1 us 2:1 ramp, phases running 22.5 ns with s0a31b0 for 10 ns, 212 ns hold, 1 us
-       ramp down, at reltol=1e-4
-     - 2,400
-     - 3
-     - 2,054 to 2,535
-     - 117
    * - pa
      - quiet start, s0a31b0, four stress codes in sector 3, mid-pulse enable change,
        sector change 3 to 4
      - 14.5
      - 7
-     - 993 to 1,156
-     - 125
-   * - function
-     - decoder in d_cosim, reset, s0a31b0, then s3a10b9
-     - 20.45
+     - 899 to 1,095
+     - 115
+   * - startup
+     - 1 us 2:1 ramp, phases for 13 ns with every cell idle, 222 ns hold, 1 us ramp down
+     - 2,400
      - 3
-     - 1,294 to 1,712
-     - 76
+     - 850 to 1,037
+     - 46
    * - phase
      - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
-       periods, pre-run over one sector for VDDF
+       periods, pre-run over two sectors for VDDF
      - 13.75 plus 3.44
      - 3 + 8
-     - 383 to 458
-     - 75
+     - 402 to 490 (main run)
+     - about 100 with the pre-runs
    * - ripple
      - s0a31b0 with 25 mV at 20 MHz on VDD, then the same with the ripple reversed
      - 2 x 10.5
      - 3
-     - 1,151 to 1,251 for the pair
-     - 60
+     - 1,090 to 1,204 for the pair
+     - 57
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 1,101
+     - 1,091
      - 18
-   * - fe
-     - regulator alone, .ac loop gain at no load and full load, VDD and VDD2 rejection
-     - (ac)
-     - 6
-     - seconds
-     - 0
-   * - supply
-     - package and decoupling with the core as current sources
-     - 76
+   * - function
+     - decoder in d_cosim, reset, s0a31b0, then s3a10b9
+     - 20.45
      - 3
+     - 1,304 to 1,805
+     - 80
+   * - fe, supply
+     - regulator alone (.ac), package and decoupling with the core as current sources
+     - 
+     - 6 + 3
      - seconds
      - 0
    * - array (pa_array configuration)
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
-     - the three runs took 1,047 s of wall time on two cores (these logs print no total)
+     - 999 s for the configuration's spec check on two cores
      - about 30
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
-     - 367 to 441
-     - 20
+     - 460 to 490 (main run)
+     - about 28 with the pre-runs
 
-The benches add up to about 520 CPU minutes, against 480 in 60 minutes on 8 cores, so
-CI is still over its aim (review case K5). The start-up runs set the length of the run:
-they take 34 to 42 minutes each and start only once a core frees up. The phase bench's
-lighter loads took its runs from 587 to 694 s to 383 to 458 s, and the ripple pair costs
-less than the old 28 ns run. The start-up bench's reltol=1e-4 (about 1.7 times the CPU)
-and the longer pa and function runs took that back. The model bench, the decoder bench and
-the flow are still to come. Their estimate counts the model's five
-transistor runs of the whole core (about 3 ns each at the three corners, 55 to 65 s a ns)
-and its block runs (about 45 CPU minutes in all), and a few minutes each for the decoder bench and the flow, so the
-whole CI would need about 70 to 80 minutes on 8 cores unless the start-up bench gets
-shorter. Each bench's time limit in signoff/pawcap.toml is near three times its run under
-load (startup 150, pa 60, function 70, phase 30, ripple 75 minutes).
+The benches add up to about 475 CPU minutes. The specification check took 68 minutes
+(4,068 s) and the planted fault 12 more (724 s), against 60 minutes for the whole run.
+The start-up bench now keeps every cell idle and runs at the default tolerance (Start-up
+and power-down), which took its runs from 2,054 to 2,535 s to 850 to 1,037 s and the whole
+run from 95 to 81 minutes. The function runs, which start 36 minutes in and take 22 to 30
+minutes, now set its length.
+
+The jobs start in the order of the specification's rows, so the pa runs go first and the
+function, count and ripple runs last, whatever the order of the benches in
+signoff/pawcap.toml. The function runs (20.45 ns, 22 to 29 minutes each) then set the end
+of the specification check, and the planted fault adds a phase run of about 9 minutes after
+it. The start-up bench no longer holds the run back. Three changes were measured or
+reviewed this round and not adopted (Design review, Z9 to Z11), and they show where the
+remaining time lies:
+
+* The function bench spends 11 ns before its first code reading, because VDDF rises by 5
+  to 8 mV while every cell is idle before code 1 arrives and the regulator takes 6 to 10 ns
+  to bring it back (Function bench, A shorter run). A start at the code-1 loaded state with
+  code 1 clocked in right after reset would need about 10.5 ns a run, if VDDF's error at
+  the first reading stays under about 0.3 mV.
+* The phase bench's pre-run is about a quarter of each of its 11 runs and of the fault's 3.
+  Fitted constants read the same figures to the last digit, but need a check of each run's
+  own average load against the constant (Z10) before they can replace it.
+* The ripple pair runs its two halves one after the other (20 minutes a run). Run as two
+  ngspice processes side by side, the same CPU would end 10 minutes sooner.
+
+A schedule model that takes each job's measured time and shares 8 cores among the running
+jobs gives 96 and 78 minutes for the CI runs of 60c3b13 and f6b5efb, which took 95 and 81.
+With the first two changes it gives about 62 minutes for this run, and with the ripple
+pair side by side about 61, so a few minutes more in practice. The model bench (its block runs and five whole-core codes at three corners, about
+45 CPU minutes) and the decoder bench and flow (a few minutes each) would add about 6
+minutes more. CI within 60 minutes with the model therefore needs these three and a
+shorter pa bench as well, whose seven runs are a quarter of all the CPU.
+
+Each bench's time limit in signoff/pawcap.toml is near three times its run under load
+(startup 60, pa 60, function 70, phase 30, ripple 75 minutes).
 
 The first cut's whole run (commit 68b6611, reltol=1e-4) took 67 minutes for the
 specification check on the machine of that time, with 445 to 729 s a pa run.

@@ -56,60 +56,62 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 60c3b13 on 8 cores (gear
-with KLU at ngspice's default tolerance, the start-up bench at reltol=1e-4), unless a row
-names another run. Rows on the pa bench name their temperatures. The output array is
-simulated from its extraction (capacitance only, fingers merged); every other block is
-schematic with estimated wire loads. The run passed (.ci/run exited 0 after 92 minutes): pawcap ended SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF OPEN is not a sign-off.
+Every figure below comes from the clean-clone CI run of commit f6b5efb on 8 cores (gear
+with KLU at ngspice's default tolerance), unless a row names another run. Rows on the pa
+bench name their temperatures. The output array is simulated from its extraction
+(capacitance only, fingers merged); every other block is schematic with estimated wire
+loads. The run passed (.ci/run exited 0 after 81 minutes, `make test` 4,853 s): pawcap ended
+SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF
+OPEN is not a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
-| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.31 / 17.18 | 18.46 / 18.34 | 14.69 / 15.10 | open (slow, -40 C) |
-| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 20.34 / 19.54 | 19.98 / 19.01 | 17.60 / 18.60 | open (slow, -40 C) |
-| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 266.1 | | | met |
-| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.539 / 1.576 | 1.692 / 1.727 | 1.353 / 1.390 | open |
-| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.895 / 1.886 (1.914 at -40 C, reltol=1e-4) | 2.063 / 1.979 | 1.656 / 1.646 | open |
-| gate stress at power-up and power-down (startup.vgate_max_v) | at most 1.45 V | 1.460 | 1.622 | 1.284 | open |
-| drain stress at power-up and power-down (startup.vds_max_v) | at most 1.9 V | 1.704 | 1.921 | 1.539 | open (fast) |
-| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.46 | 0.84 | 0.33 | met |
+| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.35 / 17.22 | 18.46 / 18.34 | 15.37 / 15.07 (15.09 at 85 C, reltol=1e-4) | met |
+| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 20.17 / 19.39 | 19.76 / 18.75 | 19.52 / 18.54 | met |
+| supply power (pa.ptotal_mw), 27 C | at most 400 mW | 270.8 | | | met |
+| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.527 / 1.551 | 1.676 / 1.714 | 1.353 / 1.360 | open |
+| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.927 / 1.904 | 2.093 / 2.015 | 1.695 / 1.652 | open |
+| gate stress at power-up and power-down (startup.vgate_max_v) | at most 1.45 V | 1.356 | 1.507 | 1.233 | open (fast) |
+| drain stress at power-up and power-down (startup.vds_max_v) | at most 1.9 V | 1.484 | 1.598 | 1.343 | met |
+| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.46 | 0.83 | 0.34 | met |
 | p-well forward bias (startup.well_forward_v, own row) | at most 0.3 V | under 1 mV | under 1 mV | under 1 mV | met |
-| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.27 | 1.12 | 1.75 | met |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.88 to 4.65, sample 2 above 4 | | | open |
-| steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.9 / 50.4 | 49.3 / 49.6 | 49.8 / 51.7 | met |
-| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.4 | -32.7 | -20.6 | open (tt, slow) |
-| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.08 | | | met |
-| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.20 | 0.83 | 3.70 | open (tt, slow) |
+| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.31 | 1.50 | 0.86 | met |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 1.84 to 4.48, sample 3 above 4 | | | open |
+| steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.4 / 49.8 | 48.5 / 48.6 | 49.3 / 50.7 | met |
+| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.6 | -33.1 | -21.2 | open (tt, slow) |
+| count tracking (count.inl_lsb) | at most 0.5 LSB | 0.09 | | | met |
+| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.25 | 0.82 | 3.42 | open (tt, slow) |
 | front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 64.2 | 52.2 | 80.8 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
-| array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.34 | 18.39 | 15.22 | met |
+| array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.33 | 18.38 | 15.48 | met |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
 
-The benches now read what their rows say. The phase bench reads phiA and phiB from the
-mean of the A and of the B steering outputs, as the output sums them, and loads each
-steering gate with its next stages. The ripple bench runs a second time with the ripple
-reversed, so that the package's settling cancels (no-ripple floor -50 to -61 dBc). The
-function bench's second code leaves 12 cells idle, the pa bench ends with a sector change
-from 3 to 4 that reaches the array more than 3 ns before the run ends, and the start-up
-bench holds the supplies for 212 ns after the phases stop and then ramps both down at 2:1.
-Each stress and phase bench was compared with a reltol=1e-4 run (Benches and CPU time);
-only the start-up bench's verdict hangs on the difference, so only it runs tight.
+The benches read what their rows say. The phase bench reads phiA and phiB from the mean
+of the A and of the B steering outputs, as the output sums them, and loads each steering
+gate with its next stages. The ripple bench runs a second time with the ripple reversed,
+so that the package's settling cancels (no-ripple floor -50 to -61 dBc). The function
+bench's second code leaves 12 cells idle, and the pa bench ends with a sector change from 3
+to 4 that reaches the array more than 3 ns before the run ends. The start-up bench keeps
+every cell idle, runs the phases for 13 ns, holds the supplies for 222 ns after they stop
+and then ramps both down at 2:1. Each stress and phase bench was compared with a
+reltol=1e-4 run at every corner (Benches and CPU time), and no verdict hangs on the
+difference, so every bench runs at the default tolerance.
 
-The open rows and the attempts at each are counted in doc/attempts.rst. Slow, -40 C lacks
-0.31 dB of power and 0.40 points of efficiency after two attempts. Both stress rows have
-three recorded attempts, and the faster drive of the power attempt raised the excursion
-since. The start-up gate stress sits on a mux select NMOS whose held select line is kicked
-0.26 to 0.30 V above VDD by its NAND's gated node; holding the line moved the duty at slow
-to 63 to 67%, so that attempt was dropped. The phase drivers add 2.1 degrees rms of A-B
-offset in mismatch. The ripple moves the output phase by 4.4 ps at tt and 7.8 ps at slow
-against a 4.2 ps budget, and the function bench's second code is still settling in angle
-5.8 ns after its edge. The design failures (doc/failures.rst) give each cause that was
-found.
+The open rows and the attempts at each are counted in doc/attempts.rst. Both stress rows
+have three recorded attempts, and the drive that meets peak power at slow raised the drain
+stress at tt and fast by 6 to 30 mV. The mux now keeps its select lines within 80 mV of
+VDD, and the start-up gate stress at fast sits on the mux's output NAND (1.507 V). The phase
+drivers add a constant A-B offset in mismatch (sample 3 of 8). The ripple moves the output
+phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function bench's
+second code is settled, and its angle is 3.9 degrees (tt) and 12.2 degrees (slow) behind
+the code law, lost in the output stage at the mixed code. The design failures
+(doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
 ring in the window does not count. An 80 ns settled run agreed with that reading within
 0.5% at tt and 1.1% at fast on an earlier circuit (Benches and CPU time, Efficiency
-reading). With the present drive the VDD pin draws 4.6 to 7.7 mW at peak code instead of
-returning power.
+reading). With the present drive the VDD pin draws 3.7 to 6.9 mW at peak code instead of
+returning power (pa bench, drive of commit f7a8495).
 
 ## Using it
 
@@ -152,8 +154,8 @@ every instant, with ramps of 1 us or longer. Powering VDD first with VDD2 at 0 V
 forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. The gate
 charge of the high-side drivers returns current into VDD. With the first-cut drive the VDD
 pin returned 14.8 mA at tt and 18.4 mA at fast at peak code (settled runs, schematic,
-commit 8108efb); with the present drive it draws 4.6 to 7.7 mW at peak code in the pa
-bench (single runs on the drive block's working copy of commit 4fd39e9). Codes in between
+commit 8108efb); with the present drive it draws 3.7 to 6.9 mW at peak code in the pa
+bench (single runs of the drive of commit f7a8495). Codes in between
 have not been checked, so the VDD supply should still be able to sink 20 mA. The efficiency
 row counts returned power as zero.
 
