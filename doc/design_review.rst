@@ -552,10 +552,12 @@ findings concern what the benches read rather than the circuit, except Y8.
      - Measure each stress and phase bench's difference from reltol=1e-4 at every
        corner. A row within that difference of its limit is not met, and a bench whose
        verdict hangs on it runs at options that agree within 5 mV and 1%.
-     - The agreement table in Benches and CPU time covers the start-up bench at tt and fast,
-       the pa bench at tt and fast, -40 C, and the phase bench at tt. The start-up bench now
-       runs at reltol=1e-4, and stress_drain_startup is open at 1.921 V. The pa pair at
-       slow and the phase bench's tight runs at slow and fast were not run (listed).
+     - Done: the agreement table in Benches and CPU time covers the start-up bench at every
+       corner, the pa bench at every corner (-40 C, and slow, 85 C on the present circuit),
+       and the phase bench at every corner. No verdict hangs on the difference, so every
+       bench runs at the default tolerance. The start-up bench keeps every cell idle, and
+       stress_drain_startup is met at every corner (1.598 V at fast in the CI run of
+       f6b5efb).
    * - Y4
      - Both codes of the function bench switched all 31 cells (s0a31b0, then s3a10b25
        clipped to b = 21), so the only main-function row at slow and fast saw neither the
@@ -580,10 +582,12 @@ findings concern what the benches read rather than the circuit, except Y8.
      - serious
      - Place the peak and mend it at its cause, and ramp down at 2:1 in the start-up
        bench.
-     - Placed: the held select line is kicked above VDD on every falling phase edge, at
-       every pulse, not during the ramps. One attempt (a select hold) was dropped
-       (Design failures, Select hold moving the duty at slow). The start-up bench now ramps
-       down at 2:1 after a 212 ns hold. stress_gate_startup open, listed.
+     - Placed: the held select line was kicked above VDD on every falling phase edge, at
+       every pulse, not during the ramps. Mended at its cause: the mux's select NMOS now
+       sits at the bottom of both gating stacks, and the lines stay within 80 mV of VDD
+       (Attempts at missed rows, Device stress at power-up, attempt 3). The row is met at tt
+       and slow and missed at fast (1.507 V on the mux's output NAND, CI run of f6b5efb),
+       listed. The start-up bench ramps down at 2:1 after a 222 ns hold.
    * - Y7
      - The landed CI took 86 minutes at the default tolerance, with six locked rows and
        two faults still unbuilt.
@@ -591,9 +595,10 @@ findings concern what the benches read rather than the circuit, except Y8.
      - Each bench simulates only what its rows need, faults rerun the shortest bench that
        moves their row, and runs are as short as their windows.
      - Partly: the phase bench loads its gates with their next stages (383 to 458 s a run
-       against 587 to 694) and the ripple pair is shorter than the old run, but the
-       start-up bench at reltol=1e-4 and the longer pa and function runs took it back. The
-       clean-clone CI time is recorded in Benches and CPU time. Open, listed (K5).
+       against 587 to 694), the ripple pair is shorter than the old run, and the start-up
+       bench keeps every cell idle at the default tolerance (850 to 1,037 s a run against
+       2,054 to 2,535). The clean-clone CI run of f6b5efb took 81 minutes, and the function
+       runs now set its length (Benches and CPU time). Open, listed (K5).
    * - Y8
      - The decoder decodes after its registers, so sector 3 to 4 (011 to 100) can pass
        111 and pulse sel_a[7], putting PH7 into every A cell, and count 15 to 16 can
