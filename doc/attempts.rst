@@ -297,7 +297,8 @@ Ripple sidebands
 On the mended bench (a sign-reversed pair, Benches and CPU time, Ripple reading) the row
 reads -26.4 dBc at tt, -20.6 at slow and -32.7 at fast (single-bench runs on the working copy
 of commit d2125d4). One attempt is recorded, and it was judged on a bench that could not
-tell the ripple from the settling.
+tell the ripple from the settling. With the new mux and drive (CI run of f6b5efb) it reads
+-26.6, -21.2 and -33.1 dBc.
 
 Whole-circuit function
 ----------------------
@@ -378,6 +379,10 @@ and 1.3 at slow (read from the code-1 drift as VDDF settles). The mux's own sect
 within 0.5 degrees at tt and slow. At tt and slow the supplies at the core carry under 15
 mV peak to peak at the carrier, so neither the decoupling nor the package adds to the
 error, apart from the ring's swing above.
+
+These runs were on the circuit of commit 3330099. With the mux of the start-up attempt 3
+and the drive of the power attempt 4, the CI run of f6b5efb read 1.25 LSB at tt, 3.42 at
+slow and 0.82 at fast. Neither change aimed at this row.
 
 No attempt was made, because the cause lies in the output stack and its drivers (the array,
 the level shifters and the gate drivers), which were being changed elsewhere. A change to
