@@ -1,5 +1,5 @@
 Pawcap mux deck: mux A, its phase driver and line, kit buffers on the select lines, sector 0 then 1
-.param vdd=1.2 vdd2=2.4 fc=2.4g
+.param vdd=1.2 vdd2=2.4 fc=2.4g cwire=3f
 
 .include ../spice/bench/phases.spice
 .include ../spice/phase_mux.spice
@@ -132,17 +132,7 @@ xsteer30 line 0 ena30 enb30 out30 idle30 vddf vdd 0 steer
 xsteer31 line 0 ena31 enb31 out31 idle31 vddf vdd 0 steer
 
 * steering gate loads, as in the phase bench
-.subckt next_stages IN VDD VSS
-xmpi ib IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmni ib IN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmpa VDD ib VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-xmna VSS ib VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xmp1 n1 IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmn1 n1 IN VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1
-xmp2 VDD n1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xmn2 VSS n1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xwire IN VSS cparasitic c=3f
-.ends next_stages
+.include ../spice/bench/next_stages.spice
 
 xnext1 out1 vdd 0 next_stages
 xnext2 out2 vdd 0 next_stages

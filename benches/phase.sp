@@ -35,21 +35,7 @@ vvdd2 vdd2 0 {vdd2}
 .include ../spice/bench/frontend.spice
 
 * steering gate loads
-* Each output drives the level shifter's input stage and the low driver's first stage, which
-* are copied here with the gates of the stage behind each as MOS capacitors. The rest of the
-* cell sits behind them and does not move the steering gate's edges. The wire is about 20 um
-* of metal 2 inside the cell.
-.subckt next_stages IN VDD VSS
-xmpi ib IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmni ib IN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmpa VDD ib VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-xmna VSS ib VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xmp1 n1 IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmn1 n1 IN VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1
-xmp2 VDD n1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xmn2 VSS n1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xwire IN VSS cparasitic c={cwire}
-.ends next_stages
+.include ../spice/bench/next_stages.spice
 
 xnext1 out1 vdd 0 next_stages
 xnext2 out2 vdd 0 next_stages

@@ -194,10 +194,11 @@ lines kicked above VDD by the mux).
      - mux deck and phase bench on commit bae2d5e
    * - 3
      - attempt 2 with the first OR level pairing phases 180 degrees apart (kept)
-     - phase bench: 0.86 deg, duty 49.3 to 50.7%
+     - phase bench: 0.86 deg, duty 49.3 to 50.7%; start-up: 1.233 V gate, 1.343 V drain
      - phase bench: 1.31 deg, duty 49.4 to 49.8%; start-up: 1.356 V gate, 1.484 V drain
      - phase bench: 1.50 deg, duty 48.5 to 48.6%; start-up: 1.507 V gate, 1.598 V drain
-     - mux deck and phase bench on commit b7eb025, start-up bench on commit 531b3a5
+     - mux deck and phase bench on commit b7eb025, start-up bench on commit 531b3a5 (slow:
+       CI run of f6b5efb, with the drive of the power attempt 4)
 
 Attempt 1 held each select line within 83 / 69 / 54 mV of VDD at fast / tt / slow in a
 mux-only deck (one mux and its phase driver, ideal VDDF at VDD), against 287 / 252 / 199 mV

@@ -66,7 +66,7 @@ OPEN is not a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
-| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.35 / 17.22 | 18.46 / 18.34 | 15.37 / 15.07 (15.09 at 85 C, reltol=1e-4) | met |
+| peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.35 / 17.22 | 18.46 / 18.34 | 15.37 / 15.07 (15.09 at 85 C, reltol=1e-4, single run of e509acf) | met |
 | efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 20.17 / 19.39 | 19.76 / 18.75 | 19.52 / 18.54 | met |
 | supply power (pa.ptotal_mw), 27 C | at most 400 mW | 270.8 | | | met |
 | gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.527 / 1.551 | 1.676 / 1.714 | 1.353 / 1.360 | open |
