@@ -148,9 +148,9 @@ sim: rtl pex
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at vdd=$(VDD) --at vdd2=$(VDD2) --at temp=$(T) \
 	    $$(tclsh scripts/controls.tcl check $(CODE) | sed 's/\([a-z]*\)=\([0-9]*\)/--at \1=\2/g')
 
-# settled supply power at s0a31b0 against the pa bench's window, 80 ns (about 90 CPU minutes)
+# settled supply power at s0a31b0 against the pa bench's window, 80 ns (35 to 40 CPU minutes)
 settled: generated pex
-	signoff sim $(CONFIG) settled --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) settled --corner $(CORNER) --at temp=$(T) --samples 0
 
 # where the supply power of one code goes, block by block
 power: generated pex

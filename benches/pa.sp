@@ -9,15 +9,21 @@ Pawcap pa bench: peak power, efficiency and device stress over the stress codes
 vsup1 vdd_src 0 {vdd}
 vsup2 vdd2_src 0 {vdd2}
 
-* core, opened so that the decoupling's terminal currents can be probed
+* core, opened so that the decoupling's and the regulator's terminal currents can be probed
 .include ../spice/pa_cell.spice
 .include gen/core_bare.spice
 .probe i(xdecap)
+.probe i(xfe)
 
-* regulator in its loaded state
+* regulator, started at its settled state by the pre-run in the .control
 .include ../spice/bench/loaded.spice
-.ic v(vddf)={vddf_loaded} v(xfe.gate)={gate_loaded}
+.param vddf0={vddf_loaded} gate0={gate_loaded}
+.ic v(vddf)={vddf0} v(xfe.gate)={gate0}
+.include ../spice/bench/fe_start.spice
 .include ../spice/bench/latches_open.spice
+
+* copy of the regulator's decoupling, for the efficiency reading
+.include ../spice/bench/fe_decap_copy.spice
 
 * codes
 * All idle with phases running, s0a31b0 from 0.3 ns (measured 2.5 to 4.17 ns), then the
@@ -29,59 +35,27 @@ vsup2 vdd2_src 0 {vdd2}
 .include gen/controls_pa.spice
 
 * ngspice's default tolerance, tightened for agreement runs (--at reltol=1e-4)
-.csparam reltol={reltol}
+.csparam reltol={reltol} vddf0={vddf0} iload_fit={iload_fit}
 
 .control
 .include gen/stress_open_save.ctl
-save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) i(xdecap:vdd) i(xdecap:vdd2)
+save v(out) v(match_mid) v(vdd_core) v(vdd2_core) i(vivdd) i(vivdd2) i(lmatch) v(vddf) v(xfe.gate) i(xdecap:vdd) i(xdecap:vdd2) i(efedecap) i(xfe:vddf) i(xfe:sense) v(vddf_low) v(vddf_high) v(xfelow.gate) v(xfehigh.gate)
 * The default tolerance reads stress up to 24 mV low against reltol=1e-4, and power and
 * efficiency within 0.06 dB and 0.8%. Both stress rows miss at fast by more than that, and
 * the power rows clear or miss by more than that, so no verdict hangs on it and the bench
 * runs at the default tolerance. Run it tight once a row comes within that of its limit.
 option reltol=$&reltol
+.include loaded_start.ctl
 tran 1p 14.5n 0 5p
 
-* output at s0a31b0
-meas tran vout_rms rms v(out) from=2.5n to=4.1667n
-let pin_vdd = v(vdd_core)*i(vivdd)
-let pin_vdd2 = v(vdd2_core)*i(vivdd2)
+* peak power and efficiency at s0a31b0
+.include peak_window.ctl
 let pin_match = (v(match_mid)-v(out))*i(lmatch)
-meas tran pvdd_pin avg pin_vdd from=2.5n to=4.1667n
-meas tran pvdd2_pin avg pin_vdd2 from=2.5n to=4.1667n
-meas tran ivdd_avg avg i(vivdd) from=2.5n to=4.1667n
-meas tran ivdd2_avg avg i(vivdd2) from=2.5n to=4.1667n
 meas tran pmatch avg pin_match from=2.5n to=4.1667n
-meas tran vddf_start_v find v(vddf) at=2.5n
-meas tran vddf_end_v find v(vddf) at=4.1667n
-let pout_mw = 1000*vout_rms^2/50
-let pout_dbm = 10*log10(pout_mw)
-
-* supply power without the decoupling
-* The package still rings in the window, so what the decoupling stacks take or give back
-* is taken out at their own terminals. The package's 50 mohm is added at the average
-* current of the rest of the core, as a settled supply would see it.
-let decap_vdd = v(vdd_core)*i(xdecap:vdd)
-let decap_vdd2 = v(vdd2_core)*i(xdecap:vdd2)
-let block_vdd = i(vivdd) - i(xdecap:vdd)
-let block_vdd2 = i(vivdd2) - i(xdecap:vdd2)
-meas tran pdecap_vdd avg decap_vdd from=2.5n to=4.1667n
-meas tran pdecap_vdd2 avg decap_vdd2 from=2.5n to=4.1667n
-meas tran iblock_vdd avg block_vdd from=2.5n to=4.1667n
-meas tran iblock_vdd2 avg block_vdd2 from=2.5n to=4.1667n
-let pvdd = pvdd_pin - pdecap_vdd + 0.05*iblock_vdd^2
-let pvdd2 = pvdd2_pin - pdecap_vdd2 + 0.05*iblock_vdd2^2
-
-* A pin that returns power is counted as zero, because a regulator upstream can't take it back.
-let pvdd_mw = 1000*pvdd
-let pvdd2_mw = 1000*pvdd2
-let pdecap_mw = 1000*(pdecap_vdd + pdecap_vdd2)
-let ptotal_mw = 1000*(pvdd*(pvdd gt 0) + pvdd2*(pvdd2 gt 0))
-let efficiency_pct = 100*pout_mw/ptotal_mw
-let efficiency_sum_pct = 100*pout_mw/(pvdd_mw + pvdd2_mw)
 let pmatch_loss_mw = 1000*pmatch
 let ivdd_ma = 1000*iblock_vdd
 let ivdd2_ma = 1000*iblock_vdd2
-print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
+print pout_dbm pout_mw efficiency_pct efficiency_sum_pct ptotal_mw pvdd_mw pvdd2_mw pdecap_mw pfedecap_mw ivdd_ma ivdd2_ma pmatch_loss_mw
 
 * switch-node excursion past the rails at each stress code (R1), cells 1 and 31
 * Each window runs from 1.1 ns after its step, about when the code reaches the array at slow

@@ -131,6 +131,104 @@ from 49.8-51.7% to 49.3-50.7%, and slow, 85 C lost 0.23 dB. A run at reltol=1e-4
 85 C read 15.087 dBm and 18.594% (1,033 CPU s), 0.013 dB and 0.05 points above the
 default, so both rows stay met there by more than the tolerance difference.
 
+Efficiency at slow, 85 C
+------------------------
+
+The efficiency row opened again when the pa bench began to count the charge of the
+regulator's decoupling and to start VDDF where it settles (Benches and CPU time, Efficiency
+reading). The attempts above were made on the earlier reading and at slow, -40 C, so these
+are counted apart. Figures are efficiency in percent, pa bench (its first 4.2 ns, which hold
+the whole window) unless a row says settled, which is the 80 ns settled bench over 40 to 80
+ns. Every run is at the default tolerance, schematic with the array extracted, on working
+copies of commit 79ae92a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slow, -40 / 85 C
+     - tt, -40 / 85 C
+     - Fast, -40 / 85 C
+   * - Before
+     - circuit of 79ae92a, decoupling charge counted, start from the old fit
+     - 18.25 / 17.36
+     - 19.09 / 18.58
+     - 18.65 / 18.11
+   * - Before, settled
+     - 
+     - 17.94 / 16.84
+     - not run
+     - not run / 18.19
+   * - Before, present bench
+     - circuit of 79ae92a, bench started where VDDF settles
+     - 17.98 / 16.68
+     - not run / 18.56
+     - not run / 18.11
+   * - 1
+     - phase driver's last stage at half width (130 / 50 um), and the last two stages at 0.6
+       (40 / 20 and 156 / 60 um), with VDDF held at 1.040 to 1.051 V by an ideal source (not
+       kept)
+     - 85 C only: 16.41 and 16.05 at 1.051 V, 17.13 at 1.040 V, with 14.52 to 14.90 dBm
+     - not run
+     - not run
+   * - 2
+     - gate resistor 1.36 kohm rppd and 0.86 kohm rsil (not kept)
+     - 18.20 / 17.10
+     - 19.08 / 18.50
+     - 18.66 / 18.04
+   * - 3
+     - gate resistor 1.73 kohm rppd and 0.52 kohm rsil, bench started where VDDF settles (kept)
+     - 18.09 / 17.35
+     - 19.06 / 18.52
+     - 18.65 / 18.02
+   * - 3, settled
+     - 
+     - 18.43 / 17.80
+     - 19.27 / 18.67
+     - 18.73 / 18.13
+
+Attempt 1 went at the front end's current, which the follower draws from VDD2. The two phase
+drivers take 10.6 of the front end's 15.9 mA at slow, 85 C, so a smaller last stage saves
+up to 4.4 mW. The line's edges then slow, the level shifter shortens Mp1's pulse from 46% to
+39% of the period, and the output fell under the peak-power row at every VDDF tried. The
+unchanged driver on the same copy reads 17.20% and 15.03 dBm at 1.051 V and 17.60% and
+15.20 dBm at 1.040 V. Its front end is an ideal-source copy, and it costs the front end as
+VDD2 times the current that the source gives.
+
+Attempts 2 and 3 went at the regulator (Design failures, Efficiency read before VDDF had
+settled). Attempt 2 made VDDF at slow flat in temperature under the fe bench's load
+estimate (15.5 mA). At the loads that the core draws (16.1 and 16.0 mA, read by the pa
+bench's pre-run) a DC run of the regulator alone puts it at 1.046 V at -40 C and 1.049 V at
+85 C, against 1.044 and 1.029 V before. It was judged with the old start, from which VDDF
+still stood at 1.052 V in the window at slow, 85 C, and fast, 85 C lost 0.07 points.
+Attempt 3 raises the level at -40 C to the optimum there (1.051 and 1.048 V in the same DC
+runs, and a trial at 1.68 and 0.49 kohm read 18.19 / 17.19, 19.08 / 18.53 and 18.65 /
+18.07 with the old start). The settled bench puts VDDF at 1.049 and 1.046 V at slow, 1.193
+and 1.197 V at tt and 1.330 and 1.337 V at fast, and the row gains 0.5 and 1.0 points at
+slow. Fast, 85 C loses 0.06 points and reads 18.02% on the pa bench.
+
+On the present bench the circuit of 79ae92a misses the row at slow, -40 C as well (17.98%,
+17.94% settled), so attempt 3 is kept for both slow points. Its cost is listed with the rows
+it moves: the ripple sideband at slow reads 0.9 dB worse (-20.0 against -20.9 dBc in runs of
+the same bench, 4% of the figure), 0.5 dB at tt, and the regulator's margin at the crossing
+ff, wcs, 1.32 V, -40 C falls from 44.6 to 41.0 degrees.
+
+Three attempts are recorded, and the row stays open at slow, 85 C with 17.80% settled. What
+is left is not a fault of one block. With VDDF held by an ideal source at slow, 85 C the
+whole core reads 16.78, 17.60, 17.47, 17.20, 16.88 and 16.70% at 1.030, 1.040, 1.045, 1.051,
+1.060 and 1.080 V, and at slow, -40 C it reads 1.68, 17.17, 18.04 and 17.73% at 1.030,
+1.040, 1.050 and 1.060 V. The optimum at 85 C lies 5 mV above the edge where the switches
+start to overlap, and it is still under the row. At that corner the supply power splits into
+34 mW for the front end through the follower, about 62 mW for the cells' drivers and level
+shifters, 44 mW in the array and 15 mW in the match's inductor, against 33 mW of output.
+The VDD pin draws only 3.2 mW, so savings in VDD-fed blocks count only up to that much.
+The settled reading needs 2.1 mW less to reach 18%, and the pa bench, which reads 2.5% under
+it at this corner (Benches and CPU time, Efficiency reading), about 7 mW. The level
+shifter's sensitivity to its input edges (attempt 1) leaves no room for that in the front
+end, and none was found in the cells or the array without moving the slow-corner timing
+toward the overlap edge.
+
 Device stress in operation
 --------------------------
 

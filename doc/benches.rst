@@ -281,40 +281,108 @@ listed.
 Efficiency reading
 ------------------
 
-The package inductance and the 3 nF decoupling ring for tens of ns after the array
-starts, so the pin power over the pa bench's window (2.5 to 4.17 ns) is not the
-amplifier's power. The pa bench opens the core, so that ngspice's ``.probe i(xdecap)``
-gives the decoupling's own terminal currents, and it takes what the decoupling draws or
-returns out of each pin's power. The package's 50 mohm is added at the average current of
-the rest of the core. A pin that returns power counts as zero.
+The package inductance and the decoupling stacks ring for tens of ns after the array
+starts, and VDDF takes as long to settle, so the pin power over the pa bench's window (2.5
+to 4.17 ns) is not the amplifier's power. The pa bench opens the core, so that ngspice's
+``.probe`` gives the terminal currents of the decoupling block and of the regulator. It
+takes what the stacks draw or return out of each pin's power, and adds the package's 50
+mohm at the average current of the rest of the core. It also counts the charge that the
+2 nF inside fe_supply gives up, at VDD2, because once VDDF has settled the follower carries
+all of the front end's current from VDD2. A copy of that decoupling device, driven from VDDF
+by an E source (spice/bench/fe_decap_copy.spice), gives the current. A pin that returns
+power counts as zero. These lines sit in benches/peak_window.ctl, which the settled bench
+includes as well.
 
-The settled bench (``make settled``) runs s0a31b0 for 80 ns and reads both the window and
-the settled supply (source voltage times average current, 40 to 80 ns, where the VDD2 ring
-is under 0.1 mV against a 40 mV first droop). It was run once at tt and once at fast on the
-circuit of commit 8108efb (schematic array with estimated wire loads, the first-cut front
-end), and the figures below were computed from that run's waveforms with the formulas that
-the deck now holds.
+The bench starts where VDDF settles. A pre-run of 1.67 ns measures the front end's average
+load over its second and third periods (16.0 mA at slow, 19.3 mA at tt, 22.0 mA at fast).
+Two copies of the regulator beside the core, fed from the bench's sources and loaded by DC
+currents 10% either side of a fit of that load against VDD (spice/bench/fe_start.spice),
+give the settled VDDF and follower gate at two loads in the initial operating point, and the
+start is taken between them. The main run starts there, VDDF less the charge that the front
+end does not draw while the first edges travel through it, as in the phase bench
+(benches/loaded_start.ctl). The copies are used because a plain operating point of the
+whole core with the load as a DC current does not converge at every corner (it failed at
+slow, -40 C), while the transient's initial point, with the core's .ic lines, does. On the
+present circuit VDDF then moves by 1.1 and 2.3 mV in the window at slow and by 2.9 to 7.6 mV
+at tt and fast, and the copy of the 2 nF counts that charge (2.6 to 24 mW).
+
+The settled bench (``make settled``) runs s0a31b0 for 80 ns and reads the settled supply
+(source voltage times average current over 40 to 80 ns, where the VDD2 ring is under 0.1 mV
+and VDDF moves by less than 0.1 mV). The table compares it with the pa bench's window. The
+circuit of commit 79ae92a was read with the old start (the VDD fit of the start-up bench's
+levels, without the pre-run) and the charge of the 2 nF counted, the present circuit with
+the pre-run. All runs are single runs on working copies, default tolerance, schematic with
+the array extracted. The settled runs of the present circuit were made before the pre-run
+was added, which changes nothing that they read over 40 to 80 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Window: out, P_VDD, P_VDD2 (mW), efficiency
-     - Settled: out, P_VDD, P_VDD2 (mW), efficiency
-     - Agreement
-   * - tt
-     - 48.8, -14.9, 263.0, 18.57%
-     - 50.1, -17.8, 271.1, 18.48%
-     - 0.5% of the figure
-   * - fast
-     - 65.5, -22.1, 358.9, 18.26%
-     - 66.2, -24.2, 358.6, 18.46%
-     - 1.1% of the figure
+   * - Circuit, corner
+     - pa window (%)
+     - Settled (%)
+     - Settled VDDF (V)
+     - Window against settled
+   * - 79ae92a, slow, -40 C
+     - 18.25
+     - 17.94
+     - 1.043
+     - +1.7%
+   * - 79ae92a, slow, 85 C
+     - 17.36
+     - 16.84
+     - 1.030
+     - +3.1%
+   * - 79ae92a, fast, 85 C
+     - 18.11
+     - 18.19
+     - 1.325
+     - -0.4%
+   * - present, slow, -40 C
+     - 18.09
+     - 18.43
+     - 1.049
+     - -1.9%
+   * - present, slow, 85 C
+     - 17.35
+     - 17.80
+     - 1.046
+     - -2.5%
+   * - present, tt, -40 C
+     - 19.06
+     - 19.27
+     - 1.193
+     - -1.1%
+   * - present, tt, 85 C
+     - 18.52
+     - 18.67
+     - 1.197
+     - -0.8%
+   * - present, fast, -40 C
+     - 18.65
+     - 18.73
+     - 1.330
+     - -0.4%
+   * - present, fast, 85 C
+     - 18.02
+     - 18.13
+     - 1.337
+     - -0.6%
 
-Both agree within the 2% asked of the reading. The window reads the output 0.1 dB low at tt,
-because VDD2 at the core is still 10 to 30 mV down, and the supply power 3% low. The
-correction used before (the stacks' charge change as C dV) read 20.4% at tt on the same
-circuit, so it was about 10% optimistic. The VDD pin returns 15 to 24 mW in every run.
+On the present bench the circuit of 79ae92a reads 17.98 and 16.68% at slow, -40 and 85 C,
+close to its settled 17.94 and 16.84%. With the old start the window read high at slow, because VDDF started 13 to 21 mV
+above its settled level and the slow front end's duty depends on it (Design failures,
+Efficiency read before VDDF had settled). With the pre-run the window reads low at every
+corner, by up to 2.5% at slow, 85 C, which is over the 2% asked of the reading. A run of the
+pa deck's first 16 ns at slow, 85 C, read period by period, shows why. The window opens
+2.2 ns after the code starts, in the package's first droop (VDD2 at the core averages 2.143
+V there against 2.156 V settled), and the output is still 3 to 7% under its settled 33.8 mW,
+rising as the level shifters' presets release (review X3). From about 6 ns
+on it stays within 0.5%. A window 3.3 ns later would read within about 0.5% of the settled
+run, at about a quarter more CPU a pa run. The reading errs on the low side, so no row is
+met on it that the settled run misses, and the later window is listed.
+
+The settled runs took 1,990 to 2,390 s of CPU each, with up to eight runs sharing the cores.
 
 Phase bench
 -----------

@@ -142,8 +142,9 @@ Second review
      - The pa bench takes what the decoupling draws or returns at its own terminals out
        of the pin powers, and adds the package resistance loss. It prints that term
        (pdecap_mw).
-     - pa.efficiency_pct and the settled bench (agreement 0.5% at tt and 1.1% at fast,
-       Benches and CPU time). Covered, except the 2 nF inside fe_supply (W7).
+     - pa.efficiency_pct and the settled bench, which agree within 0.4 to 2.5% at every
+       corner and temperature (Benches and CPU time, Efficiency reading). Covered, the 2 nF
+       inside fe_supply too (W7).
    * - S5
      - The phase bench can pass with mux B or driver B out of limits, because a code
        on path A alone never measures path B.
@@ -435,7 +436,9 @@ small runs of its own.
        was not run at slow, 85 C, where the row binds.
      - minor
      - Probe fe_supply's decap as well, and run the settled check at slow, 85 C.
-     - Settled bench. Open, listed.
+     - Done: the pa bench counts that charge through a copy of the device and starts VDDF
+       where the regulator settles at its measured load, and the settled bench ran at every
+       corner and temperature (Benches and CPU time, Efficiency reading). See V1 below.
    * - W8
      - Capacitance-only extraction leaves out the rail and top-plate resistance, about 0.1
        to 0.3 points of efficiency.
@@ -767,3 +770,73 @@ was kept.
        is read at one ring phase. Open, listed. The row misses at tt and slow wherever the
        window falls.
 
+Review of the efficiency reading and the regulator's gate resistor
+------------------------------------------------------------------
+
+A settled run showed the pa bench's efficiency at slow, 85 C reading high (V1). The new
+reading (the copy of the regulator's decoupling) and the split gate resistor were then
+reviewed by a reviewer who saw only the specification, the plan and a description of the
+two changes, and who worked by hand and with single-device ngspice runs. The reviewer's
+findings are V2 to V7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The pa bench read 18.54% at slow, 85 C, a settled run 16.84%. VDDF's 2 nF went
+       uncounted.
+     - serious
+     - Count it, start at settled VDDF, hold VDDF flat in temperature.
+     - pa and settled benches. Open at slow, 85 C.
+   * - V2
+     - The new term is checked against a settled run only at tt and fast, while a 4 to 7 mV
+       fall of VDDF on 1.9 to 2.0 nF is 10 to 18 mW at slow, and VDDF still moves in the
+       window 13 to 16 mV above the edge where the output collapses.
+     - serious
+     - Run the settled bench at slow, -40 and 85 C, and start the pa bench from the settled
+       state.
+     - Done: settled bench at all six corner and temperature points, and a pre-run that
+       starts VDDF where the regulator settles at the measured load. VDDF moves 1.1 to 2.3
+       mV in the window at slow. The window reads 1.9 and 2.5% under the settled run at
+       slow (listed).
+   * - V3
+     - One fit of the start state serves -40 and 85 C, while the follower's Vgs at slow
+       falls 39 to 65 mV over that range, so the follower starts 3 to 10 mA off its load.
+     - serious
+     - A start state for each corner and temperature.
+     - Done in the pa and settled benches by the pre-run and two regulator copies. The other
+       whole-core benches start from the fit, refitted to the settled levels, within 3 mV
+       at slow and 4 mV at fast.
+   * - V4
+     - Without cascodes, the amplifier's NMOS pull and fold devices would see 1.96 to 2.19 V
+       drain to source at fast, -40 C.
+     - serious unless cascoded
+     - Cascode both.
+     - No fault: both carry cascodes (xmcasc, xmpullc) on their own VDD2/2 divider, and the
+       stress rows of the pa and start-up benches read every lv device of fe_supply.
+   * - V5
+     - The larger gate resistor at 85 C raises the loop's crossover against its gate pole
+       by 1.3 to 1.4 times, which can take a 55 degree margin to 45.
+     - minor
+     - Give the margin at every case.
+     - fe bench at every corner, -40 and 85 C: worst 49.5 deg at fast, -40 C (52.2 before).
+       At the crossing ff, wcs, 1.32 V, -40 C it falls from 44.6 to 41.0 deg (listed).
+   * - V6
+     - The resistor is 9 to 12% higher at 27 C too, so VDDF at tt, 27 C rises by about
+       10 mV and the start states move.
+     - minor
+     - Give VDDF at tt and refit the start states.
+     - Settled VDDF at tt reads 1.193 and 1.197 V at -40 and 85 C (1.190 and 1.182 V
+       before, regulator's operating point), and the start fit follows it.
+   * - V7
+     - The settled bench is 80 ns, over an hour of CPU by the plan's rate, more than CI
+       can hold.
+     - minor
+     - A make target, outside CI.
+     - It stays a make target (``make settled``); its runs took 1,990 to 2,390 s of CPU.

@@ -521,3 +521,33 @@ half of the mux's output NAND, which sits on top of one stack as the select NMOS
 VDDF stands at 1.407 V before the phases start. The peak has not been placed in time, and
 no fix has been tried. Run: start-up bench at fast, commit 531b3a5, default tolerance,
 schematic with the array extracted.
+
+Efficiency read before VDDF had settled
+---------------------------------------
+
+The pa bench read 18.54% at slow, 85 C, where an 80 ns settled run of the same circuit gives
+16.84% (settled bench at slow, 85 C on commit 79ae92a, schematic with the array extracted).
+Two things in the bench hid it. The 2 nF on VDDF inside fe_supply gave up 5.5 mA of the
+front end's current in the window, which the follower draws from VDD2 once VDDF has settled
+(11.8 mW), and the window started VDDF from a fit made at each corner's own temperature,
+21 mV above where it settles at slow, 85 C. The settled bench could not print its settled
+figures either, because its .control multiplied by vdd and vdd2, which are parameters and
+not vectors there.
+
+The circuit's own fault lay in the regulator. At slow its error amplifier must steer most of
+its tail current to the sense side to carry the full load, and the error that takes grows
+with the thermal voltage, so VDDF settled at 1.043 V at -40 C and 1.030 V at 85 C. With
+VDDF held by an ideal source on a working copy, the front end's duty at slow, 85 C rose from
+50.3% at 1.051 V to 55.1% at 1.030 V. Mp1 then conducted for 60% of the period and Mn1 for
+48% (gate crossings at mid-swing), so the two overlapped, and the array took 9 mW more. At slow, -40 C the same copy lost the output altogether
+at 1.030 V (5.7 dBm), so both slow corners sat within 8 to 13 mV of that edge.
+
+The pa bench now counts the charge that a copy of the 2 nF gives up at VDD2, and it starts
+VDDF where the regulator settles at the front end's measured load, so VDDF stays within 1.5
+mV of its settled level in the window at slow. The settled bench takes the source voltages
+through .csparam. In the regulator a quarter of the gate resistor is now silicided poly,
+whose resistance rises with temperature, and VDDF settles at 1.049 V at slow, -40 C and
+1.046 V at slow, 85 C. Efficiency at slow, 85 C rose from 16.84% to 17.80% (settled) and is
+still under the row (Attempts at missed rows, Efficiency at slow, 85 C). Runs: pa and
+settled benches on working copies of commit 79ae92a, default tolerance, schematic with the
+array extracted.

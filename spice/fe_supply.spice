@@ -31,16 +31,22 @@ xmloadb loadb loadb VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * gate drive
 * The sense side pushes 34 times its current into the gate and the reference side pulls
-* 4 times its own. The net current flows through xrgate to VDDF and sets the follower's
-* Vgs, and the gate pole (2 kohm with about 0.3 pF) sits well above the loop's unity gain
-* at full load.
+* 4 times its own. The net current flows through the gate resistor to VDDF and sets the
+* follower's Vgs, and the gate pole (2.25 kohm with about 0.3 pF) sits well above the loop's
+* unity gain at full load.
+* At slow the pair steers most of its tail to the sense side at full load, and the error
+* that takes grows with the thermal voltage (VDDF at 1.043 V at -40 C and 1.030 V at 85 C
+* with rppd alone, where the slow front end's duty reaches 55%). A quarter of the resistor
+* is silicided poly, whose resistance rises with temperature, so VDDF at slow stays near
+* 1.048 V at both ends.
 xmcopy copy loadb VSS VSS sg13_lv_nmos w=16u l=1u ng=4
 xmcasc mirror cascode copy VSS sg13_lv_nmos w=16u l=0.2u ng=4 $ cascode, keeps the copy under 1.9 V
 xmmirror mirror mirror VDD2 VDD2 sg13_lv_pmos w=5u l=0.3u ng=1
 xmdrive gate mirror VDD2 VDD2 sg13_lv_pmos w=42u l=0.3u ng=7
 xmpull pullc loada VSS VSS sg13_lv_nmos w=16u l=1u ng=4 $ cancels the drive's leakage at fast, no load
 xmpullc gate cascode pullc VSS sg13_lv_nmos w=16u l=0.2u ng=4
-xrgate gate VDDF VSS rppd w=1u l=7.6u b=0 $ 2 kohm
+xrgate gate gmid VSS rppd w=1u l=6.5u b=0 $ 1.73 kohm
+xrgatet gmid VDDF VSS rsil w=1u l=75u b=0 $ 0.52 kohm
 
 * follower
 * 100 um carries 22 mA at slow with the gate 0.2 V under VDD2. Its p-well stays on VDD,

@@ -31,8 +31,13 @@ partner's edges alike. The muxes, the two phase drivers and the 31 steering gate
 front-end regulator (fe_supply) holds near VDD2/2: an NMOS follower from VDD2 carries the
 load, an error amplifier compares VDDF with a VDD2/2 divider and sets the follower's gate,
 and a sink path catches VDDF when the phases stop. The follower's isolated p-well sits on
-VDD, and the amplifier's cascode gates on their own VDD2/2 divider. Each steering gate's
-idle flag runs on VDD, so that it is high from the start of the supply ramp.
+VDD, and the amplifier's cascode gates on their own VDD2/2 divider. At slow the amplifier
+leaves VDDF about 30 mV under VDD2/2 at full load, and that error grows with the thermal
+voltage, so a quarter of the follower's gate resistor is silicided poly, whose resistance
+rises with temperature. VDDF then settles at 1.049 and 1.046 V at slow, -40 and 85 C, where
+the slow front end's duty moves by 2 to 3% for every 10 mV and the output stage overlaps
+its switches below about 1.040 V. Each steering gate's idle flag runs on VDD, so that it is
+high from the start of the supply ramp.
 
 Each cell's level shifter and high gate driver run from VDD to VDD2, and its low gate
 driver from VSS to VDD. The level shifter is non-inverting: a small input stage on the
@@ -108,10 +113,12 @@ the code law, lost in the output stage at the mixed code. The design failures
 (doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
-ring in the window does not count. An 80 ns settled run agreed with that reading within
-0.5% at tt and 1.1% at fast on an earlier circuit (Benches and CPU time, Efficiency
-reading). With the present drive the VDD pin draws 3.7 to 6.9 mW at peak code instead of
-returning power (pa bench, drive of commit f7a8495).
+ring in the window does not count, and the charge that the 2 nF inside fe_supply gives up in
+the window is counted at VDD2, where the follower draws it once VDDF has settled. The pa
+bench starts the regulator where it settles at the front end's measured load. The
+80 ns settled bench reads 0.4 to 2.5% more than the pa bench at every corner and
+temperature (single runs, Benches and CPU time, Efficiency reading), so the row is judged on
+the low side. Settled, the VDD pin draws 3.2 to 4.5 mW at peak code.
 
 ## Using it
 
@@ -128,8 +135,8 @@ first and then runs the tests.
 
 Other targets are `layout` (the array's GDS under build/layout/), `drc`, `lvs`, `pex` (the
 extraction that the benches simulate, under build/extracted/), `doc/pa_array.png`,
-`settled` (80 ns of s0a31b0, the reference for the efficiency reading, about 90 CPU
-minutes), `sweep-phase` (phase bench at the three corners), `mc SEED=7` (phase bench over
+`settled` (80 ns of s0a31b0 at CORNER and T, the reference for the efficiency reading, 35
+to 40 CPU minutes), `sweep-phase` (phase bench at the three corners), `mc SEED=7` (phase bench over
 eight mismatch samples) and `ripple` (`NULL=1` runs the no-ripple pair). A malformed code, a sector above 7 or a + b above 31
 stops `make sim` with an error before anything runs.
 
@@ -154,8 +161,8 @@ every instant, with ramps of 1 us or longer. Powering VDD first with VDD2 at 0 V
 forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. The gate
 charge of the high-side drivers returns current into VDD. With the first-cut drive the VDD
 pin returned 14.8 mA at tt and 18.4 mA at fast at peak code (settled runs, schematic,
-commit 8108efb); with the present drive it draws 3.7 to 6.9 mW at peak code in the pa
-bench (single runs of the drive of commit f7a8495). Codes in between
+commit 8108efb); with the present drive it draws 3.2 to 4.5 mW at peak code once settled
+(settled bench at every corner and temperature, single runs). Codes in between
 have not been checked, so the VDD supply should still be able to sink 20 mA. The efficiency
 row counts returned power as zero.
 
