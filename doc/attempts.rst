@@ -214,6 +214,17 @@ it moves: the ripple sideband at slow reads 0.9 dB worse (-20.0 against -20.9 dB
 the same bench, 4% of the figure), 0.5 dB at tt, and the regulator's margin at the crossing
 ff, wcs, 1.32 V, -40 C falls from 44.6 to 41.0 degrees.
 
+Between the CI runs of commits f6b5efb and b39bb78, which differ in the regulator, the
+pa bench's start and the start fit of the other whole-core benches, the other rows moved as
+follows: gate stress 1.714 to 1.708 V (fast, 85 C), drain stress 2.093 to 2.104 V (fast,
+-40 C), start-up gate stress 1.507 to 1.511 V (fast), the worst mismatch sample 4.48 to
+4.34 degrees (sample 3 then, sample 8 now), ripple -21.2 to -20.0 dBc at slow and -26.6 to
+-26.2 dBc at tt, function 3.42 to 3.17 LSB at slow, and the regulator's worst locked margin
+52.2 to 49.5 degrees (fast, -40 C). Every row that held before holds in the CI run of
+b39bb78, except efficiency at slow, 85 C, whose earlier pass was the bench's error. None of
+the listed misses moved by a tenth of its figure, although the ripple's 1.2 dB at slow (6%
+of -21.2 dBc) is 15% in sideband amplitude.
+
 Three attempts are recorded, and the row stays open at slow, 85 C with 17.80% settled. What
 is left is not a fault of one block. With VDDF held by an ideal source at slow, 85 C the
 whole core reads 16.78, 17.60, 17.47, 17.20, 16.88 and 16.70% at 1.030, 1.040, 1.045, 1.051,

@@ -10,10 +10,12 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 65 s of CPU at tt.
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit f6b5efb on this machine (8 cores, gear with KLU at the default tolerance), where
-``.ci/run`` took 81 minutes and ``make test`` 4,853 s. Eight runs share the cores, so these
-are close to wall time under load. The phase bench prints the time of its main run only,
-and its runs took 9 to 10 minutes of wall time with the pre-run.
+of commit b39bb78 on an 8-core AMD EPYC machine (gear with KLU at the default tolerance),
+where ``.ci/run`` took 45 minutes and ``make test`` 2,714 s. Eight runs share the cores, so
+these are close to wall time under load. The CI run of commit f6b5efb ran on a 2.0 GHz Xeon
+and took 81 minutes, and the same runs took 1.7 to 2.0 times as long there, so the total
+depends on the host as much as on the benches. The phase bench prints the time of its main
+run only. The pa and settled benches print the time of all their runs, pre-run included.
 
 .. list-table::
    :header-rows: 1
@@ -25,43 +27,43 @@ and its runs took 9 to 10 minutes of wall time with the pre-run.
      - s a run
      - CPU min in all
    * - pa
-     - quiet start, s0a31b0, four stress codes in sector 3, mid-pulse enable change,
-       sector change 3 to 4
-     - 14.5
+     - pre-run for the regulator's start, quiet start, s0a31b0, four stress codes in sector
+       3, mid-pulse enable change, sector change 3 to 4
+     - 1.67 plus 14.5
      - 7
-     - 899 to 1,095
-     - 115
+     - 507 to 603
+     - 65
    * - startup
      - 1 us 2:1 ramp, phases for 13 ns with every cell idle, 222 ns hold, 1 us ramp down
      - 2,400
      - 3
-     - 850 to 1,037
-     - 46
+     - 450 to 609
+     - 25
    * - phase
      - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
        periods, pre-run over two sectors for VDDF
      - 13.75 plus 3.44
      - 3 + 8
-     - 402 to 490 (main run)
-     - about 100 with the pre-runs
+     - 203 to 269 (main run)
+     - about 55 with the pre-runs
    * - ripple
      - s0a31b0 with 25 mV at 20 MHz on VDD, then the same with the ripple reversed
      - 2 x 10.5
      - 3
-     - 1,090 to 1,204 for the pair
-     - 57
+     - 317 to 365 as printed
+     - 17 as printed
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 1,091
-     - 18
+     - 615
+     - 10
    * - function
      - decoder in d_cosim, reset, s0a31b0, then s3a10b9
      - 20.45
      - 3
-     - 1,304 to 1,805
-     - 80
+     - 717 to 928
+     - 42
    * - fe, supply
      - regulator alone (.ac), package and decoupling with the core as current sources
      - 
@@ -72,29 +74,33 @@ and its runs took 9 to 10 minutes of wall time with the pre-run.
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
-     - 999 s for the configuration's spec check on two cores
-     - about 30
+     - 229 to 247, 532 s for the configuration's spec check on two cores
+     - 12
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
-     - 460 to 490 (main run)
-     - about 28 with the pre-runs
+     - 207 to 269 (main run)
+     - about 15 with the pre-runs
 
-The benches add up to about 475 CPU minutes. The specification check took 68 minutes
-(4,068 s) and the planted fault 12 more (724 s), against 60 minutes for the whole run.
-The start-up bench now keeps every cell idle and runs at the default tolerance (Start-up
-and power-down), which took its runs from 2,054 to 2,535 s to 850 to 1,037 s and the whole
-run from 95 to 81 minutes. The function runs, which start 36 minutes in and take 22 to 30
-minutes, now set its length.
+The specification check took 39 minutes (2,330 s) and the planted fault 6 more (349 s).
+The pa bench's pre-run adds 1.67 ns to each pa run, about a tenth of its CPU (the deck's
+first 4.2 ns took 145 to 180 s with it and 116 to 140 s without, in single runs at the six
+corner and temperature points beside other jobs). The ripple bench
+prints one time for the pair, which reads less than a third of what the f6b5efb run
+printed, against 1.7 to 2.0 times less for the other benches, so the ripple figure may not
+cover both halves. This was not checked.
 
 The jobs start in the order of the specification's rows, so the pa runs go first and the
-function, count and ripple runs last, whatever the order of the benches in
-signoff/pawcap.toml. The function runs (20.45 ns, 22 to 29 minutes each) then set the end
-of the specification check, and the planted fault adds a phase run of about 9 minutes after
-it. The start-up bench no longer holds the run back. Three changes were measured or
-reviewed this round and not adopted (Design review, Z9 to Z11), and they show where the
-remaining time lies:
+function, count and ripple runs last. On the Xeon host the function runs set the end of
+the run, and the schedule model below was made for that host. The model bench (its block
+runs and five whole-core codes at three corners, about 45 CPU minutes there) and the
+decoder bench and flow (a few minutes each) are still to come.
+
+A schedule model that takes each job's measured time and shares 8 cores among the running
+jobs gave 96 and 78 minutes for the CI runs of 60c3b13 and f6b5efb, which took 95 and 81.
+Three changes were measured or reviewed then and not adopted (Design review, Z9 to Z11),
+and they show where the remaining time lies on that host:
 
 * The function bench spends 11 ns before its first code reading, because VDDF rises by 5
   to 8 mV while every cell is idle before code 1 arrives and the regulator takes 6 to 10 ns
@@ -104,16 +110,8 @@ remaining time lies:
 * The phase bench's pre-run is about a quarter of each of its 11 runs and of the fault's 3.
   Fitted constants read the same figures to the last digit, but need a check of each run's
   own average load against the constant (Z10) before they can replace it.
-* The ripple pair runs its two halves one after the other (20 minutes a run). Run as two
-  ngspice processes side by side, the same CPU would end 10 minutes sooner.
-
-A schedule model that takes each job's measured time and shares 8 cores among the running
-jobs gives 96 and 78 minutes for the CI runs of 60c3b13 and f6b5efb, which took 95 and 81.
-With the first two changes it gives about 62 minutes for this run, and with the ripple
-pair side by side about 61, so a few minutes more in practice. The model bench (its block runs and five whole-core codes at three corners, about
-45 CPU minutes) and the decoder bench and flow (a few minutes each) would add about 6
-minutes more. CI within 60 minutes with the model therefore needs these three and a
-shorter pa bench as well, whose seven runs are a quarter of all the CPU.
+* The ripple pair runs its two halves one after the other. Run as two ngspice processes
+  side by side, the same CPU would end sooner.
 
 Each bench's time limit in signoff/pawcap.toml is near three times its run under load
 (startup 60, pa 60, function 70, phase 30, ripple 75 minutes).
@@ -125,7 +123,7 @@ Six benches serve design work and no row: ``sim`` (one code, 4.2 ns), ``power`` 
 code with each block's power probed), ``frontend`` (the front end at sector 0 for 3 ns,
 about 4 minutes), ``preset`` (one cell's level-shifter preset through power-up, release and
 re-arm, under a minute), ``mux`` (one mux with its driver and select buffers, about 2.5
-minutes, section Mux deck) and ``settled`` (80 ns, about 90 CPU minutes). ``signoff run`` runs none
+minutes, section Mux deck) and ``settled`` (80 ns, 35 to 40 CPU minutes). ``signoff run`` runs none
 of them.
 
 Simulator options
@@ -903,6 +901,16 @@ A row whose figure lies within the difference of its limit is not met.
      - 1.6920, 2.0629
      - 1.7010, 2.0870
      - +9.0, +24.1 mV
+   * - pa's first 4.2 ns, fast, 85 C, commit 79ae92a
+     - pout_dbm, efficiency_pct
+     - 18.342, 18.108
+     - 18.347, 18.114
+     - +0.005 dB, +0.03%
+   * - pa's first 4.2 ns, fast, 85 C, present circuit
+     - pout_dbm, efficiency_pct
+     - 18.341, 18.021
+     - 18.341, 18.021
+     - under 0.001 dB, under 0.01%
 
 The start-up bench no longer runs the array, and its stress figures now agree within 5.3
 mV at every corner. Its gate row misses at tt and fast whatever the tolerance, its drain row
@@ -916,6 +924,13 @@ miss at slow, -40 C by 0.31 dB and 0.40 points, far more than the difference, so
 of the pa bench hangs on the tolerance. The 13.5 ns pa deck read the same figures at slow,
 -40 C as the 14.5 ns deck in the CI run of 60c3b13 (14.692 dBm, 17.601%, 1.3535 and 1.6560
 V). A pa run at slow took 947 s at the default tolerance and 1,174 s at reltol=1e-4.
+
+With the charge of the regulator's decoupling counted, efficiency at fast, 85 C clears its
+row by 0.02 points, and the two pairs at the foot of the table put the tolerance's share
+under 0.03%, so that verdict does not hang on it either. The pair of the present circuit ran
+with the first version of the pre-run's start (an operating point of the whole core), which
+the regulator copies replaced without moving the start by more than 1 mV. Both pairs are
+single runs of working copies; the commit 79ae92a pair started from the old fit.
 
 Ripple reading
 --------------
