@@ -16,10 +16,11 @@ let vstart = v(vddf_low)[0] + share*(v(vddf_high)[0] - v(vddf_low)[0]) - vmiss
 let gstart = v(xfelow.gate)[0] + share*(v(xfehigh.gate)[0] - v(xfelow.gate)[0])
 print iavg vmiss share vstart gstart
 
-* A load far outside the copies' pair, or a start far from the fit, means a false operating
-* point or a front end that does not run.
-if share < -0.5 or share > 1.5 or abs(vstart - vddf0) > 0.05
-  echo "loaded start: load $&iavg A, VDDF $&vstart V, outside the copies' range, no figures"
+* A load far outside the copies' pair, or a start more than 20 mV from the fit, means a
+* false operating point, a front end that does not run, or a fit in spice/bench/loaded.spice
+* that no longer matches the regulator.
+if share < -0.5 or share > 1.5 or abs(vstart - vddf0) > 0.02
+  echo "loaded start: load $&iavg A, VDDF $&vstart V, outside the copies' range or off the fit, no figures"
   quit 1
 end
 alterparam vddf0=$&vstart

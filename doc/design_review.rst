@@ -840,3 +840,51 @@ findings are V2 to V7.
      - minor
      - A make target, outside CI.
      - It stays a make target (``make settled``); its runs took 1,990 to 2,390 s of CPU.
+
+Review of the pa bench's start
+------------------------------
+
+The start of the pa and settled benches (a pre-run, two regulator copies at DC loads either
+side of the measured one, and a restart from their interpolated VDDF and gate) was reviewed
+by a reviewer who saw only the specification, the plan and a description of the change, and
+who worked by hand and with small lumped decks of the package. Nothing was found that makes
+a row read better than the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The window still reads up to 2.5% under the settled run, over the 2% asked. In a
+       lumped model of the package with tt loads, VDD2 at the core averages 21.5 mV under
+       its settled level over the window (39.7 mV at the trough), which no regulator start
+       can remove, and the copies, fed ahead of the package, do not see the 4 mV that the
+       package drops in the settled state.
+     - serious
+     - Start the package at its loaded currents too (a source at each pin carrying the
+       pre-run's average current, ramped off as the code starts), and keep a run without
+       it for the stress codes, whose crest the start ring sets.
+     - Open, listed (efficiency-window). The reading errs low at every point (Benches and
+       CPU time, Efficiency reading), so no row is met on it that the settled run misses.
+   * - U2
+     - The guard on the start allowed 50 mV from the fit, five times what moves the slow
+       front end's duty by 2%, while VDDF at slow sits 11 to 14 mV above the overlap edge.
+     - minor
+     - Hold the start within 10 mV of a fit in VDD and temperature.
+     - The guard is now 20 mV. The starts lie within 6.1 mV of the refitted VDD fit at the
+       six corner and temperature points (CI run of b39bb78), and the fit has no
+       temperature term, because ngspice's .param cannot read the temperature. A working
+       copy whose fit was moved 30 mV stopped at slow, 85 C with the guard's message (the
+       copies still gave 1.048 V), in a single run. No planted run in CI checks the guard.
+   * - U3
+     - If the settled reading took the sources' current, the copies would add about 93 mW
+       at tt.
+     - minor
+     - Give the copies their own sources.
+     - No fault: the settled reading takes the current at the core's pin probes (vivdd,
+       vivdd2), which the copies bypass, times the source voltage.

@@ -175,9 +175,9 @@ row counts returned power as zero.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, and spice/bench/ with the match, package, phase sources, control buffers, the regulator's loaded state, the level-shifter latches' start state and the shared front end of the phase benches |
+| spice/ | one block a file, and spice/bench/ with the match, package, phase sources, control buffers, the regulator's loaded state, the regulator copies for the pa bench's start and the copy of its decoupling for the efficiency reading, the level-shifter latches' start state and the shared front end of the phase benches |
 | layout/ | the Magic script that draws the output array |
-| benches/ | ngspice decks, one a bench; benches/gen/ holds files written by scripts/controls.tcl and scripts/stress.tcl |
+| benches/ | ngspice decks, one a bench, and the .control parts that the pa and settled benches share (loaded_start.ctl, peak_window.ctl); benches/gen/ holds files written by scripts/controls.tcl and scripts/stress.tcl |
 | scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, opencore.tcl, which opens the core for `make power` and the pa bench, and mergefingers.tcl, which merges the extracted array's fingers |
 | rtl/ | the decoder |
 | signoff/ | the configurations (pawcap.toml for the core, pa_array.toml for the drawn array), the locked limits and the pending list |
