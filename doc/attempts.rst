@@ -172,6 +172,11 @@ copies of commit 79ae92a.
      - 85 C only: 16.41 and 16.05 at 1.051 V, 17.13 at 1.040 V, with 14.52 to 14.90 dBm
      - not run
      - not run
+   * - 1, rerun
+     - the half-width last stage on the regulator of 79ae92a, present bench
+     - 17.74 / 16.96, with 14.98 / 14.72 dBm
+     - 19.47 / 18.93
+     - 19.02 / 18.41
    * - 2
      - gate resistor 1.36 kohm rppd and 0.86 kohm rsil (not kept)
      - 18.20 / 17.10
@@ -191,7 +196,10 @@ copies of commit 79ae92a.
 Attempt 1 went at the front end's current, which the follower draws from VDD2. The two phase
 drivers take 10.6 of the front end's 15.9 mA at slow, 85 C, so a smaller last stage saves
 up to 4.4 mW. The line's edges then slow, the level shifter shortens Mp1's pulse from 46% to
-39% of the period, and the output fell under the peak-power row at every VDDF tried. The
+39% of the period, and the output fell under the peak-power row at every VDDF tried. Rerun
+later at every corner with the real regulator on the present bench, the half-width stage
+gains 0.3 to 0.4 points at tt and fast but loses peak power at slow (14.98 and 14.72 dBm)
+and efficiency at slow, -40 C. The
 unchanged driver on the same copy reads 17.20% and 15.03 dBm at 1.051 V and 17.60% and
 15.20 dBm at 1.040 V. Its front end is an ideal-source copy, and it costs the front end as
 VDD2 times the current that the source gives.
@@ -231,7 +239,8 @@ whole core reads 16.78, 17.60, 17.47, 17.20, 16.88 and 16.70% at 1.030, 1.040, 1
 1.060 and 1.080 V, and at slow, -40 C it reads 1.68, 17.17, 18.04 and 17.73% at 1.030,
 1.040, 1.050 and 1.060 V. The optimum at 85 C lies 5 mV above the edge where the switches
 start to overlap, and it is still under the row. At that corner the supply power splits into
-34 mW for the front end through the follower, about 62 mW for the cells' drivers and level
+(power bench over 2.5 to 4.17 ns on a working copy of commit 79ae92a, run without KLU,
+because ``make power`` stops with it) 34 mW for the front end through the follower, about 62 mW for the cells' drivers and level
 shifters, 44 mW in the array and 15 mW in the match's inductor, against 33 mW of output.
 The VDD pin draws only 3.2 mW, so savings in VDD-fed blocks count only up to that much.
 The settled reading needs 2.1 mW less to reach 18%, and the pa bench, which reads 2.5% under

@@ -292,7 +292,8 @@ power counts as zero. These lines sit in benches/peak_window.ctl, which the sett
 includes as well.
 
 The bench starts where VDDF settles. A pre-run of 1.67 ns measures the front end's average
-load over its second and third periods (16.0 mA at slow, 19.3 mA at tt, 22.0 mA at fast).
+load over its second and third periods (15.9 to 16.0 mA at slow, 19.3 mA at tt, 21.9 to 22.2
+mA at fast in the CI run of b39bb78).
 Two copies of the regulator beside the core, fed from the bench's sources and loaded by DC
 currents 10% either side of a fit of that load against VDD (spice/bench/fe_start.spice),
 give the settled VDDF and follower gate at two loads in the initial operating point, and the
@@ -301,8 +302,9 @@ end does not draw while the first edges travel through it, as in the phase bench
 (benches/loaded_start.ctl). The copies are used because a plain operating point of the
 whole core with the load as a DC current does not converge at every corner (it failed at
 slow, -40 C), while the transient's initial point, with the core's .ic lines, does. On the
-present circuit VDDF then moves by 1.1 and 2.3 mV in the window at slow and by 2.9 to 7.6 mV
-at tt and fast, and the copy of the 2 nF counts that charge (2.6 to 24 mW).
+present circuit VDDF then moves by 1.1 and 2.4 mV in the window at slow and by 3.0 to 7.7 mV
+at tt and fast, and the copy of the 2 nF counts that charge (2.6 to 25 mW), all in the CI
+run of b39bb78.
 
 The settled bench (``make settled``) runs s0a31b0 for 80 ns and reads the settled supply
 (source voltage times average current over 40 to 80 ns, where the VDD2 ring is under 0.1 mV

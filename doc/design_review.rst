@@ -777,7 +777,10 @@ A settled run showed the pa bench's efficiency at slow, 85 C reading high (V1). 
 reading (the copy of the regulator's decoupling) and the split gate resistor were then
 reviewed by a reviewer who saw only the specification, the plan and a description of the
 two changes, and who worked by hand and with single-device ngspice runs. The reviewer's
-findings are V2 to V7.
+findings are V2 to V7. The design's figures below are schematic with the array extracted.
+V1's pa figure is from the CI run of f6b5efb and its settled figure from a single run on
+commit 79ae92a, and "before" and "now" in the other rows are the CI runs of f6b5efb and
+b39bb78 unless a row names single runs.
 
 .. list-table::
    :header-rows: 1
@@ -802,9 +805,9 @@ findings are V2 to V7.
      - Run the settled bench at slow, -40 and 85 C, and start the pa bench from the settled
        state.
      - Done: settled bench at all six corner and temperature points, and a pre-run that
-       starts VDDF where the regulator settles at the measured load. VDDF moves 1.1 to 2.3
-       mV in the window at slow. The window reads 1.9 and 2.5% under the settled run at
-       slow (listed).
+       starts VDDF where the regulator settles at the measured load. VDDF moves 1.1 to 2.4
+       mV in the window at slow (CI run of b39bb78). The window reads 1.9 and 2.5% under
+       the settled run at slow (single settled runs, listed).
    * - V3
      - One fit of the start state serves -40 and 85 C, while the follower's Vgs at slow
        falls 39 to 65 mV over that range, so the follower starts 3 to 10 mA off its load.
@@ -826,20 +829,23 @@ findings are V2 to V7.
      - minor
      - Give the margin at every case.
      - fe bench at every corner, -40 and 85 C: worst 49.5 deg at fast, -40 C (52.2 before).
-       At the crossing ff, wcs, 1.32 V, -40 C it falls from 44.6 to 41.0 deg (listed).
+       At the crossing ff, wcs, 1.32 V, -40 C it falls from 44.6 to 41.0 deg (single fe
+       runs on working copies, listed).
    * - V6
      - The resistor is 9 to 12% higher at 27 C too, so VDDF at tt, 27 C rises by about
        10 mV and the start states move.
      - minor
      - Give VDDF at tt and refit the start states.
-     - Settled VDDF at tt reads 1.193 and 1.197 V at -40 and 85 C (1.190 and 1.182 V
-       before, regulator's operating point), and the start fit follows it.
+     - Settled VDDF at tt reads 1.193 and 1.197 V at -40 and 85 C (single settled runs),
+       against 1.190 and 1.182 V before (DC runs of the regulator alone at 20.4 mA), and
+       the start fit follows it.
    * - V7
      - The settled bench is 80 ns, over an hour of CPU by the plan's rate, more than CI
        can hold.
      - minor
      - A make target, outside CI.
-     - It stays a make target (``make settled``); its runs took 1,990 to 2,390 s of CPU.
+     - It stays a make target (``make settled``); its six single runs took 1,990 to 2,390
+       s of CPU.
 
 Review of the pa bench's start
 ------------------------------

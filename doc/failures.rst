@@ -543,11 +543,25 @@ VDDF held by an ideal source on a working copy, the front end's duty at slow, 85
 at 1.030 V (5.7 dBm), so both slow corners sat within 8 to 13 mV of that edge.
 
 The pa bench now counts the charge that a copy of the 2 nF gives up at VDD2, and it starts
-VDDF where the regulator settles at the front end's measured load, so VDDF stays within 1.5
-mV of its settled level in the window at slow. The settled bench takes the source voltages
+VDDF where the regulator settles at the front end's measured load, so VDDF stays within 2
+mV of its settled level in the window at slow (CI run of b39bb78). The settled bench takes the source voltages
 through .csparam. In the regulator a quarter of the gate resistor is now silicided poly,
 whose resistance rises with temperature, and VDDF settles at 1.049 V at slow, -40 C and
 1.046 V at slow, 85 C. Efficiency at slow, 85 C rose from 16.84% to 17.80% (settled) and is
 still under the row (Attempts at missed rows, Efficiency at slow, 85 C). Runs: pa and
 settled benches on working copies of commit 79ae92a, default tolerance, schematic with the
 array extracted.
+
+Start state of the pa bench failing at slow, -40 C
+-----------------------------------------------------
+
+The first pre-run took the regulator's settled state from a plain ``op`` of the whole core
+with the measured load as a DC current on VDDF. On the circuit of commit 79ae92a at slow,
+-40 C it did not converge (gmin and source stepping failed), because ``op`` ignores the .ic
+lines that hold VDDF and the level-shifter latches. The second version loaded one regulator
+copy beside the core and read it at the initial point of a 2 ps transient, and on the
+present circuit at slow, -40 C that transient stopped with "timestep too small" on the
+decoupling's probe source. The bench now holds two copies at fixed loads either side of a
+fit and reads both at the pre-run's own initial point, which converges wherever the core's
+does, and takes the start between them. Runs: the pa deck's first 4.2 ns on working copies,
+default tolerance, schematic with the array extracted.

@@ -34,9 +34,11 @@ and a sink path catches VDDF when the phases stop. The follower's isolated p-wel
 VDD, and the amplifier's cascode gates on their own VDD2/2 divider. At slow the amplifier
 leaves VDDF about 30 mV under VDD2/2 at full load, and that error grows with the thermal
 voltage, so a quarter of the follower's gate resistor is silicided poly, whose resistance
-rises with temperature. VDDF then settles at 1.049 and 1.046 V at slow, -40 and 85 C, where
-the slow front end's duty moves by 2 to 3% for every 10 mV and the output stage overlaps
-its switches below about 1.040 V. Each steering gate's idle flag runs on VDD, so that it is
+rises with temperature. VDDF then settles at 1.049 and 1.046 V at slow, -40 and 85 C
+(settled bench, single runs, schematic with the array extracted). There the slow front end's
+duty moves by 2 to 3% for every 10 mV, and the output stage overlaps its switches below about
+1.040 V (working copies of the core with VDDF held by an ideal source, schematic with the
+array extracted). Each steering gate's idle flag runs on VDD, so that it is
 high from the start of the supply ramp.
 
 Each cell's level shifter and high gate driver run from VDD to VDD2, and its low gate
@@ -103,10 +105,13 @@ reltol=1e-4 run at every corner (Benches and CPU time), and no verdict hangs on 
 difference, so every bench runs at the default tolerance.
 
 The open rows and the attempts at each are counted in doc/attempts.rst. Efficiency fails at
-slow, 85 C, by 0.65 points on the pa bench and 0.2 points settled, after three recorded
-attempts. There the front end costs 34 mW through the follower, the VDD pin draws only
-3.2 mW, so savings in VDD-fed blocks count only up to that, and the optimum VDDF there lies
-5 mV above the level where the switches start to overlap. Both stress rows have three
+slow, 85 C, by 0.65 points on the pa bench (CI run above) and 0.2 points on the settled
+bench (single run), after three recorded attempts. There the front end costs 34 mW through
+the follower (power bench on a working copy of commit 79ae92a, run without KLU), the VDD
+pin draws only 3.2 mW (settled bench), so savings in VDD-fed blocks count only up to that,
+and the optimum VDDF there lies about 5 mV above the level where the switches start to
+overlap (working copies with VDDF held by an ideal source). All of these are schematic with
+the array extracted. Both stress rows have three
 recorded attempts, and the drive that meets peak power at slow raised the drain stress at
 tt and fast by 6 to 30 mV. The mux now keeps its select lines within 80 mV of VDD, and the
 start-up gate stress at fast sits on the mux's output NAND (1.511 V). Phase steps in mismatch
@@ -122,8 +127,9 @@ ring in the window does not count, and the charge that the 2 nF inside fe_supply
 the window is counted at VDD2, where the follower draws it once VDDF has settled. The pa
 bench starts the regulator where it settles at the front end's measured load. The
 80 ns settled bench reads 0.4 to 2.5% more than the pa bench at every corner and
-temperature (single runs, Benches and CPU time, Efficiency reading), so the row is judged on
-the low side. Settled, the VDD pin draws 3.2 to 4.5 mW at peak code.
+temperature, so the row is judged on the low side. Settled, the VDD pin draws 3.2 to 4.5 mW
+at peak code. These are single runs of both benches on working copies of the present
+circuit, schematic with the array extracted (Benches and CPU time, Efficiency reading).
 
 ## Using it
 
@@ -167,7 +173,8 @@ forward bias the high-domain p-wells (tied to VDD) into their n-wells on VDD2. T
 charge of the high-side drivers returns current into VDD. With the first-cut drive the VDD
 pin returned 14.8 mA at tt and 18.4 mA at fast at peak code (settled runs, schematic,
 commit 8108efb); with the present drive it draws 3.2 to 4.5 mW at peak code once settled
-(settled bench at every corner and temperature, single runs). Codes in between
+(settled bench at every corner and temperature, single runs, schematic with the array
+extracted). Codes in between
 have not been checked, so the VDD supply should still be able to sink 20 mA. The efficiency
 row counts returned power as zero.
 
