@@ -1,4 +1,4 @@
-Pawcap front-end supply: loop gain at no load and at full load
+Pawcap front-end supply: loop gain at no load and at full load, with the passives at both ends
 .param vdd=1.2 vdd2=2.4
 
 * Loop gain by Middlebrook's double injection at one break, the sense input: a voltage run
@@ -160,6 +160,7 @@ if pm_full_deg < pm_noload_deg
 end
 print gain_noload_db gain_full_db ugf_noload_mhz ugf_full_mhz pm_noload_deg pm_full_deg
 print phase_margin_deg
+set pm_passives = $&phase_margin_deg
 
 * supply ripple at 20 MHz, loop closed
 * VDDF feeds the phase path and must hold 3.4 mV for the 25 mV peak that the ripple bench
@@ -179,5 +180,121 @@ let vddf_ripple_mv = 25*vdd_gain
 let vdd_rejection_db = -db(vdd_gain)
 print vdd2_gain_noload vdd2_gain_full vddf_ripple_mv
 print vdd_rejection_db
+
+* passives at both ends
+* The locked corners tie the passives to the transistors (wcs with ss, bcs with ff), but
+* the loop's gain follows the gate resistor, and its unity gain is highest with ff
+* transistors, cold, at high supply and wcs resistors. The loops are measured again with
+* the transistors and supply of the run and the passives at wcs, then at bcs: the kit's
+* sheet and area values (cornerRES.lib and cornerCAP.lib, sections res_wcs, res_bcs,
+* cap_wcs and cap_bcs) are set by alterparam and the circuit is read again. The smallest
+* margin of the three passives is phase_margin_passives_deg. The known loop's first
+* resistor is read in each pass (its gain at 1 Hz is 0.5 uS^2 R^2), and the two passes
+* must differ by the kit's wcs to bcs ratio of rppd, 286 to 234 ohm a square. Each
+* analysis makes a new current plot, so the figures that the passes carry are kept in
+* variables, starting from the margin with the run's own passives.
+set rk_wcs = 0
+set rk_bcs = 0
+foreach pass 1 2
+  if $pass = 1
+    set passives = wcs
+    alterparam rsh_rhigh = 1700
+    alterparam rsh_rppd = 286.0
+    alterparam rsh_rsil = 7.98
+    alterparam cap_carea = 1.65e-15
+    alterparam cap_cpara = 1.1
+  else
+    set passives = bcs
+    alterparam rsh_rhigh = 1020
+    alterparam rsh_rppd = 234.0
+    alterparam rsh_rsil = 6.02
+    alterparam cap_carea = 1.35e-15
+    alterparam cap_cpara = 0.9
+  end
+  reset
+  op
+  let half = v(vdd2)/2
+  if abs(v(vddf1)/half - 1) > 0.15 or abs(v(vddf0)/half - 1) > 0.25
+    echo "fe: VDDF far from VDD2/2 with $passives passives, no figures"
+    quit 1
+  end
+  let vddf_full_pass = v(vddf1)
+  echo "fe: $passives passives"
+  print vddf_full_pass
+  alter @vsup1[acmag] = 0
+  alter @vsup2[acmag] = 0
+  alter @vinj0[acmag] = 1
+  alter @vinj1[acmag] = 1
+  ac dec 50 1 10g
+  set pv = $curplot
+  alter @vinj0[acmag] = 0
+  alter @vinj1[acmag] = 0
+  alter @iinj0[acmag] = 1
+  alter @iinj1[acmag] = 1
+  ac dec 50 1 10g
+  set pi = $curplot
+  alter @iinj0[acmag] = 0
+  alter @iinj1[acmag] = 0
+  let rk = sqrt(2e6*mag({$pi}.v(ox)[0]))
+  let tv0 = -{$pv}.v(vddf0)/{$pv}.v(sense0)
+  let iy0 = -{$pi}.i(vinj0)
+  let ti0 = (1 - iy0)/iy0
+  let t0 = (tv0*ti0 - 1)/(tv0 + ti0 + 2)
+  let tdb0 = db(t0)
+  let tph0 = 180/pi*cph(t0)
+  let tv1 = -{$pv}.v(vddf1)/{$pv}.v(sense1)
+  let iy1 = -{$pi}.i(vinj1)
+  let ti1 = (1 - iy1)/iy1
+  let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+  let tdb1 = db(t1)
+  let tph1 = 180/pi*cph(t1)
+  let ugf0 = -1
+  let ph0 = -360
+  let ugf1 = -1
+  let ph1 = -360
+  if vecmax(tdb0) < 0
+    let ugf0 = 0
+    let ph0 = 0
+  else
+    meas ac ugf0 when tdb0=0 fall=last
+    meas ac ph0 find tph0 when tdb0=0 fall=last
+  end
+  if vecmax(tdb1) < 0
+    let ugf1 = 0
+    let ph1 = 0
+  else
+    meas ac ugf1 when tdb1=0 fall=last
+    meas ac ph1 find tph1 when tdb1=0 fall=last
+  end
+  if ugf0 < 0 or ugf1 < 0
+    echo "fe: no unity-gain crossing found with $passives passives, no figures"
+    quit 1
+  end
+  let pm_noload_pass = 180 + ph0
+  let pm_full_pass = 180 + ph1
+  let ugf_full_pass_mhz = ugf1/1e6
+  print rk ugf_full_pass_mhz pm_noload_pass pm_full_pass
+  let pm_least = $pm_passives
+  if pm_noload_pass < pm_least
+    let pm_least = pm_noload_pass
+  end
+  if pm_full_pass < pm_least
+    let pm_least = pm_full_pass
+  end
+  set pm_passives = $&pm_least
+  if $pass = 1
+    set rk_wcs = $&rk
+  else
+    set rk_bcs = $&rk
+  end
+end
+let check_passives_ratio = $rk_wcs/$rk_bcs
+print check_passives_ratio
+if abs(check_passives_ratio/(286/234) - 1) > 0.02
+  echo "fe: the passives did not move to their corners, no figures"
+  quit 1
+end
+let phase_margin_passives_deg = $pm_passives
+print phase_margin_passives_deg
 .endc
 .end

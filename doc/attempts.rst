@@ -509,3 +509,68 @@ the regulator or the decoupling would act only on the front end's 2 to 4 degrees
 making VDDF stiffer would remove the part that now cancels some of the lag. The candidates
 are a stack that switches its capacitor faster at slow, and a shorter gap between the high
 and low gate drives at slow.
+
+Regulator margin with the passives crossed
+------------------------------------------
+
+The row fe_stability is judged at the locked corners, where wcs passives go with ss
+transistors. Run once at the crossings that the specification's ranges allow (Benches and
+CPU time, Crossed corners), the regulator's full-load loop missed its 45 degrees at ff
+transistors with wcs passives, 1.32 V, -40 C. The fe bench now reads that case at every
+run as the row fe_passives. Figures are the fe bench's worse of no-load and full-load
+margin, schematic.
+
+Attempt 1, on working copies of commit a9ceb04, before the gate resistor took its silicided
+part (44.6 degrees at the crossing then). 2.6 nF on VDDF instead of 2 nF gave 53.4 degrees
+at the crossing, at 48,000 um^2 more decoupling. A 1.6 kohm gate resistor instead of 2 kohm
+gave 56.1 degrees at the crossing and 62.6 to 100.8 degrees at the locked corners, but VDDF
+at full load fell by 16 to 28 mV at tt and fast and to 1.002 to 1.022 V at slow, where the
+front end's duty moves by about 3% for every 10 mV. Neither was kept: the second for VDDF
+at slow, and no reason was recorded for the first. The silicided part of the gate resistor
+then cost the crossing 3.6 degrees (41.0 degrees on commit b39bb78; Efficiency at slow, 85
+C, attempt 3).
+
+Attempt 2, on working copies of commit 4b6dea0: the decap on VDDF at 2.6 and 3 nF, with the
+fe bench at the three locked corners and the four crossings, each at -40 and 85 C (table in
+Benches and CPU time, Crossed corners). The crossing reads 50.1 / 60.3 degrees with 2.6 nF
+and 54.7 / 64.1 degrees with 3 nF at -40 / 85 C, and the locked corners' least margin rises
+from 49.5 to 57.7 and 61.7 degrees (fast, -40 C). 3 nF added 0.16 mA to the start-up
+bench's static current at fast (0.975 mA against its 1 mA row), so 2.6 nF is kept. On the
+working copy with 2.6 nF (default tolerance, schematic with the array extracted), the
+start-up bench at fast reads 0.909 mA static (0.82 mA before, CI run of b39bb78), 1.510 V
+of gate stress (1.511 V) and 1.601 V of drain stress (1.601 V). The pa bench reads, at slow
+and fast, -40 / 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pa bench
+     - Slow, 2 nF
+     - Slow, 2.6 nF
+     - Fast, 2 nF
+     - Fast, 2.6 nF
+   * - Power (dBm)
+     - 15.33 / 15.09
+     - 15.33 / 15.09
+     - 18.46 / 18.34
+     - 18.46 / 18.34
+   * - Efficiency (%)
+     - 18.09 / 17.35
+     - 18.07 / 17.34
+     - 18.65 / 18.02
+     - 18.64 / 18.01
+   * - Gate stress (V)
+     - 1.338 / 1.364
+     - 1.338 / 1.363
+     - 1.677 / 1.708
+     - 1.684 / 1.709
+   * - Drain stress (V)
+     - 1.694 / 1.658
+     - 1.693 / 1.658
+     - 2.104 / 2.012
+     - 2.103 / 2.012
+
+The 2 nF figures are from the CI run of b39bb78. Efficiency lost 0.01 to 0.02 points, and
+where it went was not traced; at fast, 85 C it now stands at 18.009%, 0.009 points over its
+row, and at slow, 85 C it stays missed (17.34%). The crossing meets its row after this attempt, and the case stays as the
+row fe_passives with the planted fault fe_decap_short.

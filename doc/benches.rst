@@ -65,7 +65,7 @@ run only. The pa and settled benches print the time of all their runs, pre-run i
      - 717 to 928
      - 42
    * - fe, supply
-     - regulator alone (.ac), package and decoupling with the core as current sources
+     - regulator alone (.ac, with the run's passives, then at wcs and at bcs), package and decoupling with the core as current sources
      - 
      - 6 + 3
      - seconds
@@ -220,61 +220,204 @@ Crossed corners
 ---------------
 
 The locked corners tie process, supply, temperature and passives together. Each block's
-shortest bench was also run once, outside CI, at the crossings that the specification's
-ranges allow, on the circuits of commit 0a773e1 (schematic, the array extracted): the
-front end (``frontend``: sector 0 held, 31 loaded steering gates), the regulator (``fe``,
-which runs at -40 and 85 C whatever the crossing's temperature), the decoupling
-(``supply``) and the array with its level shifters and drivers (``array``, pa_array
-configuration). Each run took a working copy whose slow corner was replaced by the
-crossing, with VDD2 = 2 VDD.
+shortest bench was also run once, outside CI, at the four crossings that the
+specification's ranges allow, on working copies of commit 4b6dea0 (schematic, the array
+extracted, default tolerance): the front end (``frontend``: sector 0 held, 31 loaded
+steering gates), one mux with its driver and line (``mux``), one cell's preset through
+power-up (``preset``), the regulator (``fe``, which runs at -40 and 85 C whatever the
+crossing's temperature), the decoupling (``supply``) and the array with its level shifters
+and drivers (``array``). Each run took a configuration whose corners were the crossings,
+with VDD2 = 2 VDD and the hbt models at the passives' corner:
+
+- ss, -40 C, 1.32 V, wcs passives (slow and cold at high supply)
+- ff, 85 C, 1.08 V, bcs passives (fast and hot at low supply)
+- ss, -40 C, 1.08 V, bcs passives (passives against transistors)
+- ff, 85 C, 1.32 V, wcs passives (passives against transistors)
+
+.. list-table:: Front end, mux and supplies at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Duty of phiA, phiB (%); OUTH swing (V)
+     - Mux duty, line duty (%); select kick up, down (mV)
+     - VDD2, VDD ring (mV)
+     - Preset: Mp1 gate lowest while active (V)
+   * - ss, -40 C, 1.32 V, wcs
+     - 49.3, 49.7; 1.48
+     - 48.0, 50.1 to 50.2; 81, 82
+     - 48.8, 27.1
+     - 1.29
+   * - ff, 85 C, 1.08 V, bcs
+     - 49.4, 49.1; 1.17
+     - 49.0, 51.5; 64, 61
+     - 37.6, 20.7
+     - 1.06
+   * - ss, -40 C, 1.08 V, bcs
+     - 49.5, 49.3; 1.30
+     - 48.9, 52.2; 62, 65
+     - 38.7, 21.4
+     - 1.94
+   * - ff, 85 C, 1.32 V, wcs
+     - 48.7, 48.0; 1.41
+     - 48.3 to 48.4, 50.3 to 50.4; 79, 74
+     - 47.6, 26.3
+     - 1.30
+
+.. list-table:: Array alone (array bench, s0a31b0, extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - Power (dBm)
+     - Efficiency (%)
+     - Mp1 gate low (%)
+     - Gate, drain stress (V)
+   * - ss, -40 C, 1.32 V, wcs
+     - 17.77
+     - 22.2
+     - 51.7
+     - 1.760, 2.034
+   * - ff, 85 C, 1.08 V, bcs
+     - 16.41
+     - 22.5
+     - 47.9
+     - 1.476, 1.601
+   * - ss, -40 C, 1.08 V, bcs
+     - 16.00
+     - 22.9
+     - 56.1
+     - 1.240, 1.645
+   * - ff, 85 C, 1.32 V, wcs
+     - 17.82
+     - 20.4
+     - 50.0
+     - 1.797, 1.935
+   * - slow (locked), -40 C
+     - 15.49
+     - 21.8
+     - 58.1
+     - 1.240, 1.687
+   * - fast (locked), 85 C
+     - 18.38
+     - 22.1
+     - 48.3
+     - 1.889, 1.922
+   * - fast (locked), -40 C
+     - 18.51
+     - 22.8
+     - 48.6
+     - 1.932, 1.940
+
+Every front end passes every pulse within 45 to 55%, the muxes keep their duty within 48
+to 52%, every preset releases and re-arms, the VDD2 ring stays under 50 mV, and the array
+gives at least 16.0 dBm. Three results sit past a row or against the locked corners:
+
+- The regulator's full-load loop had 41.0 degrees of margin at ff, wcs, 1.32 V, -40 C
+  (row 45), against 49.5 at the locked fast corner. It is mended (below), and the fe bench
+  keeps the case as a row.
+- The array's drain stress is highest at ss, 1.32 V, -40 C: 2.034 V on the PMOS cascode
+  ``xs1_xmp2``, against 1.940 V on the same device at fast, -40 C on the same bench. The
+  cascode's mid-node rests near VDD + \|Vtp\|, and \|Vtp\| is largest at ss and cold. The
+  drain row is already missed at the locked corners after three attempts, and the crossing
+  is listed with it (signoff/pending, stress_drain).
+- In the preset bench's one cell, fed by a bench phase through 100 ohm rather than by the
+  phase driver, Mp1's gate falls only to 1.94 V while the cell is active at ss, 1.08 V, bcs,
+  against 1.48 V at the locked slow corner and 1.18 V at tt. The frontend bench at the same
+  crossing swings OUTH from 0.97 to 2.27 V, and the array bench's Mp1 gate is low for 56% of
+  the period there, so the drive path works; the one-cell case is the slow duty margin
+  already listed (slow-duty-margin), which the smaller bcs coupling capacitors make worse.
+  Its cause in that deck is not traced.
+
+Regulator at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop's unity gain at ff, wcs, 1.32 V, -40 C was only 6% above the locked fast corner's
+(68.0 against 64.2 MHz), yet the margin was 8.5 degrees lower, so the loss lies in the
+poles above the unity gain. The gate resistor and the amplifier's bias resistor are both
+rppd, so wcs resistors lower the bias current of the mirrors and raise the gate pole's
+resistance, while the pair's gain over the gate resistor stays about the same. These poles
+were not traced one by one. The decap on VDDF sets the dominant pole and touches neither VDDF
+nor the poles above, so it is the lever; it went from 2 nF to 2.6 nF (48,000 um^2 more).
+Full-load unity gain (MHz) and the worse of no-load and full-load margin (deg), fe bench,
+working copies of commit 4b6dea0:
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Duty of phiA, phiB (%)
-     - fe phase margin, -40 / 85 C (deg)
-     - VDD2 ring (mV)
-     - Array power (dBm), efficiency (%)
-   * - ss, -40 C, 1.32 V, wcs passives
-     - 49.2, 50.0
-     - 63.0 / 80.3
-     - 48.8
-     - 17.8, 22.5
-   * - ff, 85 C, 1.08 V, bcs passives
-     - 49.8, 50.5
-     - 66.6 / 76.3
-     - 37.6
-     - 16.4, 22.7
-   * - ss, -40 C, 1.08 V, bcs passives
-     - 49.7, 48.7
-     - 85.4 / 98.0
-     - 38.7
-     - 15.4, 22.3
-   * - ff, 85 C, 1.32 V, wcs passives
-     - 48.8, 48.7
-     - 44.6 / 59.2
-     - 47.6
-     - 17.8, 20.8
+   * - Corner
+     - 2 nF, -40 C
+     - 2 nF, 85 C
+     - 2.6 nF, -40 C
+     - 2.6 nF, 85 C
+     - 3 nF, -40 C
+     - 3 nF, 85 C
+   * - tt
+     - 47.0, 61.3
+     - 25.2, 74.6
+     - 36.9, 67.9
+     - 19.6, 79.3
+     - 32.2, 71.0
+     - 17.1, 81.4
+   * - slow
+     - 26.0, 78.2
+     - 13.1, 90.7
+     - 20.1, 82.1
+     - 10.1, 93.2
+     - 17.5, 83.9
+     - 8.8, 94.4
+   * - fast
+     - 64.2, 49.5
+     - 39.1, 60.2
+     - 51.2, 57.7
+     - 30.8, 67.0
+     - 45.0, 61.7
+     - 26.9, 70.2
+   * - ss, 1.32 V, wcs
+     - 49.1, 59.7
+     - 24.7, 76.0
+     - 38.7, 66.6
+     - 19.2, 80.5
+     - 33.8, 69.8
+     - 16.7, 82.6
+   * - ff, 1.08 V, bcs
+     - 41.0, 64.4
+     - 24.6, 72.4
+     - 32.1, 70.4
+     - 19.2, 77.2
+     - 28.0, 73.2
+     - 16.7, 79.4
+   * - ss, 1.08 V, bcs
+     - 22.4, 83.6
+     - 11.2, 95.6
+     - 17.3, 86.7
+     - 8.6, 97.5
+     - 15.0, 88.0
+     - 7.5, 98.4
+   * - ff, 1.32 V, wcs
+     - 68.0, 41.0
+     - 42.3, 52.4
+     - 54.9, 50.1
+     - 33.6, 60.3
+     - 48.6, 54.7
+     - 29.5, 64.1
 
-Every front end passes every pulse within 45 to 55%, and the VDD2 ring stays under 50 mV.
-Two figures sit at or past their rows. The regulator's full-load loop has 44.6 degrees of
-margin at ff with wcs passives and -40 C (limit 45): its unity gain rises to 65 MHz there.
-That case stays on the pending list. The array at ss with bcs passives gives 15.4 dBm
-with Mp1's gate low for only 39% of the period, so the high side has the least margin at
-that crossing.
-
-Every block netlist is the same today as in commit 0a773e1 (one comment changed), so these
-runs stand for the present circuit. The regulator's case was run again on commit a9ceb04
-with two levers, each in a working copy (fe bench at the crossing and at the three locked
-corners). With 2.6 nF on VDDF instead of 2 nF the full-load margin at the crossing rose
-from 44.6 to 53.4 degrees and the unity gain fell from 65 to 52 MHz, at the cost of 48,000
-um^2 more decoupling. A 1.6 kohm gate resistor instead of 2 kohm gave 56.1 degrees at the
-crossing and 62.6 to 100.8 degrees at the locked corners, but it lowered VDDF at full load
-by 16 to 28 mV at tt and fast, and to 1.002 to 1.022 V at slow, where the start-up bench
-reads about 1.05 V with 2 kohm. At slow the front end's duty moves by about 3% for every
-10 mV of VDDF. Neither was kept, so the case stays
-listed.
+The no-load margin stays at 93 degrees or more everywhere, and VDDF's DC level does not
+move (1.3323 V at fast, -40 C, full load, with each decap). 3 nF would leave 54.7 degrees,
+but after power-up VDDF still creeps up to its no-load level at fast, and charging the
+larger decap adds to the start-up bench's static current. A deck of the regulator alone at
+no load, fast, 85 C, with the bench's 1 us ramp (run once, not kept) drew 0.615, 0.707 and
+0.774 mA from VDD2 50 to 100 ns after the ramp with 2, 2.6 and 3 nF, and 0.518, 0.543 and
+0.560 mA 250 to 300 ns after it. The start-up bench at fast read 0.975 mA with 3 nF (row 1
+mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.6 nF is kept. The fe bench keeps the crossing as a row: after its
+main runs it sets the kit's wcs, then bcs sheet and area values by alterparam (cornerRES.lib
+and cornerCAP.lib), reads both loops again with the transistors and supply of the run, and
+prints the least margin of the three passives as ``phase_margin_passives_deg`` (row
+fe_passives, at least 45 degrees at -40 and 85 C). It checks that the passives moved by
+reading the known loop's rppd resistor in both passes, whose ratio must be the kit's 286 to
+234. The crossings with the supply at the other end (ss at 1.32 V, ff at 1.08 V) keep 64.6
+degrees or more and are not in the row. The fe bench takes its full load from VDD alone, so
+at ff and 1.08 V it loads the regulator with the slow corner's 14.6 mA, and the real load
+there was not measured. The planted fault fe_decap_short puts the decap back to 2 nF, which
+the row fe_passives catches (40.96 degrees at fast, -40 C) and fe_stability does not (49.5).
 
 Efficiency reading
 ------------------

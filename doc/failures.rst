@@ -565,3 +565,17 @@ decoupling's probe source. The bench now holds two copies at fixed loads either 
 fit and reads both at the pre-run's own initial point, which converges wherever the core's
 does, and takes the start between them. Runs: the pa deck's first 4.2 ns on working copies,
 default tolerance, schematic with the array extracted.
+
+Regulator margin lost with the passives crossed
+-----------------------------------------------
+
+The locked corners put wcs resistors with ss transistors and bcs with ff, so no bench had
+run the regulator with ff transistors and wcs resistors. Run there once (1.32 V, -40 C), its
+full-load loop had 41.0 degrees of margin against a row of 45, although its unity gain was
+only 6% above the locked fast corner's. The gate resistor and the amplifier's bias resistor
+are both rppd, so the loop's gain stays about the same while the poles above the unity gain
+come down. The decap on VDDF went from 2 nF to 2.6 nF, which lowers the unity gain without
+moving VDDF (50.1 degrees at the crossing, 57.7 at the locked corners), and the fe bench now
+measures every run again with the passives at wcs and at bcs (row fe_passives). Runs: fe
+bench on working copies of commit 4b6dea0, schematic (Benches and CPU time, Crossed
+corners).

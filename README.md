@@ -31,7 +31,10 @@ partner's edges alike. The muxes, the two phase drivers and the 31 steering gate
 front-end regulator (fe_supply) holds near VDD2/2: an NMOS follower from VDD2 carries the
 load, an error amplifier compares VDDF with a VDD2/2 divider and sets the follower's gate,
 and a sink path catches VDDF when the phases stop. The follower's isolated p-well sits on
-VDD, and the amplifier's cascode gates on their own VDD2/2 divider. At slow the amplifier
+VDD, and the amplifier's cascode gates on their own VDD2/2 divider. 2.6 nF of PMOS decap on
+VDDF sets the loop's dominant pole. The loop's margin is least with ff transistors and wcs
+resistors, a crossing that no locked corner holds, so the fe bench reads the loop with each
+run's passives and again at wcs and at bcs (row fe_passives). At slow the amplifier
 leaves VDDF about 30 mV under VDD2/2 at full load, and that error grows with the thermal
 voltage, so a quarter of the follower's gate resistor is silicided poly, whose resistance
 rises with temperature. VDDF then settles at 1.049 and 1.046 V at slow, -40 and 85 C
@@ -123,7 +126,7 @@ the code law, lost in the output stage at the mixed code. The design failures
 (doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
-ring in the window does not count, and the charge that the 2 nF inside fe_supply gives up in
+ring in the window does not count, and the charge that the 2.6 nF inside fe_supply gives up in
 the window is counted at VDD2, where the follower draws it once VDDF has settled. The pa
 bench starts the regulator where it settles at the front end's measured load. The
 80 ns settled bench reads 0.4 to 2.5% more than the pa bench at every corner and
