@@ -510,6 +510,10 @@ making VDDF stiffer would remove the part that now cancels some of the lag. The 
 are a stack that switches its capacitor faster at slow, and a shorter gap between the high
 and low gate drives at slow.
 
+The 2.6 nF on VDDF (Regulator margin with the passives crossed below) moved the figure to
+1.45, 0.89 and 3.61 LSB at tt, fast and slow in the CI run of commit f3d33ff. It was not an
+attempt at this row.
+
 Regulator margin with the passives crossed
 ------------------------------------------
 
@@ -570,7 +574,19 @@ and fast, -40 / 85 C:
      - 2.104 / 2.012
      - 2.103 / 2.012
 
-The 2 nF figures are from the CI run of b39bb78. Efficiency lost 0.01 to 0.02 points, and
-where it went was not traced; at fast, 85 C it now stands at 18.009%, 0.009 points over its
-row, and at slow, 85 C it stays missed (17.34%). The crossing meets its row after this attempt, and the case stays as the
+The 2 nF figures are from the CI run of b39bb78, and the clean-clone CI run of commit
+f3d33ff, which carries the 2.6 nF, read the working copy's figures above. Efficiency lost
+0.01 to 0.02 points, and where it went was not traced; at fast, 85 C it now stands at
+18.009%, 0.009 points over its row, and the deck's first 4.2 ns read 18.0088% at the
+default tolerance and 18.0087% at reltol=1e-4 (single runs of the CI run's deck), so the
+verdict does not hang on the tolerance. At slow, 85 C the row stays missed (17.34%).
+
+The CI run of f3d33ff also read the static current at 0.51, 0.91 and 0.37 mA (tt, fast,
+slow; 0.44, 0.82 and 0.32 before) and the function error at 1.45, 0.89 and 3.61 LSB (1.24,
+0.81 and 3.17 before), a row already missed. Single runs of the CI run's function deck at
+slow with the decap's multiplier at 2,000 and 2,600 read 3.170 and 3.612 LSB. VDDF's average
+over the two reading windows differed by at most 0.4 mV between them (1.0482 and 1.0486 V
+at code 1, 1.0515 and 1.0512 V at code 2); code 1's output angle moved 0.75 degrees and code
+2's angle against code 1 moved from 10.4 to 11.9 degrees behind the code law. What moves the
+angle was not traced. The crossing meets its row after this attempt, and the case stays as the
 row fe_passives with the planted fault fe_decap_short.

@@ -10,12 +10,14 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 65 s of CPU at tt.
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit b39bb78 on an 8-core AMD EPYC machine (gear with KLU at the default tolerance),
-where ``.ci/run`` took 45 minutes and ``make test`` 2,714 s. Eight runs share the cores, so
+of commit f3d33ff on an 8-core AMD EPYC machine (gear with KLU at the default tolerance),
+where ``.ci/run`` took 46 minutes and ``make test`` 2,559 s (45 minutes and 2,714 s for
+commit b39bb78 on the same kind of host). Eight runs share the cores, so
 these are close to wall time under load. The CI run of commit f6b5efb ran on a 2.0 GHz Xeon
 and took 81 minutes, and the same runs took 1.7 to 2.0 times as long there, so the total
 depends on the host as much as on the benches. The phase bench prints the time of its main
-run only. The pa and settled benches print the time of all their runs, pre-run included.
+run only. The pa and settled benches print the time of all their runs, pre-run included,
+and the ripple bench one time for each of its two halves.
 
 .. list-table::
    :header-rows: 1
@@ -31,39 +33,39 @@ run only. The pa and settled benches print the time of all their runs, pre-run i
        3, mid-pulse enable change, sector change 3 to 4
      - 1.67 plus 14.5
      - 7
-     - 507 to 603
-     - 65
+     - 483 to 556
+     - 60
    * - startup
      - 1 us 2:1 ramp, phases for 13 ns with every cell idle, 222 ns hold, 1 us ramp down
      - 2,400
      - 3
-     - 450 to 609
-     - 25
+     - 462 to 542
+     - 24
    * - phase
      - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
        periods, pre-run over two sectors for VDDF
      - 13.75 plus 3.44
      - 3 + 8
-     - 203 to 269 (main run)
-     - about 55 with the pre-runs
+     - 205 to 247 (main run)
+     - 42 for the main runs, about 55 with the pre-runs (b39bb78)
    * - ripple
      - s0a31b0 with 25 mV at 20 MHz on VDD, then the same with the ripple reversed
      - 2 x 10.5
      - 3
-     - 317 to 365 as printed
-     - 17 as printed
+     - 592 to 626 for the pair (285 to 324 a half)
+     - 31
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 615
+     - 570
      - 10
    * - function
      - decoder in d_cosim, reset, s0a31b0, then s3a10b9
      - 20.45
      - 3
-     - 717 to 928
-     - 42
+     - 673 to 852
+     - 39
    * - fe, supply
      - regulator alone (.ac, with the run's passives, then at wcs and at bcs), package and decoupling with the core as current sources
      - 
@@ -74,22 +76,29 @@ run only. The pa and settled benches print the time of all their runs, pre-run i
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
-     - 229 to 247, 532 s for the configuration's spec check on two cores
-     - 12
+     - 215 to 225, 484 s for the configuration's spec check on two cores
+     - 11
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
-     - 207 to 269 (main run)
+     - 216 to 260 (main run)
      - about 15 with the pre-runs
+   * - fault fe_decap_short
+     - fe bench at the three corners and both temperatures on a copy with the smaller decap
+     - 
+     - 6
+     - seconds
+     - 0
 
-The specification check took 39 minutes (2,330 s) and the planted fault 6 more (349 s).
+The specification check took 37 minutes (2,202 s) and the two planted faults 6 more (331
+s).
 The pa bench's pre-run adds 1.67 ns to each pa run, about a tenth of its CPU (the deck's
 first 4.2 ns took 145 to 180 s with it and 116 to 140 s without, in single runs at the six
 corner and temperature points beside other jobs). The ripple bench
-prints one time for the pair, which reads less than a third of what the f6b5efb run
-printed, against 1.7 to 2.0 times less for the other benches, so the ripple figure may not
-cover both halves. This was not checked.
+prints one time for each half (285 to 324 s in this run). The table of b39bb78 gave 317 to
+365 s a run, the size of one half, so it most likely counted one of the two lines; that
+run's logs were not kept, so this was not checked.
 
 The jobs start in the order of the specification's rows, so the pa runs go first and the
 function, count and ripple runs last. On the Xeon host the function runs set the end of
@@ -418,6 +427,10 @@ degrees or more and are not in the row. The fe bench takes its full load from VD
 at ff and 1.08 V it loads the regulator with the slow corner's 14.6 mA, and the real load
 there was not measured. The planted fault fe_decap_short puts the decap back to 2 nF, which
 the row fe_passives catches (40.96 degrees at fast, -40 C) and fe_stability does not (49.5).
+The clean-clone CI run of commit f3d33ff read the same fe figures at the locked corners and
+caught the fault the same way. The decap's costs at the locked corners (static current,
+efficiency, the function row) are counted in Attempts at missed rows, Regulator margin with
+the passives crossed.
 
 Efficiency reading
 ------------------

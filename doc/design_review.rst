@@ -204,7 +204,7 @@ with small runs of its own. Its block sizes were estimates where the plan gives 
        known current, or start the window 20 ns after enabling.
      - Open, listed. The pa bench prints the correction (pdecap_mw) so its size is seen.
    * - C4
-     - At slow, -40 C, the preset's PMOS cascode holds p near VDD + |Vtp| (1.53 V), so
+     - At slow, -40 C, the preset's PMOS cascode holds p near VDD + \|Vtp\| (1.53 V), so
        mpre gets 0.63 V of drive, and with a 0.5 um latch NMOS a latch powered up with
        xb low stays there.
      - serious
@@ -830,7 +830,9 @@ b39bb78 unless a row names single runs.
      - Give the margin at every case.
      - fe bench at every corner, -40 and 85 C: worst 49.5 deg at fast, -40 C (52.2 before).
        At the crossing ff, wcs, 1.32 V, -40 C it falls from 44.6 to 41.0 deg (single fe
-       runs on working copies, listed).
+       runs on working copies). Since commit f3d33ff the decap on VDDF is 2.6 nF, the worst
+       locked margin is 57.7 deg, and the row fe_passives reads the crossing at every run
+       (50.1 deg, CI run of f3d33ff).
    * - V6
      - The resistor is 9 to 12% higher at 27 C too, so VDDF at tt, 27 C rises by about
        10 mV and the start states move.

@@ -66,32 +66,33 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit b39bb78 on 8 cores (gear
+Every figure below comes from the clean-clone CI run of commit f3d33ff on 8 cores (gear
 with KLU at ngspice's default tolerance), unless a row names another run. Rows on the pa
 bench name their temperatures. The output array is simulated from its extraction
 (capacitance only, fingers merged); every other block is schematic with estimated wire
-loads. The run passed (.ci/run exited 0 after 45 minutes, `make test` 2,714 s): pawcap ended
+loads. The run passed (.ci/run exited 0 after 46 minutes, `make test` 2,559 s): pawcap ended
 SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF
 OPEN is not a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
 | peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.35 / 17.21 | 18.46 / 18.34 | 15.33 / 15.09 | met |
-| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 19.06 / 18.52 | 18.65 / 18.02 | 18.09 / 17.35 (settled bench 18.43 / 17.80, single runs) | fails at slow, 85 C |
+| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 19.03 / 18.51 | 18.64 / 18.01 | 18.07 / 17.34 (settled bench 18.43 / 17.80 with 2 nF on VDDF, single runs) | fails at slow, 85 C |
 | supply power (pa.ptotal_mw), 27 C | at most 400 mW | 285.0 | | | met |
-| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.530 / 1.558 | 1.677 / 1.708 | 1.338 / 1.364 | open |
-| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.927 / 1.904 | 2.104 / 2.012 | 1.694 / 1.658 | open |
-| gate stress at power-up and power-down (startup.vgate_max_v) | at most 1.45 V | 1.359 | 1.511 | 1.235 | open (fast) |
-| drain stress at power-up and power-down (startup.vds_max_v) | at most 1.9 V | 1.487 | 1.601 | 1.345 | met |
-| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.44 | 0.82 | 0.32 | met |
+| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.530 / 1.557 | 1.684 / 1.709 | 1.338 / 1.363 | open |
+| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.932 / 1.906 | 2.103 / 2.012 | 1.693 / 1.658 | open |
+| gate stress at power-up and power-down (startup.vgate_max_v) | at most 1.45 V | 1.359 | 1.510 | 1.233 | open (fast) |
+| drain stress at power-up and power-down (startup.vds_max_v) | at most 1.9 V | 1.486 | 1.601 | 1.344 | met |
+| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.51 | 0.91 | 0.37 | met |
 | p-well forward bias (startup.well_forward_v, own row) | at most 0.3 V | under 1 mV | under 1 mV | under 1 mV | met |
-| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.30 | 1.59 | 0.85 | met |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 2.03 to 4.34, sample 8 above 4 | | | open |
-| steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.2 / 49.5 | 48.2 / 48.3 | 47.6 / 48.4 | met |
-| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.2 | -33.0 | -20.0 | open (tt, slow) |
+| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.29 | 1.58 | 0.86 | met |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 2.14 to 4.33, sample 8 above 4 | | | open |
+| steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.2 / 49.5 | 48.2 / 48.3 | 47.7 / 48.4 | met |
+| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.9 | -33.8 | -20.0 | open (tt, slow) |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.09 | | | met |
-| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.24 | 0.81 | 3.17 | open (tt, slow) |
-| front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 61.3 | 49.5 | 78.2 | met |
+| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.45 | 0.89 | 3.61 | open (tt, slow) |
+| front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 67.9 | 57.7 | 82.1 | met |
+| the same with the passives of each run, at wcs and at bcs (fe.phase_margin_passives_deg, own row) | at least 45 deg | 64.8 | 50.1 | 82.1 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
 | array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.33 | 18.38 | 15.48 | met |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
@@ -108,8 +109,8 @@ reltol=1e-4 run at every corner (Benches and CPU time), and no verdict hangs on 
 difference, so every bench runs at the default tolerance.
 
 The open rows and the attempts at each are counted in doc/attempts.rst. Efficiency fails at
-slow, 85 C, by 0.65 points on the pa bench (CI run above) and 0.2 points on the settled
-bench (single run), after three recorded attempts. There the front end costs 34 mW through
+slow, 85 C, by 0.66 points on the pa bench (CI run above) and 0.2 points on the settled
+bench (single run with 2 nF on VDDF), after three recorded attempts. There the front end costs 34 mW through
 the follower (power bench on a working copy of commit 79ae92a, run without KLU), the VDD
 pin draws only 3.2 mW (settled bench), so savings in VDD-fed blocks count only up to that,
 and the optimum VDDF there lies about 5 mV above the level where the switches start to
@@ -117,12 +118,14 @@ overlap (working copies with VDDF held by an ideal source). All of these are sch
 the array extracted. Both stress rows have three
 recorded attempts, and the drive that meets peak power at slow raised the drain stress at
 tt and fast by 6 to 30 mV. The mux now keeps its select lines within 80 mV of VDD, and the
-start-up gate stress at fast sits on the mux's output NAND (1.511 V). Phase steps in mismatch
-miss in one sample of eight (sample 8 in this run, 4.34 degrees), where earlier runs placed
+start-up gate stress at fast sits on the mux's output NAND (1.510 V). Phase steps in mismatch
+miss in one sample of eight (sample 8 in this run, 4.33 degrees), where earlier runs placed
 a constant A-B offset in the phase drivers. The ripple moves the output
 phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function bench's
-second code is settled, and its angle is 3.9 degrees (tt) and 12.2 degrees (slow) behind
-the code law, lost in the output stage at the mixed code. The design failures
+second code is settled, and its angle is 4.7 degrees (tt) and 11.9 degrees (slow) behind
+the code law in this run (read from the bench's waveforms), lost in the output stage at
+the mixed code. The 2.6 nF on VDDF moved it 1.5 degrees further behind at slow, with
+VDDF's averages in both reading windows within 0.4 mV of a 2 nF run. The design failures
 (doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
