@@ -551,31 +551,42 @@ and fast, -40 / 85 C:
    * - pa bench
      - Slow, 2 nF
      - Slow, 2.6 nF
+     - tt, 2 nF
+     - tt, 2.6 nF
      - Fast, 2 nF
      - Fast, 2.6 nF
    * - Power (dBm)
      - 15.33 / 15.09
      - 15.33 / 15.09
+     - 17.35 / 17.21
+     - 17.35 / 17.21
      - 18.46 / 18.34
      - 18.46 / 18.34
    * - Efficiency (%)
      - 18.09 / 17.35
      - 18.07 / 17.34
+     - 19.06 / 18.52
+     - 19.03 / 18.51
      - 18.65 / 18.02
      - 18.64 / 18.01
    * - Gate stress (V)
      - 1.338 / 1.364
      - 1.338 / 1.363
+     - 1.530 / 1.558
+     - 1.530 / 1.557
      - 1.677 / 1.708
      - 1.684 / 1.709
    * - Drain stress (V)
      - 1.694 / 1.658
      - 1.693 / 1.658
+     - 1.927 / 1.904
+     - 1.932 / 1.906
      - 2.104 / 2.012
      - 2.103 / 2.012
 
-The 2 nF figures are from the CI run of b39bb78, and the clean-clone CI run of commit
-f3d33ff, which carries the 2.6 nF, read the working copy's figures above. Efficiency lost
+The 2 nF figures are from the CI run of b39bb78. The tt figures with 2.6 nF are from the
+clean-clone CI run of commit f3d33ff, which read the working copy's slow and fast figures
+above as well (schematic with the array extracted). Efficiency lost
 0.01 to 0.02 points, and where it went was not traced; at fast, 85 C it now stands at
 18.009%, 0.009 points over its row, and the deck's first 4.2 ns read 18.0088% at the
 default tolerance and 18.0087% at reltol=1e-4 (single runs of the CI run's deck), so the
@@ -584,7 +595,8 @@ verdict does not hang on the tolerance. At slow, 85 C the row stays missed (17.3
 The CI run of f3d33ff also read the static current at 0.51, 0.91 and 0.37 mA (tt, fast,
 slow; 0.44, 0.82 and 0.32 before) and the function error at 1.45, 0.89 and 3.61 LSB (1.24,
 0.81 and 3.17 before), a row already missed. Single runs of the CI run's function deck at
-slow with the decap's multiplier at 2,000 and 2,600 read 3.170 and 3.612 LSB. VDDF's average
+slow with the decap's multiplier at 2,000 and 2,600 (schematic with the array extracted,
+default tolerance) read 3.170 and 3.612 LSB. VDDF's average
 over the two reading windows differed by at most 0.4 mV between them (1.0482 and 1.0486 V
 at code 1, 1.0515 and 1.0512 V at code 2); code 1's output angle moved 0.75 degrees and code
 2's angle against code 1 moved from 10.4 to 11.9 degrees behind the code law. What moves the

@@ -272,7 +272,7 @@ with VDD2 = 2 VDD and the hbt models at the passives' corner:
      - 47.6, 26.3
      - 1.30
 
-.. list-table:: Array alone (array bench, s0a31b0, extracted array)
+.. list-table:: Array alone (array bench, s0a31b0, extracted array; the locked rows are runs of the same bench on the same working copy)
    :header-rows: 1
 
    * - Corner
@@ -347,7 +347,7 @@ resistance, while the pair's gain over the gate resistor stays about the same. T
 were not traced one by one. The decap on VDDF sets the dominant pole and touches neither VDDF
 nor the poles above, so it is the lever; it went from 2 nF to 2.6 nF (48,000 um^2 more).
 Full-load unity gain (MHz) and the worse of no-load and full-load margin (deg), fe bench,
-working copies of commit 4b6dea0:
+working copies of commit 4b6dea0, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -413,16 +413,18 @@ The no-load margin stays at 93 degrees or more everywhere, and VDDF's DC level d
 move (1.3323 V at fast, -40 C, full load, with each decap). 3 nF would leave 54.7 degrees,
 but after power-up VDDF still creeps up to its no-load level at fast, and charging the
 larger decap adds to the start-up bench's static current. A deck of the regulator alone at
-no load, fast, 85 C, with the bench's 1 us ramp (run once, not kept) drew 0.615, 0.707 and
+no load, fast, 85 C, with the bench's 1 us ramp (schematic, run once, not kept) drew 0.615, 0.707 and
 0.774 mA from VDD2 50 to 100 ns after the ramp with 2, 2.6 and 3 nF, and 0.518, 0.543 and
 0.560 mA 250 to 300 ns after it. The start-up bench at fast read 0.975 mA with 3 nF (row 1
-mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.6 nF is kept. The fe bench keeps the crossing as a row: after its
-main runs it sets the kit's wcs, then bcs sheet and area values by alterparam (cornerRES.lib
-and cornerCAP.lib), reads both loops again with the transistors and supply of the run, and
-prints the least margin of the three passives as ``phase_margin_passives_deg`` (row
-fe_passives, at least 45 degrees at -40 and 85 C). It checks that the passives moved by
-reading the known loop's rppd resistor in both passes, whose ratio must be the kit's 286 to
-234. The crossings with the supply at the other end (ss at 1.32 V, ff at 1.08 V) keep 64.6
+mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.6 nF is kept. The fe bench keeps the crossing as a row: it
+measures both loops three times, with the run's own passives and then with the kit's wcs and
+bcs sheet and area values set by alterparam (cornerRES.lib and cornerCAP.lib), the
+transistors and supply of the run kept. The first pass gives fe_stability and the supply
+ripple, and the least margin of the three gives ``phase_margin_passives_deg`` (row
+fe_passives, at least 45 degrees at -40 and 85 C). Every pass checks the injection against
+the known loop, and the bench checks that the passives moved by reading the known loop's
+rppd resistor in the two corner passes, whose ratio must be the kit's 286 to 234. At slow
+and fast one corner pass repeats the run's own passives, which costs seconds. The crossings with the supply at the other end (ss at 1.32 V, ff at 1.08 V) keep 64.6
 degrees or more and are not in the row. The fe bench takes its full load from VDD alone, so
 at ff and 1.08 V it loads the regulator with the slow corner's 14.6 mA, and the real load
 there was not measured. The planted fault fe_decap_short puts the decap back to 2 nF, which

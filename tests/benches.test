@@ -41,4 +41,38 @@ test benches-3 {a missing instance fails} -body {
     device_line [file join $root spice fe_supply.spice] xnothere
 } -returnCodes error -match glob -result {no instance xnothere in *}
 
+# Capacitance that a bench's start divides the missing charge by, from its vmiss line
+proc start_capacitance {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*let\s+vmiss\s*=.*qload\s*\)\s*/\s*([0-9.eE+-]+)\s*$} $line -> value]} {
+            return $value
+        }
+    }
+    error "no vmiss line in $path"
+}
+
+# Capacitance of the regulator's decap, 1 pF a device as its comment gives it
+proc decap_capacitance {} {
+    set core [device_line [file join $::root spice fe_supply.spice] xmdec]
+    foreach word $core {
+        if {[regexp {^m=([0-9]+)$} $word -> m]} {
+            return [expr {$m * 1e-12}]
+        }
+    }
+    error "xmdec has no multiplier"
+}
+
+test benches-4 {the phase and pa starts divide by the regulator's decap} -body {
+    set decap [decap_capacitance]
+    list [expr {abs([start_capacitance [file join $root benches phase.sp]] / $decap - 1) < 1e-9}] \
+        [expr {abs([start_capacitance [file join $root benches loaded_start.ctl]] / $decap - 1) < 1e-9}]
+} -result {1 1}
+
+test benches-5 {a bench without a vmiss line fails} -body {
+    start_capacitance [file join $root benches fe.sp]
+} -returnCodes error -match glob -result {no vmiss line in *}
+
 cleanupTests

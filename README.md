@@ -125,7 +125,8 @@ phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function b
 second code is settled, and its angle is 4.7 degrees (tt) and 11.9 degrees (slow) behind
 the code law in this run (read from the bench's waveforms), lost in the output stage at
 the mixed code. The 2.6 nF on VDDF moved it 1.5 degrees further behind at slow, with
-VDDF's averages in both reading windows within 0.4 mV of a 2 nF run. The design failures
+VDDF's averages in both reading windows within 0.4 mV of a 2 nF run (single runs of the
+function deck at slow, schematic with the array extracted). The design failures
 (doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
