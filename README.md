@@ -66,11 +66,12 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f3d33ff on 8 cores (gear
-with KLU at ngspice's default tolerance), unless a row names another run. Rows on the pa
+Every figure below comes from the clean-clone CI run of commit d01162c on 8 cores (gear
+with KLU at ngspice's default tolerance), unless a row names another run; the run of
+commit f3d33ff read every row figure the same. Rows on the pa
 bench name their temperatures. The output array is simulated from its extraction
 (capacitance only, fingers merged); every other block is schematic with estimated wire
-loads. The run passed (.ci/run exited 0 after 46 minutes, `make test` 2,559 s): pawcap ended
+loads. The run passed (.ci/run exited 0 after 42 minutes, `make test` 2,519 s): pawcap ended
 SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF
 OPEN is not a sign-off.
 
