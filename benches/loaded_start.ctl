@@ -5,12 +5,12 @@
 * path toggles, and the settled VDDF and follower gate at that load are taken between those
 * of the two regulator copies in spice/bench/fe_start.spice. The main run starts there, VDDF
 * less the charge that the front end does not draw while the first edges travel through it,
-* which would otherwise land on the 2.6 nF inside fe_supply.
+* which would otherwise land on the 2.3 nF inside fe_supply.
 tran 1p 1.6667n 0 5p
 let load = -(i(xfe:vddf) + i(xfe:sense))
 meas tran iavg avg load from=0.8333e-9 to=1.6667e-9
 meas tran qload integ load from=0 to=0.8333e-9
-let vmiss = (iavg*0.8333e-9 - qload)/2.6e-9
+let vmiss = (iavg*0.8333e-9 - qload)/2.3e-9
 let share = (iavg/iload_fit - 0.9)/0.2
 let vstart = v(vddf_low)[0] + share*(v(vddf_high)[0] - v(vddf_low)[0]) - vmiss
 let gstart = v(xfelow.gate)[0] + share*(v(xfehigh.gate)[0] - v(xfelow.gate)[0])

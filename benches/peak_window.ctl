@@ -1,7 +1,7 @@
 * s0a31b0 over four periods from 2.5 ns: output, and supply power as a settled supply gives it
 * The package still rings in the window, so what the decoupling stacks take or give back
 * is taken out at their own terminals, and the package's 50 mohm is added at the average
-* current of the rest of the core. VDDF is still moving as well, and the 2.6 nF inside
+* current of the rest of the core. VDDF is still moving as well, and the 2.3 nF inside
 * fe_supply covers part of the front end's current. Once VDDF has settled the follower
 * carries all of it from VDD2, so the charge that the copy of that decoupling gives up is
 * counted at VDD2.

@@ -84,8 +84,8 @@ option reltol=$&reltol
 tran 1p $&tpre 0 10p
 meas tran iavg avg i(vload) from=$&tsec to=$&tpre
 meas tran qload integ i(vload) from=0 to=$&tfill
-* the charge is taken from the 2.6 nF decap in fe_supply
-let vmiss=(iavg*tfill-qload)/2.6e-9
+* the charge is taken from the 2.3 nF decap in fe_supply
+let vmiss=(iavg*tfill-qload)/2.3e-9
 set vmiss=$&vmiss
 alter iload dc=$&iavg
 op

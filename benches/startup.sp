@@ -123,7 +123,7 @@ meas tran well_forward_v max well_bias from=0 to=2.4u
 
 * VDDF when the phases start
 * Settling is taken to 10 mV of the loaded level, above the 3 to 4 mV of 2.4 GHz ripple
-* that the front end leaves on the 2.6 nF.
+* that the front end leaves on the 2.3 nF.
 meas tran vddf_start_min min v(xcore.vddf) from=1.115u to=1.128u
 meas tran vddf_loaded_v avg v(xcore.vddf) from=1.124u to=1.128u
 let vddf_droop_mv = 1000*(vddf_stopped_v - vddf_start_min)

@@ -510,9 +510,46 @@ making VDDF stiffer would remove the part that now cancels some of the lag. The 
 are a stack that switches its capacitor faster at slow, and a shorter gap between the high
 and low gate drives at slow.
 
-The 2.6 nF on VDDF (Regulator margin with the passives crossed below) moved the figure to
-1.45, 0.89 and 3.61 LSB at tt, fast and slow in the CI run of commit f3d33ff. It was not an
-attempt at this row.
+The decap on VDDF moves this row, although no change to it aimed here. The 2.6 nF of
+commit f3d33ff (Regulator margin with the passives crossed below) moved the figure from
+1.24, 3.17 and 0.81 LSB to 1.45, 3.61 and 0.89 LSB at tt, slow and fast (CI runs of
+b39bb78 and f3d33ff), up by 17% at tt and 14% at slow. A change that worsens a listed
+miss by over a tenth counts as failed, so that decap was taken back to 2.3 nF, the least
+that keeps fe_passives. Single runs of the function deck on working copies of commit
+e5c99ea, with only the decap's multiplier changed (schematic with the array extracted,
+default tolerance), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decap on VDDF
+     - tt (LSB)
+     - Slow (LSB)
+     - Fast (LSB)
+   * - 2 nF
+     - 1.243
+     - 3.170
+     - 0.807
+   * - 2.2 nF
+     - 1.309
+     - not run
+     - not run
+   * - 2.3 nF (kept)
+     - 1.344
+     - 3.415
+     - 0.844
+   * - 2.4 nF
+     - 1.381
+     - 3.487
+     - not run
+
+With 2.3 nF the figure stays within a tenth of its 2 nF value at every corner (8.1%, 7.7%
+and 4.6% above it), where 2.4 nF already passes a tenth at tt (11.1%). The figure grows
+about in proportion to the decap, while VDDF's averages in the reading windows hardly move
+(0.4 mV between 2 and 2.6 nF at slow). What moves the angle was not traced. At tt the same
+deck at reltol=1e-4 read 1.2365 and 1.3415 LSB with 2 and 2.3 nF (8.5% apart, against
+8.1% at the default tolerance; 1,253 s of CPU a run), so the tenth does not hang on the
+tolerance.
 
 Regulator margin with the passives crossed
 ------------------------------------------
@@ -539,7 +576,7 @@ fe bench at the three locked corners and the four crossings, each at -40 and 85 
 Benches and CPU time, Crossed corners). The crossing reads 50.1 / 60.3 degrees with 2.6 nF
 and 54.7 / 64.1 degrees with 3 nF at -40 / 85 C, and the locked corners' least margin rises
 from 49.5 to 57.7 and 61.7 degrees (fast, -40 C). 3 nF added 0.16 mA to the start-up
-bench's static current at fast (0.975 mA against its 1 mA row), so 2.6 nF is kept. On the
+bench's static current at fast (0.975 mA against its 1 mA row), so 2.6 nF was kept. On the
 working copy with 2.6 nF (default tolerance, schematic with the array extracted), the
 start-up bench at fast reads 0.909 mA static (0.82 mA before, CI run of b39bb78), 1.510 V
 of gate stress (1.511 V) and 1.601 V of drain stress (1.601 V). The pa bench reads, at slow
@@ -600,5 +637,21 @@ default tolerance) read 3.170 and 3.612 LSB. VDDF's average
 over the two reading windows differed by at most 0.4 mV between them (1.0482 and 1.0486 V
 at code 1, 1.0515 and 1.0512 V at code 2); code 1's output angle moved 0.75 degrees and code
 2's angle against code 1 moved from 10.4 to 11.9 degrees behind the code law. What moves the
-angle was not traced. The crossing meets its row after this attempt, and the case stays as the
-row fe_passives with the planted fault fe_decap_short.
+angle was not traced. The crossing met its row after this attempt, but the function row's
+miss grew by over a tenth, so the attempt failed on that count (Whole-circuit function
+above).
+
+Attempt 3, on working copies of commit e5c99ea: the decap between the two, at 2.2, 2.3 and
+2.4 nF, with the fe bench at the three locked corners and -40 and 85 C (each run reads the
+wcs and bcs passes, so ff, wcs, 1.32 V is its fast run's wcs pass), and the function deck
+beside it (table above). The crossing at -40 C reads 40.96, 44.40, 45.96 and 47.43 degrees
+with 2, 2.2, 2.3 and 2.4 nF (50.1 with 2.6 nF), so 2.3 nF is the least decap that meets
+fe_passives and the most that keeps the function row within a tenth of its 2 nF figure at
+tt. 2.3 nF is kept: the crossing reads 45.96 / 56.7 degrees at -40 / 85 C, the locked
+corners' least margin is 54.0 degrees (fast, -40 C), and an fe run at fast with
+reltol=1e-4 read the same 45.9589 degrees. On the same working copy the start-up bench at
+fast reads 0.861 mA of static current (0.82 and 0.91 mA with 2 and 2.6 nF), and the pa
+bench at fast 18.46 / 18.34 dBm and 18.65 / 18.01% at -40 / 85 C (18.0137% at 85 C, against
+18.02 and 18.009 with 2 and 2.6 nF), 1.682 / 1.706 V of gate stress and 2.104 / 2.012 V of
+drain stress. The margin at the crossing is under a degree, and the function row at tt
+keeps 0.02 LSB of its tenth, so neither side has room for more or less decap.

@@ -346,9 +346,12 @@ poles above the unity gain. The gate resistor and the amplifier's bias resistor 
 rppd, so wcs resistors lower the bias current of the mirrors and raise the gate pole's
 resistance, while the pair's gain over the gate resistor stays about the same. These poles
 were not traced one by one. The decap on VDDF sets the dominant pole and touches neither VDDF
-nor the poles above, so it is the lever; it went from 2 nF to 2.6 nF (48,000 um^2 more).
+nor the poles above, so it is the lever; it is now 2.3 nF (24,000 um^2 more than 2 nF).
 Full-load unity gain (MHz) and the worse of no-load and full-load margin (deg), fe bench,
-working copies of commit 4b6dea0, schematic:
+schematic: 2, 2.6 and 3 nF on working copies of commit 4b6dea0, run at each crossing, and
+2.3 nF on working copies of commit e5c99ea, where the three locked corners' runs and their
+wcs and bcs passes give five of the rows, and fast at 1.08 V and slow at 1.32 V the other
+two:
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +359,8 @@ working copies of commit 4b6dea0, schematic:
    * - Corner
      - 2 nF, -40 C
      - 2 nF, 85 C
+     - 2.3 nF, -40 C
+     - 2.3 nF, 85 C
      - 2.6 nF, -40 C
      - 2.6 nF, 85 C
      - 3 nF, -40 C
@@ -363,6 +368,8 @@ working copies of commit 4b6dea0, schematic:
    * - tt
      - 47.0, 61.3
      - 25.2, 74.6
+     - 41.3, 65.0
+     - 22.1, 77.2
      - 36.9, 67.9
      - 19.6, 79.3
      - 32.2, 71.0
@@ -370,6 +377,8 @@ working copies of commit 4b6dea0, schematic:
    * - slow
      - 26.0, 78.2
      - 13.1, 90.7
+     - 22.7, 80.4
+     - 11.4, 92.1
      - 20.1, 82.1
      - 10.1, 93.2
      - 17.5, 83.9
@@ -377,6 +386,8 @@ working copies of commit 4b6dea0, schematic:
    * - fast
      - 64.2, 49.5
      - 39.1, 60.2
+     - 57.0, 54.0
+     - 34.5, 64.0
      - 51.2, 57.7
      - 30.8, 67.0
      - 45.0, 61.7
@@ -384,6 +395,8 @@ working copies of commit 4b6dea0, schematic:
    * - ss, 1.32 V, wcs
      - 49.1, 59.7
      - 24.7, 76.0
+     - 43.3, 63.5
+     - 21.6, 78.6
      - 38.7, 66.6
      - 19.2, 80.5
      - 33.8, 69.8
@@ -391,6 +404,8 @@ working copies of commit 4b6dea0, schematic:
    * - ff, 1.08 V, bcs
      - 41.0, 64.4
      - 24.6, 72.4
+     - 36.0, 67.7
+     - 21.6, 75.0
      - 32.1, 70.4
      - 19.2, 77.2
      - 28.0, 73.2
@@ -398,6 +413,8 @@ working copies of commit 4b6dea0, schematic:
    * - ss, 1.08 V, bcs
      - 22.4, 83.6
      - 11.2, 95.6
+     - 19.5, 85.3
+     - 9.7, 96.7
      - 17.3, 86.7
      - 8.6, 97.5
      - 15.0, 88.0
@@ -405,19 +422,25 @@ working copies of commit 4b6dea0, schematic:
    * - ff, 1.32 V, wcs
      - 68.0, 41.0
      - 42.3, 52.4
+     - 60.8, 46.0
+     - 37.5, 56.7
      - 54.9, 50.1
      - 33.6, 60.3
      - 48.6, 54.7
      - 29.5, 64.1
 
-The no-load margin stays at 93 degrees or more everywhere, and VDDF's DC level does not
+The no-load margin stays at 92.8 degrees or more everywhere, and VDDF's DC level does not
 move (1.3323 V at fast, -40 C, full load, with each decap). 3 nF would leave 54.7 degrees,
 but after power-up VDDF still creeps up to its no-load level at fast, and charging the
 larger decap adds to the start-up bench's static current. A deck of the regulator alone at
 no load, fast, 85 C, with the bench's 1 us ramp (schematic, run once, not kept) drew 0.615, 0.707 and
 0.774 mA from VDD2 50 to 100 ns after the ramp with 2, 2.6 and 3 nF, and 0.518, 0.543 and
 0.560 mA 250 to 300 ns after it. The start-up bench at fast read 0.975 mA with 3 nF (row 1
-mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.6 nF is kept. The fe bench keeps the crossing as a row: it
+mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.6 nF met the crossing, but it took the
+whole-circuit function error from 1.24 to 1.45 LSB at tt and from 3.17 to 3.61 LSB at slow,
+over a tenth worse on a row already missed. 2.3 nF is kept: the least decap that meets the
+crossing (45.96 degrees; 44.40 with 2.2 nF), with the function error within a tenth of its 2
+nF figure (Attempts at missed rows, Whole-circuit function). The fe bench keeps the crossing as a row: it
 measures both loops three times, with the run's own passives and then with the kit's wcs and
 bcs sheet and area values set by alterparam (cornerRES.lib and cornerCAP.lib), the
 transistors and supply of the run kept. The first pass gives fe_stability and the supply
@@ -430,10 +453,8 @@ degrees or more and are not in the row. The fe bench takes its full load from VD
 at ff and 1.08 V it loads the regulator with the slow corner's 14.6 mA, and the real load
 there was not measured. The planted fault fe_decap_short puts the decap back to 2 nF, which
 the row fe_passives catches (40.96 degrees at fast, -40 C) and fe_stability does not (49.5).
-The clean-clone CI run of commit f3d33ff read the same fe figures at the locked corners and
-caught the fault the same way. The decap's costs at the locked corners (static current,
-efficiency, the function row) are counted in Attempts at missed rows, Regulator margin with
-the passives crossed.
+The decap's costs at the locked corners (static current, efficiency, the function row) are
+counted in Attempts at missed rows, Regulator margin with the passives crossed.
 
 Efficiency reading
 ------------------

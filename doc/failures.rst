@@ -578,4 +578,18 @@ come down. The decap on VDDF went from 2 nF to 2.6 nF, which lowers the unity ga
 moving VDDF (50.1 degrees at the crossing, 57.7 at the locked corners), and the fe bench now
 measures every run again with the passives at wcs and at bcs (row fe_passives). Runs: fe
 bench on working copies of commit 4b6dea0, schematic (Benches and CPU time, Crossed
-corners).
+corners). The decap is now 2.3 nF (next entry).
+
+Regulator decap that worsened the whole-circuit function
+--------------------------------------------------------
+
+The 2.6 nF on VDDF took the function bench's error from 1.24, 3.17 and 0.81 LSB to 1.45,
+3.61 and 0.89 LSB at tt, slow and fast, over a tenth worse on a row that was already
+missed. CI passed, because a listed miss that grows fails nothing, and the change had been
+judged only on the rows it aimed at. The function error grows about in proportion to the
+decap while VDDF's averages in the reading windows move by under half a millivolt; what
+moves the angle was not traced. The decap is now 2.3 nF, the least that keeps the crossing
+at 45 degrees (45.96), and the function error reads 1.344, 3.415 and 0.844 LSB, within a
+tenth of the 2 nF figures (1.243, 3.170, 0.807). Runs: function deck and fe bench on
+working copies of commit e5c99ea, schematic with the array extracted (Attempts at missed
+rows, Whole-circuit function and Regulator margin with the passives crossed).

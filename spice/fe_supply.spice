@@ -70,9 +70,11 @@ xmsink VSS sinkg VDDF VDDF sg13_lv_pmos w=100u l=0.2u ng=10
 * PMOS in inversion leaks a tenth of what an NMOS of the same area leaks at fast, 85 C
 * (34 against 340 uA per nF at 1.32 V). The decap sets the full-load loop's dominant pole,
 * and the loop's unity gain peaks with ff transistors, wcs resistors, 1.32 V and -40 C:
-* 2 nF left 41 deg of margin there and 2.6 nF leaves 50 deg. 3 nF would leave 55 deg, but
-* VDDF still creeps up at no load after power-up, and its charging current would add 0.16
-* mA at fast to the start-up bench's static current (0.82 mA with 2 nF, limit 1 mA).
-xmdec VDDF VSS VDDF VDDF sg13_lv_pmos w=40u l=2u ng=4 m=2600 $ 2.6 nF
+* 2 nF leaves 41 deg of margin there and 2.3 nF 46 deg. More would buy margin at a cost
+* elsewhere: 2.6 nF (50 deg) raised the whole-circuit function error at tt from 1.24 to
+* 1.45 LSB, where 2.3 nF reads 1.34 (cause not traced), and each nF charges after power-up
+* (start-up bench's static current at fast 0.82, 0.86 and 0.91 mA with 2, 2.3 and 2.6 nF,
+* limit 1 mA).
+xmdec VDDF VSS VDDF VDDF sg13_lv_pmos w=40u l=2u ng=4 m=2300 $ 2.3 nF
 
 .ends fe_supply

@@ -31,10 +31,12 @@ partner's edges alike. The muxes, the two phase drivers and the 31 steering gate
 front-end regulator (fe_supply) holds near VDD2/2: an NMOS follower from VDD2 carries the
 load, an error amplifier compares VDDF with a VDD2/2 divider and sets the follower's gate,
 and a sink path catches VDDF when the phases stop. The follower's isolated p-well sits on
-VDD, and the amplifier's cascode gates on their own VDD2/2 divider. 2.6 nF of PMOS decap on
+VDD, and the amplifier's cascode gates on their own VDD2/2 divider. 2.3 nF of PMOS decap on
 VDDF sets the loop's dominant pole. The loop's margin is least with ff transistors and wcs
 resistors, a crossing that no locked corner holds, so the fe bench reads the loop with each
-run's passives and again at wcs and at bcs (row fe_passives). At slow the amplifier
+run's passives and again at wcs and at bcs (row fe_passives). 2.3 nF is the least decap
+that meets that row; more decap raises the whole-circuit function error (2.6 nF took it
+from 1.24 to 1.45 LSB at tt), and 2.3 nF keeps it within a tenth of its 2 nF figure. At slow the amplifier
 leaves VDDF about 30 mV under VDD2/2 at full load, and that error grows with the thermal
 voltage, so a quarter of the follower's gate resistor is silicided poly, whose resistance
 rises with temperature. VDDF then settles at 1.049 and 1.046 V at slow, -40 and 85 C
@@ -125,13 +127,14 @@ a constant A-B offset in the phase drivers. The ripple moves the output
 phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function bench's
 second code is settled, and its angle is 4.7 degrees (tt) and 11.9 degrees (slow) behind
 the code law in this run (read from the bench's waveforms), lost in the output stage at
-the mixed code. The 2.6 nF on VDDF moved it 1.5 degrees further behind at slow, with
-VDDF's averages in both reading windows within 0.4 mV of a 2 nF run (single runs of the
-function deck at slow, schematic with the array extracted). The design failures
+the mixed code. The decap on VDDF moves it as well: the function deck reads 1.243, 3.170
+and 0.807 LSB at tt, slow and fast with 2 nF and 1.344, 3.415 and 0.844 LSB with 2.3 nF,
+with VDDF's averages in the reading windows within 0.4 mV of each other (single runs on
+working copies, schematic with the array extracted). The design failures
 (doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
-ring in the window does not count, and the charge that the 2.6 nF inside fe_supply gives up in
+ring in the window does not count, and the charge that the 2.3 nF inside fe_supply gives up in
 the window is counted at VDD2, where the follower draws it once VDDF has settled. The pa
 bench starts the regulator where it settles at the front end's measured load. The
 80 ns settled bench reads 0.4 to 2.5% more than the pa bench at every corner and
