@@ -654,4 +654,10 @@ fast reads 0.861 mA of static current (0.82 and 0.91 mA with 2 and 2.6 nF), and 
 bench at fast 18.46 / 18.34 dBm and 18.65 / 18.01% at -40 / 85 C (18.0137% at 85 C, against
 18.02 and 18.009 with 2 and 2.6 nF), 1.682 / 1.706 V of gate stress and 2.104 / 2.012 V of
 drain stress. The margin at the crossing is under a degree, and the function row at tt
-keeps 0.02 LSB of its tenth, so neither side has room for more or less decap.
+keeps 0.02 LSB of its tenth, so neither side has room for more or less decap. The
+clean-clone CI run of commit a15a3c8 read the same fe, function, start-up and fast pa
+figures, and every row that held with 2.6 nF still holds at every corner. Of the listed
+misses, the stress rows moved by 1 mV at most, efficiency at slow, 85 C and the mismatch
+sample stayed, and the ripple sideband at tt read -26.5 dBc against -26.9 with 2.6 nF and
+-26.2 with 2 nF (CI runs of d01162c and b39bb78): 0.4 dB, 4.7% in sideband amplitude,
+within the bench's accuracy of about 1 dB.

@@ -10,10 +10,9 @@ then costs about what its schematic did. A nanosecond of the whole core costs ab
 65 s of CPU at tt.
 
 The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit d01162c on an 8-core AMD EPYC machine (gear with KLU at the default tolerance),
-where ``.ci/run`` took 42 minutes and ``make test`` 2,519 s (46 minutes and 2,559 s for
-commit f3d33ff, 45 minutes and 2,714 s for commit b39bb78, on the same kind of host). Every
-row figure of the d01162c run equals that of the f3d33ff run. Eight runs share the cores, so
+of commit a15a3c8 on an 8-core AMD EPYC machine (gear with KLU at the default tolerance),
+where ``.ci/run`` took 36 minutes and ``make test`` 2,147 s (42 minutes and 2,519 s for
+commit d01162c, 46 minutes and 2,559 s for commit f3d33ff, on the same kind of host). Eight runs share the cores, so
 these are close to wall time under load. The CI run of commit f6b5efb ran on a 2.0 GHz Xeon
 and took 81 minutes, and the same runs took 1.7 to 2.0 times as long there, so the total
 depends on the host as much as on the benches. The phase bench prints the time of its main
@@ -34,39 +33,39 @@ and the ripple bench one time for each of its two halves.
        3, mid-pulse enable change, sector change 3 to 4
      - 1.67 plus 14.5
      - 7
-     - 424 to 481
-     - 54
+     - 371 to 440
+     - 48
    * - startup
      - 1 us 2:1 ramp, phases for 13 ns with every cell idle, 222 ns hold, 1 us ramp down
      - 2,400
      - 3
-     - 418 to 516
-     - 23
+     - 390 to 440
+     - 21
    * - phase
      - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
        periods, pre-run over two sectors for VDDF
      - 13.75 plus 3.44
      - 3 + 8
-     - 193 to 234 (main run)
-     - 40 for the main runs, about 55 with the pre-runs (b39bb78)
+     - 177 to 218 (main run)
+     - 35 for the main runs, about 55 with the pre-runs (b39bb78)
    * - ripple
      - s0a31b0 with 25 mV at 20 MHz on VDD, then the same with the ripple reversed
      - 2 x 10.5
      - 3
-     - 597 to 637 for the pair (276 to 335 a half)
-     - 31
+     - 515 to 548 for the pair (249 to 277 a half)
+     - 27
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
-     - 572
-     - 10
+     - 493
+     - 8
    * - function
      - decoder in d_cosim, reset, s0a31b0, then s3a10b9
      - 20.45
      - 3
-     - 669 to 916
-     - 41
+     - 568 to 738
+     - 33
    * - fe, supply
      - regulator alone (.ac, with the run's passives, then at wcs and at bcs), package and decoupling with the core as current sources
      - 
@@ -77,14 +76,14 @@ and the ripple bench one time for each of its two halves.
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
-     - 201 to 240, 459 s for the configuration's spec check on two cores
-     - 11
+     - 172 to 205, 405 s for the configuration's spec check on two cores
+     - 10
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
-     - 208 to 261 (main run)
-     - about 15 with the pre-runs
+     - 170 to 200 (main run)
+     - about 13 with the pre-runs
    * - fault fe_decap_short
      - fe bench at the three corners and both temperatures on a copy with the smaller decap
      - 
@@ -92,12 +91,12 @@ and the ripple bench one time for each of its two halves.
      - seconds
      - 0
 
-The specification check took 36 minutes (2,161 s) and the two planted faults 6 more (332
+The specification check took 31 minutes (1,862 s) and the two planted faults 4 more (261
 s).
 The pa bench's pre-run adds 1.67 ns to each pa run, about a tenth of its CPU (the deck's
 first 4.2 ns took 145 to 180 s with it and 116 to 140 s without, in single runs at the six
 corner and temperature points beside other jobs). The ripple bench
-prints one time for each half (276 to 335 s in this run). The table of b39bb78 gave 317 to
+prints one time for each half (249 to 277 s in this run). The table of b39bb78 gave 317 to
 365 s a run, the size of one half, so it most likely counted one of the two lines; that
 run's logs were not kept, so this was not checked.
 

@@ -831,8 +831,8 @@ b39bb78 unless a row names single runs.
      - fe bench at every corner, -40 and 85 C: worst 49.5 deg at fast, -40 C (52.2 before).
        At the crossing ff, wcs, 1.32 V, -40 C it falls from 44.6 to 41.0 deg (single fe
        runs on working copies). The decap on VDDF is now 2.3 nF: the worst locked margin is
-       54.0 deg, and the row fe_passives reads the crossing at every run (45.96 deg, single
-       fe runs). 2.6 nF read 50.1 deg but worsened the function row by over a tenth.
+       54.0 deg, and the row fe_passives reads the crossing at every run (45.96 deg, CI
+       run of a15a3c8). 2.6 nF read 50.1 deg but worsened the function row by over a tenth.
    * - V6
      - The resistor is 9 to 12% higher at 27 C too, so VDDF at tt, 27 C rises by about
        10 mV and the start states move.

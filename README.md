@@ -68,34 +68,33 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit d01162c on 8 cores (gear
-with KLU at ngspice's default tolerance), unless a row names another run; the run of
-commit f3d33ff read every row figure the same. Rows on the pa
+Every figure below comes from the clean-clone CI run of commit a15a3c8 on 8 cores (gear
+with KLU at ngspice's default tolerance), unless a row names another run. Rows on the pa
 bench name their temperatures. The output array is simulated from its extraction
 (capacitance only, fingers merged); every other block is schematic with estimated wire
-loads. The run passed (.ci/run exited 0 after 42 minutes, `make test` 2,519 s): pawcap ended
+loads. The run passed (.ci/run exited 0 after 36 minutes, `make test` 2,147 s): pawcap ended
 SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF
 OPEN is not a sign-off.
 
 | Row | Limit | tt | fast | slow | Status |
 |---|---|---|---|---|---|
 | peak power (pa.pout_dbm), -40 / 85 C | at least 15 dBm | 17.35 / 17.21 | 18.46 / 18.34 | 15.33 / 15.09 | met |
-| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 19.03 / 18.51 | 18.64 / 18.01 | 18.07 / 17.34 (settled bench 18.43 / 17.80 with 2 nF on VDDF, single runs) | fails at slow, 85 C |
+| efficiency (pa.efficiency_pct), -40 / 85 C | at least 18% | 19.04 / 18.52 | 18.65 / 18.01 | 18.08 / 17.34 (settled bench 18.43 / 17.80 with 2 nF on VDDF, single runs) | fails at slow, 85 C |
 | supply power (pa.ptotal_mw), 27 C | at most 400 mW | 285.0 | | | met |
-| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.530 / 1.557 | 1.684 / 1.709 | 1.338 / 1.363 | open |
-| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.932 / 1.906 | 2.103 / 2.012 | 1.693 / 1.658 | open |
+| gate stress (pa.vgate_max_v), -40 / 85 C | at most 1.45 V | 1.530 / 1.558 | 1.682 / 1.706 | 1.338 / 1.363 | open |
+| drain stress (pa.vds_max_v), -40 / 85 C | at most 1.9 V | 1.930 / 1.905 | 2.104 / 2.012 | 1.694 / 1.658 | open |
 | gate stress at power-up and power-down (startup.vgate_max_v) | at most 1.45 V | 1.359 | 1.510 | 1.233 | open (fast) |
 | drain stress at power-up and power-down (startup.vds_max_v) | at most 1.9 V | 1.486 | 1.601 | 1.344 | met |
-| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.51 | 0.91 | 0.37 | met |
+| static current before and after the phases run (startup.static_ma) | at most 1 mA | 0.47 | 0.86 | 0.34 | met |
 | p-well forward bias (startup.well_forward_v, own row) | at most 0.3 V | under 1 mV | under 1 mV | under 1 mV | met |
-| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.29 | 1.58 | 0.86 | met |
-| phase steps, 8 mismatch samples at tt | at most 4 deg | 2.14 to 4.33, sample 8 above 4 | | | open |
+| phase steps, summed A and B outputs (phase.step_error_deg) | at most 4 deg | 1.29 | 1.59 | 0.86 | met |
+| phase steps, 8 mismatch samples at tt | at most 4 deg | 2.10 to 4.33, sample 8 above 4 | | | open |
 | steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.2 / 49.5 | 48.2 / 48.3 | 47.7 / 48.4 | met |
-| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.9 | -33.8 | -20.0 | open (tt, slow) |
+| ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.5 | -33.5 | -20.0 | open (tt, slow) |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.09 | | | met |
-| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.45 | 0.89 | 3.61 | open (tt, slow) |
-| front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 67.9 | 57.7 | 82.1 | met |
-| the same with the passives of each run, at wcs and at bcs (fe.phase_margin_passives_deg, own row) | at least 45 deg | 64.8 | 50.1 | 82.1 | met |
+| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.34 | 0.84 | 3.42 | open (tt, slow) |
+| front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 65.0 | 54.0 | 80.4 | met |
+| the same with the passives of each run, at wcs and at bcs (fe.phase_margin_passives_deg, own row) | at least 45 deg | 61.6 | 46.0 | 80.4 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
 | array alone (array.pout_dbm, pa_array configuration) | at least 15 dBm | 17.33 | 18.38 | 15.48 | met |
 | model agreement, decoder bench and reset, flow | | not built | | | open |
@@ -125,7 +124,7 @@ start-up gate stress at fast sits on the mux's output NAND (1.510 V). Phase step
 miss in one sample of eight (sample 8 in this run, 4.33 degrees), where earlier runs placed
 a constant A-B offset in the phase drivers. The ripple moves the output
 phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function bench's
-second code is settled, and its angle is 4.7 degrees (tt) and 11.9 degrees (slow) behind
+second code is settled, and its angle is 4.3 degrees (tt) and 11.2 degrees (slow) behind
 the code law in this run (read from the bench's waveforms), lost in the output stage at
 the mixed code. The decap on VDDF moves it as well: the function deck reads 1.243, 3.170
 and 0.807 LSB at tt, slow and fast with 2 nF and 1.344, 3.415 and 0.844 LSB with 2.3 nF,
