@@ -545,7 +545,7 @@ default tolerance), read:
 
 With 2.3 nF the figure stays within a tenth of its 2 nF value at every corner (8.1%, 7.7%
 and 4.6% above it), where 2.4 nF already passes a tenth at tt (11.1%). The figure grows
-about in proportion to the decap, while VDDF's averages in the reading windows hardly move
+about linearly with the decap, while VDDF's averages in the reading windows hardly move
 (0.4 mV between 2 and 2.6 nF at slow). What moves the angle was not traced. At tt the same
 deck at reltol=1e-4 read 1.2365 and 1.3415 LSB with 2 and 2.3 nF (8.5% apart, against
 8.1% at the default tolerance; 1,253 s of CPU a run), so the tenth does not hang on the
@@ -645,8 +645,8 @@ Attempt 3, on working copies of commit e5c99ea: the decap between the two, at 2.
 2.4 nF, with the fe bench at the three locked corners and -40 and 85 C (each run reads the
 wcs and bcs passes, so ff, wcs, 1.32 V is its fast run's wcs pass), and the function deck
 beside it (table above). The crossing at -40 C reads 40.96, 44.40, 45.96 and 47.43 degrees
-with 2, 2.2, 2.3 and 2.4 nF (50.1 with 2.6 nF), so 2.3 nF is the least decap that meets
-fe_passives and the most that keeps the function row within a tenth of its 2 nF figure at
+with 2, 2.2, 2.3 and 2.4 nF (50.1 with 2.6 nF), so of the values tried 2.3 nF is the only
+one that meets fe_passives and keeps the function row within a tenth of its 2 nF figure at
 tt. 2.3 nF is kept: the crossing reads 45.96 / 56.7 degrees at -40 / 85 C, the locked
 corners' least margin is 54.0 degrees (fast, -40 C), and an fe run at fast with
 reltol=1e-4 read the same 45.9589 degrees. On the same working copy the start-up bench at
@@ -660,4 +660,7 @@ figures, and every row that held with 2.6 nF still holds at every corner. Of the
 misses, the stress rows moved by 1 mV at most, efficiency at slow, 85 C and the mismatch
 sample stayed, and the ripple sideband at tt read -26.5 dBc against -26.9 with 2.6 nF and
 -26.2 with 2 nF (CI runs of d01162c and b39bb78): 0.4 dB, 4.7% in sideband amplitude,
-within the bench's accuracy of about 1 dB.
+within the bench's accuracy of about 1 dB. Efficiency at fast, 85 C keeps 0.014 points:
+the first 4.2 ns of that CI run's pa deck at fast, 85 C read 18.01371% at the default
+tolerance and 18.01363% at reltol=1e-4 (single runs, schematic with the array extracted,
+122 and 116 s of CPU), so the verdict does not hang on the tolerance.

@@ -435,11 +435,9 @@ larger decap adds to the start-up bench's static current. A deck of the regulato
 no load, fast, 85 C, with the bench's 1 us ramp (schematic, run once, not kept) drew 0.615, 0.707 and
 0.774 mA from VDD2 50 to 100 ns after the ramp with 2, 2.6 and 3 nF, and 0.518, 0.543 and
 0.560 mA 250 to 300 ns after it. The start-up bench at fast read 0.975 mA with 3 nF (row 1
-mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.6 nF met the crossing, but it took the
-whole-circuit function error from 1.24 to 1.45 LSB at tt and from 3.17 to 3.61 LSB at slow,
-over a tenth worse on a row already missed. 2.3 nF is kept: the least decap that meets the
-crossing (45.96 degrees; 44.40 with 2.2 nF), with the function error within a tenth of its 2
-nF figure (Attempts at missed rows, Whole-circuit function). The fe bench keeps the crossing as a row: it
+mA; 0.82 mA with 2 nF in the CI run of b39bb78). 2.3 nF is kept, the least of the values
+tried that meets the crossing (45.96 degrees; 44.40 with 2.2 nF); more decap raises the
+whole-circuit function error (Attempts at missed rows, Whole-circuit function). The fe bench keeps the crossing as a row: it
 measures both loops three times, with the run's own passives and then with the kit's wcs and
 bcs sheet and area values set by alterparam (cornerRES.lib and cornerCAP.lib), the
 transistors and supply of the run kept. The first pass gives fe_stability and the supply

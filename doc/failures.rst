@@ -586,10 +586,11 @@ Regulator decap that worsened the whole-circuit function
 The 2.6 nF on VDDF took the function bench's error from 1.24, 3.17 and 0.81 LSB to 1.45,
 3.61 and 0.89 LSB at tt, slow and fast, over a tenth worse on a row that was already
 missed. CI passed, because a listed miss that grows fails nothing, and the change had been
-judged only on the rows it aimed at. The function error grows about in proportion to the
+judged only on the rows it aimed at. The function error grows about linearly with the
 decap while VDDF's averages in the reading windows move by under half a millivolt; what
-moves the angle was not traced. The decap is now 2.3 nF, the least that keeps the crossing
-at 45 degrees (45.96), and the function error reads 1.344, 3.415 and 0.844 LSB, within a
+moves the angle was not traced. The decap is now 2.3 nF, which of the values tried (2.2, 2.3,
+2.4 nF) is the only one that keeps the crossing at 45 degrees (45.96) and the function row
+within a tenth, and the function error reads 1.344, 3.415 and 0.844 LSB, within a
 tenth of the 2 nF figures (1.243, 3.170, 0.807). Runs: function deck and fe bench on
 working copies of commit e5c99ea, schematic with the array extracted (Attempts at missed
 rows, Whole-circuit function and Regulator margin with the passives crossed).

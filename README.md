@@ -35,8 +35,7 @@ VDD, and the amplifier's cascode gates on their own VDD2/2 divider. 2.3 nF of PM
 VDDF sets the loop's dominant pole. The loop's margin is least with ff transistors and wcs
 resistors, a crossing that no locked corner holds, so the fe bench reads the loop with each
 run's passives and again at wcs and at bcs (row fe_passives). 2.3 nF is the least decap
-that meets that row; more decap raises the whole-circuit function error (2.6 nF took it
-from 1.24 to 1.45 LSB at tt), and 2.3 nF keeps it within a tenth of its 2 nF figure. At slow the amplifier
+that meets that row, and more would raise the whole-circuit function error (below). At slow the amplifier
 leaves VDDF about 30 mV under VDD2/2 at full load, and that error grows with the thermal
 voltage, so a quarter of the follower's gate resistor is silicided poly, whose resistance
 rises with temperature. VDDF then settles at 1.049 and 1.046 V at slow, -40 and 85 C
@@ -127,9 +126,10 @@ phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function b
 second code is settled, and its angle is 4.3 degrees (tt) and 11.2 degrees (slow) behind
 the code law in this run (read from the bench's waveforms), lost in the output stage at
 the mixed code. The decap on VDDF moves it as well: the function deck reads 1.243, 3.170
-and 0.807 LSB at tt, slow and fast with 2 nF and 1.344, 3.415 and 0.844 LSB with 2.3 nF,
-with VDDF's averages in the reading windows within 0.4 mV of each other (single runs on
-working copies, schematic with the array extracted). The design failures
+and 0.807 LSB at tt, slow and fast with 2 nF and 1.344, 3.415 and 0.844 LSB with 2.3 nF
+(single runs on working copies of commit e5c99ea, schematic with the array extracted),
+although VDDF's averages in the reading windows moved by at most 0.4 mV between 2 and 2.6
+nF at slow (single runs of the function deck of the CI run of commit f3d33ff). The design failures
 (doc/failures.rst) give each cause that was found.
 
 Efficiency and supply power are read at the decoupling's own terminals, so that the package
