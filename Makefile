@@ -54,8 +54,10 @@ build/layout/pa_array.gds: layout/pa_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+# the kit's deck through sign-off, then LU.b judged on every part of the N+ diffusion
 drc: layout
 	signoff run $(ARRAY_CONFIG) --only drc
+	python3 scripts/latchup.py build/layout/pa_array.gds
 
 lvs: layout
 	signoff run $(ARRAY_CONFIG) --only lvs

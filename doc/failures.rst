@@ -594,3 +594,17 @@ within a tenth, and the function error reads 1.344, 3.415 and 0.844 LSB, within 
 tenth of the 2 nF figures (1.243, 3.170, 0.807). Runs: function deck and fe bench on
 working copies of commit e5c99ea, schematic with the array extracted (Attempts at missed
 rows, Whole-circuit function and Regulator margin with the passives crossed).
+
+Output array's NMOS too far from a substrate tie
+------------------------------------------------
+
+The array's only substrate tie ran under the VSS rail, 21.6 um above the lower end of each
+slice's decap and 23 um below the upper end of each Mn2, over the 20 um of latch-up rule
+LU.b. The kit's deck missed it because it passes a whole diffusion shape once any of it
+lies within 20 um of a tie, and it counts the keepers' isolated p-well taps, which do not
+tie the substrate. Tie columns now run off that tie between the slots below the rail and
+beside each Mn stack above it, and every part of the NMOS diffusion lies within 6.55 um of
+a substrate tie. scripts/latchup.py judges each part of the diffusion against the ties of
+its own well; `make drc` runs it, and tests/latchup.test runs it on the array and on a copy
+with the columns beside the Mn stacks left out. Runs: scripts/latchup.py on the GDS of
+`make layout`.

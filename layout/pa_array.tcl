@@ -329,6 +329,21 @@ set y2 [expr {[lindex $vss_rail 1] - 1.0}]
 tap ptap 0.5 $y1 [expr {$width - 0.5}] $y2
 foreach layer {via1 via2} {rect $layer 0.5 $y1 [expr {$width - 0.5}] $y2}
 
+# Tie columns off that strip keep every part of the NMOS diffusion within 20 um of a
+# substrate tie (LU.b): from the decap's lower end (21.6 um below the strip) between slots,
+# and up to Mn2's upper end (23 um above it) left of each Mn stack. The keepers' p-well
+# tap ties only the isolated p-well, so it does not count for Mn1 and Mn2.
+set low [expr {$decap_y - $decap_half - 0.57}]
+set high [expr {$mn2_y + $half - 1.0}]
+for {set i 1} {$i <= $slices + 2} {incr i} {
+    set x [expr {$i * $pitch}]
+    tap ptap [expr {$x - 0.3}] $low [expr {$x + 0.3}] $y1
+}
+for {set i 1} {$i <= $slices + 1} {incr i} {
+    set x [expr {$i * $pitch + 2.2}]
+    tap ptap $x $y2 [expr {$x + 0.6}] $high
+}
+
 # n-well of the PMOS pairs, tied to VDD2 along the top and between slots
 set left [expr {$pitch - 0.3}]
 set right [expr {$dummy + $pitch + 0.3}]

@@ -58,8 +58,13 @@ of it damped by 0.15 ohm.
 
 The output array is drawn in Magic from the kit's generators (layout/pa_array.tcl): 31
 slices and a dummy slot at a 14 um pitch, with dummy capacitor units at both ends and the
-top plate on TopMetal1, 476 by 91 um (43,340 um^2). It is DRC clean and matches its
-schematic in LVS. Every bench simulates its capacitance extraction, with each device's
+top plate on TopMetal1, 476 by 91 um (43,340 um^2). It is clean in the kit's DRC deck
+and matches its schematic in LVS. Tie columns off the substrate tie under the VSS rail keep
+every part of its NMOS diffusion within 6.55 um of a substrate tie, where latch-up rule LU.b
+asks for 20 um; scripts/latchup.py reads this from the GDS of `make layout`, and `make drc`
+and the tests run it. That script judges each part of the diffusion, where the kit's deck
+passes a whole shape once any of it comes within 20 um of a tie, and it counts a tie only
+for its own p-well. Every bench simulates its capacitance extraction, with each device's
 parallel fingers merged into one instance (scripts/mergefingers.tcl). The muxes, drivers
 and cells stay schematic, with estimated wire loads.
 
@@ -164,10 +169,11 @@ stops `make sim` with an error before anything runs.
 The project needs these tools on the PATH: `signoff` (the sign-off command of this
 machine, which runs the benches and judges every row), ngspice 45 with the OSDI models of
 IHP SG13G2 under $PDK_ROOT, Icarus Verilog 13 (ngspice's d_cosim loads its ivlng
-library), Magic 8.3 with the kit's setup, tclsh 8.6 and GNU make. The PNG of the layout
-needs KLayout's Python module ($PYTHON_EXE). Only a last line of SIGNOFF PASS from `signoff run` is
-signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
-reason.
+library), Magic 8.3 with the kit's setup, KLayout 0.30 with its Python module (the latch-up
+check; .ci/run installs the module from PyPI where python3 lacks it), tclsh 8.6 and GNU
+make. The PNG of the layout needs KLayout's Python module ($PYTHON_EXE). Only a last line
+of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing
+item stands in signoff/pending with its reason.
 
 ## Supplies
 
@@ -195,7 +201,7 @@ row counts returned power as zero.
 | spice/ | one block a file, and spice/bench/ with the match, package, phase sources, control buffers, the regulator's loaded state, the regulator copies for the pa bench's start and the copy of its decoupling for the efficiency reading, the level-shifter latches' start state and the shared front end of the phase benches |
 | layout/ | the Magic script that draws the output array |
 | benches/ | ngspice decks, one a bench, and the .control parts that the pa and settled benches share (loaded_start.ctl, peak_window.ctl); benches/gen/ holds files written by scripts/controls.tcl and scripts/stress.tcl |
-| scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, opencore.tcl, which opens the core for `make power` and the pa bench, and mergefingers.tcl, which merges the extracted array's fingers |
+| scripts/ | measurement (measure.tcl, post.tcl), control-line and stress-probe generators, opencore.tcl, which opens the core for `make power` and the pa bench, mergefingers.tcl, which merges the extracted array's fingers, and latchup.py, which judges latch-up rule LU.b on the array's GDS |
 | rtl/ | the decoder |
 | signoff/ | the configurations (pawcap.toml for the core, pa_array.toml for the drawn array), the locked limits and the pending list |
 | doc/ | design review, design failures, bench CPU times and simulator options, the stress attempts, the attempts at every open row, the layout picture and its generator |
