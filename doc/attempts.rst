@@ -663,4 +663,8 @@ sample stayed, and the ripple sideband at tt read -26.5 dBc against -26.9 with 2
 within the bench's accuracy of about 1 dB. Efficiency at fast, 85 C keeps 0.014 points:
 the first 4.2 ns of that CI run's pa deck at fast, 85 C read 18.01371% at the default
 tolerance and 18.01363% at reltol=1e-4 (single runs, schematic with the array extracted,
-122 and 116 s of CPU), so the verdict does not hang on the tolerance.
+122 and 116 s of CPU), so the verdict does not hang on the tolerance. With the array's
+substrate tie columns (commit 57fb2d5) the row reads 18.0127% in that commit's CI run, and
+the first 4.2 ns of the pa deck at fast, 85 C on a working copy of that tree read 18.01274%
+at the default tolerance and 18.01267% at reltol=1e-4 (single runs, 266 s of CPU each on a
+2.0 GHz Xeon).

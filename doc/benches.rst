@@ -15,7 +15,9 @@ where ``.ci/run`` took 36 minutes and ``make test`` 2,147 s (42 minutes and 2,51
 commit d01162c, 46 minutes and 2,559 s for commit f3d33ff, on the same kind of host). Eight runs share the cores, so
 these are close to wall time under load. The CI run of commit f6b5efb ran on a 2.0 GHz Xeon
 and took 81 minutes, and the same runs took 1.7 to 2.0 times as long there, so the total
-depends on the host as much as on the benches. The phase bench prints the time of its main
+depends on the host as much as on the benches. The CI run of commit 57fb2d5, which adds
+only substrate tie columns to the array, ran on a 2.0 GHz Xeon too and took 84 minutes
+(``make test`` 4,847 s). The phase bench prints the time of its main
 run only. The pa and settled benches print the time of all their runs, pre-run included,
 and the ripple bench one time for each of its two halves.
 

@@ -72,11 +72,11 @@ and cells stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit a15a3c8 on 8 cores (gear
-with KLU at ngspice's default tolerance), unless a row names another run. Rows on the pa
+Every figure below comes from the clean-clone CI run of commit 57fb2d5 on an 8-core 2.0 GHz
+Xeon (gear with KLU at ngspice's default tolerance), unless a row names another run. Rows on the pa
 bench name their temperatures. The output array is simulated from its extraction
 (capacitance only, fingers merged); every other block is schematic with estimated wire
-loads. The run passed (.ci/run exited 0 after 36 minutes, `make test` 2,147 s): pawcap ended
+loads. The run passed (.ci/run exited 0 after 84 minutes, `make test` 4,847 s): pawcap ended
 SIGNOFF OPEN, with every failing item on the pending list, and pa_array SIGNOFF PASS. SIGNOFF
 OPEN is not a sign-off.
 
@@ -96,7 +96,7 @@ OPEN is not a sign-off.
 | steering-gate duty, all 31 gates (phase.duty_min_pct / duty_max_pct, own rows) | 45 to 55% | 49.2 / 49.5 | 48.2 / 48.3 | 47.7 / 48.4 | met |
 | ripple sidebands, sign-reversed pair (ripple.sideband_dbc) | at most -30 dBc | -26.5 | -33.5 | -20.0 | open (tt, slow) |
 | count tracking (count.inl_lsb) | at most 0.5 LSB | 0.09 | | | met |
-| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.34 | 0.84 | 3.42 | open (tt, slow) |
+| whole-circuit function, s0a31b0 then s3a10b9 (function.code_error_lsb) | at most 1 LSB | 1.35 | 0.84 | 3.42 | open (tt, slow) |
 | front-end supply stability (fe.phase_margin_deg), worse of -40 / 85 C | at least 45 deg | 65.0 | 54.0 | 80.4 | met |
 | the same with the passives of each run, at wcs and at bcs (fe.phase_margin_passives_deg, own row) | at least 45 deg | 61.6 | 46.0 | 80.4 | met |
 | VDD2 ring for alternating codes (supply.ring_vdd2_mv, own row) | at most 50 mV | 43.1 | 46.0 | 39.9 | met |
@@ -129,7 +129,7 @@ miss in one sample of eight (sample 8 in this run, 4.33 degrees), where earlier 
 a constant A-B offset in the phase drivers. The ripple moves the output
 phase by 4.4 ps at tt and 7.8 ps at slow against a 4.2 ps budget. The function bench's
 second code is settled, and its angle is 4.3 degrees (tt) and 11.2 degrees (slow) behind
-the code law in this run (read from the bench's waveforms), lost in the output stage at
+the code law in the CI run of commit a15a3c8 (read from the bench's waveforms), lost in the output stage at
 the mixed code. The decap on VDDF moves it as well: the function deck reads 1.243, 3.170
 and 0.807 LSB at tt, slow and fast with 2 nF and 1.344, 3.415 and 0.844 LSB with 2.3 nF
 (single runs on working copies of commit e5c99ea, schematic with the array extracted),
