@@ -9,15 +9,16 @@ capacitors, where Magic's own netlist has 1,502 devices; the array alone with it
 then costs about what its schematic did. A nanosecond of the whole core costs about 55 to
 65 s of CPU at tt.
 
-The times below are ngspice's "Total analysis time" of each run in the clean-clone CI run
-of commit a15a3c8 on an 8-core AMD EPYC machine (gear with KLU at the default tolerance),
-where ``.ci/run`` took 36 minutes and ``make test`` 2,147 s (42 minutes and 2,519 s for
-commit d01162c, 46 minutes and 2,559 s for commit f3d33ff, on the same kind of host). Eight runs share the cores, so
-these are close to wall time under load. The CI run of commit f6b5efb ran on a 2.0 GHz Xeon
-and took 81 minutes, and the same runs took 1.7 to 2.0 times as long there, so the total
-depends on the host as much as on the benches. The CI run of commit 57fb2d5, which adds
-only substrate tie columns to the array, ran on a 2.0 GHz Xeon too and took 84 minutes
-(``make test`` 4,847 s). The phase bench prints the time of its main
+The times below are ngspice's "Total analysis time" of each run in two clean-clone CI runs
+(gear with KLU at the default tolerance). The run of commit a15a3c8 was on an 8-core AMD
+EPYC machine, where ``.ci/run`` took 36 minutes and ``make test`` 2,147 s (42 minutes and
+2,519 s for commit d01162c, 46 minutes and 2,559 s for commit f3d33ff, on the same kind of
+host). The run of commit 57fb2d5, whose circuit differs only by the array's substrate tie
+columns, was on an 8-core 2.0 GHz Xeon, where ``.ci/run`` took 84 minutes and ``make test``
+4,847 s, over the 60 minutes the whole run should keep to; each run took 2.0 to 2.3 times as
+long there. Eight runs share the cores, so these are close to wall time under load. The CI
+run of commit f6b5efb, on the same kind of Xeon, took 81 minutes, so the total depends on
+the host as much as on the benches. The phase bench prints the time of its main
 run only. The pa and settled benches print the time of all their runs, pre-run included,
 and the ripple bench one time for each of its two halves.
 
@@ -28,8 +29,11 @@ and the ripple bench one time for each of its two halves.
      - Content
      - ns
      - Runs
-     - s a run
-     - CPU min in all
+     - s a run, a15a3c8
+     - CPU min in all, a15a3c8
+     - s a run, 57fb2d5
+     - CPU min in all, 57fb2d5
+
    * - pa
      - pre-run for the regulator's start, quiet start, s0a31b0, four stress codes in sector
        3, mid-pulse enable change, sector change 3 to 4
@@ -37,12 +41,18 @@ and the ripple bench one time for each of its two halves.
      - 7
      - 371 to 440
      - 48
+     - 857 to 978
+     - 109
+
    * - startup
      - 1 us 2:1 ramp, phases for 13 ns with every cell idle, 222 ns hold, 1 us ramp down
      - 2,400
      - 3
      - 390 to 440
      - 21
+     - 862 to 1,004
+     - 46
+
    * - phase
      - front end and 31 steering gates with their next stages, eight sectors of 4 1/8
        periods, pre-run over two sectors for VDDF
@@ -50,51 +60,74 @@ and the ripple bench one time for each of its two halves.
      - 3 + 8
      - 177 to 218 (main run)
      - 35 for the main runs, about 55 with the pre-runs (b39bb78)
+     - 407 to 485 (main run, corners and samples)
+     - 79 for the main runs
+
    * - ripple
      - s0a31b0 with 25 mV at 20 MHz on VDD, then the same with the ripple reversed
      - 2 x 10.5
      - 3
      - 515 to 548 for the pair (249 to 277 a half)
      - 27
+     - 1,059 to 1,134 for the pair (518 to 573 a half)
+     - 55
+
    * - count
      - counts 0 to 31 in 8 steps on phiA
      - 20.3
      - 1
      - 493
      - 8
+     - 988
+     - 16
+
    * - function
      - decoder in d_cosim, reset, s0a31b0, then s3a10b9
      - 20.45
      - 3
      - 568 to 738
      - 33
+     - 1,195 to 1,583
+     - 72
+
    * - fe, supply
      - regulator alone (.ac, with the run's passives, then at wcs and at bcs), package and decoupling with the core as current sources
      - 
      - 6 + 3
      - seconds
      - 0
+     - seconds
+     - 0
+
    * - array (pa_array configuration)
      - extracted array with 31 level shifters and driver pairs, s0a31b0
      - 3.5
      - 3
      - 172 to 205, 405 s for the configuration's spec check on two cores
      - 10
+     - 396 to 481, 974 s for the configuration's spec check on two cores
+     - 23
+
    * - fault mux_input_slip
      - phase bench at the three corners on a copy with the slip
      - 13.75 plus 3.44
      - 3
      - 170 to 200 (main run)
      - about 13 with the pre-runs
+     - 386 to 448 (main run)
+     - 21 for the main runs
+
    * - fault fe_decap_short
      - fe bench at the three corners and both temperatures on a copy with the smaller decap
      - 
      - 6
      - seconds
      - 0
+     - seconds
+     - 0
 
 The specification check took 31 minutes (1,862 s) and the two planted faults 4 more (261
-s).
+s) in the run of a15a3c8, and 70 minutes (4,183 s) and 10 more (598 s) in the run of 57fb2d5.
 The pa bench's pre-run adds 1.67 ns to each pa run, about a tenth of its CPU (the deck's
 first 4.2 ns took 145 to 180 s with it and 116 to 140 s without, in single runs at the six
 corner and temperature points beside other jobs). The ripple bench

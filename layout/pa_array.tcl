@@ -332,7 +332,12 @@ foreach layer {via1 via2} {rect $layer 0.5 $y1 [expr {$width - 0.5}] $y2}
 # Tie columns off that strip keep every part of the NMOS diffusion within 20 um of a
 # substrate tie (LU.b): from the decap's lower end (21.6 um below the strip) between slots,
 # and up to Mn2's upper end (23 um above it) left of each Mn stack. The keepers' p-well
-# tap ties only the isolated p-well, so it does not count for Mn1 and Mn2.
+# tap ties only the isolated p-well, so it does not count for Mn1 and Mn2. Each column has
+# 0.6 um of contacts, as the n-well's columns. The lower ones sit on the slot edges, their
+# diffusion 2.26 um from the decaps', and their contacts start 0.57 um below the decaps'
+# diffusion; the upper ones sit 2.2 um into the slot, their diffusion 2.1 um from the
+# neighbour's isolated well and 2.6 um from the Mn stack, and their contacts stop 1 um short
+# of Mn2's upper end, 1.25 um of diffusion clear of the PMOS n-well above it.
 set low [expr {$decap_y - $decap_half - 0.57}]
 set high [expr {$mn2_y + $half - 1.0}]
 for {set i 1} {$i <= $slices + 2} {incr i} {

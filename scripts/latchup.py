@@ -53,13 +53,11 @@ def covers(ties, radius_um, diffusion, dbu):
     return (diffusion - grown(ties, radius_um / dbu)).is_empty()
 
 
-def worst_distance(diffusion, ties, dbu, limit_um):
+def worst_distance(diffusion, ties, dbu, covered_at_limit):
     """Smallest growth of the ties, to STEP_UM, that covers all of the diffusion; None if the well has no tie."""
-    if diffusion.is_empty():
-        return 0.0
     if ties.is_empty():
         return None
-    low, high = 0.0, limit_um
+    low, high = (0.0, LIMIT_UM) if covered_at_limit else (LIMIT_UM, 2 * LIMIT_UM)
     while not covers(ties, high, diffusion, dbu):
         low, high = high, 2 * high
     while high - low > STEP_UM:
@@ -77,7 +75,6 @@ def main():
     path = sys.argv[1]
     if not os.path.isfile(path):
         fail("no file " + path)
-    limit = LIMIT_UM
     layout = db.Layout()
     try:
         layout.read(path)
@@ -121,21 +118,21 @@ def main():
         diffusion, own_ties = nplus & well, ties & well
         if diffusion.is_empty():
             continue
-        distance = worst_distance(diffusion, own_ties, dbu, limit)
+        rest = diffusion if own_ties.is_empty() else diffusion - grown(own_ties, LIMIT_UM / dbu)
+        distance = worst_distance(diffusion, own_ties, dbu, rest.is_empty())
         if distance is None:
             distance = math.inf
         if distance > worst[0]:
             worst = (distance, name)
-        rest = diffusion if own_ties.is_empty() else diffusion - grown(own_ties, limit / dbu)
         for part in rest.each():
             box = part.bbox()
             beyond.append("  beyond %g um in the %s: part centred at (%.2f, %.2f), %.2f by %.2f um"
-                          % (limit, name, box.center().x * dbu, box.center().y * dbu, box.width() * dbu, box.height() * dbu))
+                          % (LIMIT_UM, name, box.center().x * dbu, box.center().y * dbu, box.width() * dbu, box.height() * dbu))
 
     print("latchup: %s in %s: %d N+ shapes in p-wells, %d wells with diffusion"
           % (top.name, path, nplus.count(), sum(1 for _, well in wells if not (nplus & well).is_empty())))
     shown = "no tie" if math.isinf(worst[0]) else "%.2f um" % worst[0]
-    print("LU.b worst %s in the %s (limit %g um), parts beyond: %d" % (shown, worst[1], limit, len(beyond)))
+    print("LU.b worst %s in the %s (limit %g um), parts beyond: %d" % (shown, worst[1], LIMIT_UM, len(beyond)))
     for line in beyond:
         print(line)
     sys.exit(1 if beyond else 0)
